@@ -1,0 +1,216 @@
+#!/usr/bin/env python3
+"""MERTIA channel: trim search, transimpedance and full-scale steps."""
+
+import os
+import pathlib
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from mertia import spice  # noqa: E402
+from mertia.search import successive_approximation, trimmed_error_bounds  # noqa: E402
+from mertia.steps import step_errors, worst  # noqa: E402
+from mertia.waveform import (MeasurementError, interval_average, peak_to_peak,  # noqa: E402
+                             period_averages, read_wrdata, settled_value)
+
+PERIOD = 50e-6
+FIRST_RISE = 25e-6
+TARGET = 1.00e6
+REFERENCE_CURRENT = 0.40e-6
+REFERENCE_VOLTAGE = 0.400
+FULL_SCALE_CURRENT = 0.5e-6
+SEARCH_PERIODS = 5
+THRESHOLD_BISECTIONS = 3
+STEP_HOLD = 600e-6
+
+# The comparator's 3 sigma offset enters the trimmed error at the specification's limit of
+# 0.8 mV sigma, because one channel run holds no mismatch.
+COMPARATOR_SIGMA_LIMIT = 0.8e-3
+
+TOP_INCLUDES = ["mertia_ota.spice", "mertia_core.spice", "mertia.spice"]
+
+
+class Channel:
+    """Writes and runs channel decks at one corner."""
+
+    def __init__(self):
+        try:
+            self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+            self.header = os.environ["SIGNOFF_HEADER"]
+            self.netlist = os.environ["SIGNOFF_NETLIST"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.vddd = float(os.environ.get("SIGNOFF_VDDD", self.vdd))
+        except KeyError as missing:
+            raise MeasurementError(f"environment variable {missing} is not set") from None
+        self.runs = 0
+
+    def deck(self, code, search, current, stop, strobe=None, record="v(outp)-v(outn) v(cmp)"):
+        bits = [(code >> bit) & 1 for bit in range(5, -1, -1)]
+        lines = [
+            f"* MERTIA channel at {os.environ.get('SIGNOFF_CORNER', 'unknown')}",
+            f".include {self.header}",
+            f".include {self.netlist}",
+        ]
+        lines += [f".include {ROOT / 'cells' / name}" for name in TOP_INCLUDES]
+        lines += [
+            f"vdda vdda 0 {self.vdd}",
+            f"vddd vddd 0 {self.vddd}",
+            "xdut vdda vddd 0 inp inn outp outn clk pd trim5 trim4 trim3 trim2 trim1 trim0",
+            "+ search strobe cmp refp refn mertia",
+            "",
+            "* sensor",
+            current,
+            "csensor inp inn 5p",
+            "rsensor inp inn 1g",
+            "",
+            "* host clock and controls through 1 kOhm",
+            f"vclk clk_s 0 pulse(0 {self.vddd} {FIRST_RISE} 5n 5n {PERIOD / 2 - 5e-9} {PERIOD})",
+            "rclk clk_s clk 1k",
+            "vpd pd_s 0 0",
+            "rpd pd_s pd 1k",
+            f"vsearch search_s 0 {self.vddd if search else 0}",
+            "rsearch search_s search 1k",
+        ]
+        for index, bit in zip(range(5, -1, -1), bits):
+            lines.append(f"vtrim{index} trim{index}_s 0 {self.vddd if bit else 0}")
+            lines.append(f"rtrim{index} trim{index}_s trim{index} 1k")
+        if strobe is None:
+            lines.append("vstrobe strobe_s 0 0")
+        else:
+            lines.append(f"vstrobe strobe_s 0 pulse(0 {self.vddd} {strobe} 5n 5n 2u 1)")
+        lines += [
+            "rstrobe strobe_s strobe 1k",
+            "",
+            "* reference through 10 kOhm",
+            f"vrefp refp_s 0 {self.vdd / 2 + REFERENCE_VOLTAGE / 2}",
+            f"vrefn refn_s 0 {self.vdd / 2 - REFERENCE_VOLTAGE / 2}",
+            "rrefp refp_s refp 10k",
+            "rrefn refn_s refn 10k",
+            "",
+            "* output loads",
+            "cloadp outp 0 1p",
+            "cloadn outn 0 1p",
+            "",
+            ".control",
+            "set num_threads=1",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            f"tran 20n {stop} 0 100n",
+            f"wrdata record.txt {record}",
+            ".endc",
+            ".end",
+        ]
+        return "\n".join(lines) + "\n"
+
+    def run(self, name, *args, **kwargs):
+        self.runs += 1
+        spice.run(self.deck(*args, **kwargs), self.folder, name)
+        record = read_wrdata(self.folder / "record.txt", ["output", "cmp"])
+        (self.folder / "record.txt").rename(self.folder / f"{name}.txt")
+        return record
+
+    @staticmethod
+    def dc(value):
+        return f"iin inn inp dc {value}"
+
+    def decision(self, name, code, current):
+        """Comparator decision in search mode, strobed at a rising CLK edge inside the guard time.
+
+        Each trial starts from the operating point at its own code and current, which lies
+        close to the chopped steady state, so five periods settle the filter.
+        """
+        strobe = FIRST_RISE + SEARCH_PERIODS * PERIOD + 1e-6
+        record = self.run(name, code, True, self.dc(current), strobe + 5e-6, strobe=strobe)
+        level = interval_average(record["time"], record["cmp"], strobe + 3e-6, strobe + 4e-6)
+        averages = period_averages(record["time"], record["output"], PERIOD, FIRST_RISE, SEARCH_PERIODS)
+        reading = settled_value(averages)
+        print(f"  {name}: code {code}, {current * 1e6:.5f} uA, output {reading:.5f} V, "
+              f"CMP {level:.3f} V", flush=True)
+        return level > self.vddd / 2, reading / current
+
+    def transimpedance(self, name, code, search):
+        """Settled transimpedance at the reference current, with the ripple of the last period."""
+        start = FIRST_RISE + 3 * PERIOD
+        record = self.run(name, code, search, self.dc(REFERENCE_CURRENT), start + 4 * PERIOD)
+        averages = period_averages(record["time"], record["output"], PERIOD, start, 4)
+        reading = settled_value(averages)
+        ripple = peak_to_peak(record["time"], record["output"], start + 3 * PERIOD, start + 4 * PERIOD)
+        return reading / REFERENCE_CURRENT, ripple
+
+
+def main():
+    channel = Channel()
+    print(f"channel at {os.environ.get('SIGNOFF_CORNER')}: trim search", flush=True)
+
+    # search the code
+    code, _ = successive_approximation(
+        lambda trial: channel.decision(f"search_{trial}", trial, REFERENCE_CURRENT)[0])
+    if code == 63:
+        raise MeasurementError("the search ended at code 63, so the span does not reach 1.00 MOhm")
+
+    # transimpedance at the code and its neighbour
+    print("channel: transimpedance at the searched code", flush=True)
+    normal_tz, ripple = channel.transimpedance("tz_normal", code, False)
+    neighbour_tz, _ = channel.transimpedance("tz_neighbour", code + 1, False)
+    lsb = neighbour_tz - normal_tz
+    if lsb <= 0:
+        raise MeasurementError(f"the step from code {code} to {code + 1} is not positive")
+
+    # bracket and bisect the comparator threshold at the code
+    print("channel: comparator threshold", flush=True)
+    low = REFERENCE_CURRENT * (1 - 0.25 * lsb / normal_tz)
+    high = REFERENCE_CURRENT * (1 + 1.25 * lsb / normal_tz)
+    above_low, search_low = channel.decision("threshold_low", code, low)
+    above_high, search_high = channel.decision("threshold_high", code, high)
+    if above_low or not above_high:
+        raise MeasurementError(f"the comparator threshold at code {code} lies outside "
+                               f"{low * 1e6:.5f} to {high * 1e6:.5f} uA")
+    search_readings = [search_low, search_high]
+    for index in range(THRESHOLD_BISECTIONS):
+        middle = (low + high) / 2
+        above, reading = channel.decision(f"threshold_{index}", code, middle)
+        search_readings.append(reading)
+        if above:
+            high = middle
+        else:
+            low = middle
+    threshold_current = (low + high) / 2
+    search_tz = sum(search_readings) / len(search_readings)
+
+    # trimmed error over every residue, comparator spread included
+    threshold_tz = search_tz * threshold_current / REFERENCE_CURRENT
+    segment = normal_tz - search_tz
+    bounds = [100 * bound for bound in trimmed_error_bounds(
+        threshold_tz, segment, lsb, TARGET, 3 * COMPARATOR_SIGMA_LIMIT / REFERENCE_VOLTAGE)]
+
+    # full-scale steps
+    print("channel: full-scale steps", flush=True)
+    first_step = FIRST_RISE + 2 * PERIOD
+    second_step = first_step + STEP_HOLD
+    stop = second_step + STEP_HOLD
+    low_level, high_level = -FULL_SCALE_CURRENT, FULL_SCALE_CURRENT
+    stimulus = (f"iin inn inp pwl(0 {low_level} {first_step} {low_level} {first_step + 5e-9} "
+                f"{high_level} {second_step} {high_level} {second_step + 5e-9} {low_level})")
+    record = channel.run("steps", code, False, stimulus, stop)
+    errors = step_errors(record["time"], record["output"],
+                         [(first_step, second_step, high_level), (second_step, stop, low_level)],
+                         TARGET, PERIOD, FULL_SCALE_CURRENT * TARGET)
+
+    print(f"code = {code}")
+    print(f"tz_measured_pct = {100 * (normal_tz / TARGET - 1):.4f}")
+    print(f"tz_threshold_pct = {100 * (threshold_tz / TARGET - 1):.4f}")
+    print(f"lsb_pct = {100 * lsb / TARGET:.4f}")
+    print(f"segment_pct = {100 * segment / TARGET:.4f}")
+    print(f"tz_error_pct = {worst(bounds):.4f}")
+    print(f"ripple_pct = {100 * ripple / (normal_tz * REFERENCE_CURRENT):.4f}")
+    print(f"step_error_pct = {abs(worst(errors)):.4f}")
+    print(f"runs = {channel.runs}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"channel failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,47 @@
+#!/usr/bin/env python3
+"""Input offset current from settled whole-period averages of OUTP - OUTN."""
+
+import os
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from mertia.waveform import MeasurementError, period_averages, read_wrdata, settled_value  # noqa: E402
+
+PERIOD = 50e-6
+FIRST_RISE = 25e-6
+PERIODS = 12
+TRANSIMPEDANCE = 1.00e6
+
+
+def input_current(path):
+    """Settled output of one record, referred to the input in pA."""
+    record = read_wrdata(path, ["output"])
+    averages = period_averages(record["time"], record["output"], PERIOD, FIRST_RISE, PERIODS)
+    return settled_value(averages) / TRANSIMPEDANCE * 1e12
+
+
+def main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    records = {name: folder / f"offset_{name}.txt" for name in ("base", "known", "output")}
+    if (folder / "offset.txt").exists():
+        print(f"ios_pa = {input_current(folder / 'offset.txt'):.3f}")
+    elif all(path.exists() for path in records.values()):
+        base = input_current(records["base"])
+        known = input_current(records["known"]) - base
+        output = input_current(records["output"]) - base
+        print(f"ios_base_pa = {base:.3f}")
+        print(f"ios_known_pa = {known:.3f}")
+        print(f"known_error_pa = {abs(known - 5.0):.3f}")
+        print(f"ios_output_pa = {output:.3f}")
+    else:
+        raise MeasurementError(f"no offset record in {folder}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"offset_post failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,132 @@
+MERTIA trim DAC, feedback resistance at every code
+
+.param vcm={vdd/2}
+.param vdrop=20m
+
+* supplies and operating point
+Vddd vddd 0 {vddd}
+Vcm vcm 0 {vcm}
+Vvgn vgn 0 {vcm}
+Vvgp vgp 0 {vcm}
+Votap otap 0 {vcm+vdrop}
+Votan otan 0 {vcm-vdrop}
+Vdmp dmp vcm 0
+Vdmn dmn vcm 0
+
+* demodulator held open
+Vdph1 dph1 0 0
+Vdph2 dph2 0 0
+Vdph1b dph1b 0 {vddd}
+Vdph2b dph2b 0 {vddd}
+
+* code and search inputs through 1 kOhm
+Vt5 t5s 0 0
+Vt4 t4s 0 0
+Vt3 t3s 0 0
+Vt2 t2s 0 0
+Vt1 t1s 0 0
+Vt0 t0s 0 0
+Vsearch searchs 0 0
+Rt5 t5s t5 1k
+Rt4 t4s t4 1k
+Rt3 t3s t3 1k
+Rt2 t2s t2 1k
+Rt1 t1s t1 1k
+Rt0 t0s t0 1k
+Rsearch searchs search 1k
+
+Xdut vgp vgn otap otan dmp dmn t5 t4 t3 t2 t1 t0 search dph1 dph1b dph2 dph2b vddd 0 mertia_fbnet
+
+.control
+set num_threads=1
+option reltol=1e-7 abstol=1e-16 vntol=1e-10
+op
+let supply = v(vddd)
+let across = v(otap) - v(vgn)
+let middle = v(vgn)
+set supplytext = "$&supply"
+set acrosstext = "$&across"
+set middletext = "$&middle"
+
+* results live in the const plot, visible after every later op
+setplot const
+let high = $supplytext
+let drop = $acrosstext
+let vmid = $middletext
+let iup = vector(2)
+let rside = vector(64)
+let rother = vector(64)
+let rhalf = vector(2)
+
+* sweep the code
+* Take each resistance from two points at opposite drops, because gate leakage of the on switches
+* shifts a single reading by about 1.5% at ff_hot.
+let code = 0
+while code < 64
+  let bit = code
+  let level = vector(6)
+  let k = 0
+  while k < 6
+    let level[k] = high * (bit - 2 * floor(bit / 2))
+    let bit = floor(bit / 2)
+    let k = k + 1
+  end
+  alter vt0 dc = level[0]
+  alter vt1 dc = level[1]
+  alter vt2 dc = level[2]
+  alter vt3 dc = level[3]
+  alter vt4 dc = level[4]
+  alter vt5 dc = level[5]
+  alter votap dc = vmid + drop
+  alter votan dc = vmid - drop
+  op
+  let iup[0] = -i(votap)
+  let iup[1] = i(votan)
+  alter votap dc = vmid - drop
+  alter votan dc = vmid + drop
+  op
+  let rside[code] = 2 * drop / (iup[0] + i(votap))
+  let rother[code] = 2 * drop / (iup[1] - i(votan))
+  setplot const
+  let code = code + 1
+end
+
+* step sizes in % of 1.00 MOhm differential
+let steps = vector(63)
+let k = 0
+while k < 63
+  let steps[k] = 2 * (rside[k + 1] - rside[k]) / 1e6 * 100
+  let k = k + 1
+end
+let lsb_max_pct = vecmax(steps)
+let step_min_pct = vecmin(steps)
+let r_code0_kohm = rside[0] / 1e3
+let r_code63_kohm = rside[63] / 1e3
+let side_mismatch_ohm = vecmax(abs(rside - rother))
+
+* half-LSB segment shorted at mid code
+alter vt0 dc = 0
+alter vt1 dc = 0
+alter vt2 dc = 0
+alter vt3 dc = 0
+alter vt4 dc = 0
+alter vt5 dc = high
+alter votap dc = vmid + drop
+op
+let iup[0] = -i(votap)
+alter votap dc = vmid - drop
+op
+let rhalf[0] = 2 * drop / (iup[0] + i(votap))
+alter vsearch dc = high
+alter votap dc = vmid + drop
+op
+let iup[0] = -i(votap)
+alter votap dc = vmid - drop
+op
+let rhalf[1] = 2 * drop / (iup[0] + i(votap))
+setplot const
+let search_step_pct = 2 * (rhalf[0] - rhalf[1]) / 1e6 * 100
+
+print lsb_max_pct step_min_pct r_code0_kohm r_code63_kohm search_step_pct side_mismatch_ohm
+.endc
+.end

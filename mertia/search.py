@@ -1,0 +1,36 @@
+"""Successive-approximation search of the trim code."""
+
+
+def successive_approximation(output_above_reference, bits=6):
+    """Largest code whose output stays below the reference.
+
+    `output_above_reference(code)` runs one trial and returns the comparator's
+    decision. The transimpedance rises with the code, so a bit is kept when its
+    trial still leaves the output below the reference.
+    """
+    code = 0
+    trials = []
+    for bit in reversed(range(bits)):
+        trial = code | (1 << bit)
+        above = output_above_reference(trial)
+        if above not in (True, False):
+            raise ValueError(f"decision for code {trial} is {above!r}, not a boolean")
+        trials.append((trial, above))
+        if not above:
+            code = trial
+    return code, trials
+
+
+def trimmed_error_bounds(threshold, segment, lsb, target, spread):
+    """Lowest and highest transimpedance error after trim, as fractions of the target.
+
+    The search keeps the largest code whose search-mode transimpedance lies below the
+    comparator's threshold, so that code lands up to one LSB below the threshold. Normal
+    operation adds the search segment back. `spread` is any further symmetric error,
+    such as the comparator's 3 sigma offset, as a fraction.
+    """
+    if lsb <= 0 or target <= 0 or spread < 0:
+        raise ValueError("the LSB and target must be positive and the spread not negative")
+    lowest = (threshold - lsb + segment) / target - 1 - spread
+    highest = (threshold + segment) / target - 1 + spread
+    return lowest, highest

@@ -1,0 +1,50 @@
+"""Step response errors of the filtered output."""
+
+import numpy as np
+
+from .waveform import MeasurementError, interval_average
+
+
+def step_errors(time, output, steps, transimpedance, period, full_scale):
+    """Error at the end of each input step, in % of full scale.
+
+    `steps` holds (start, stop, current) for each step. The output is averaged over
+    the last whole chopping period before `stop` and compared with current times
+    the ideal transimpedance.
+    """
+    if not steps:
+        raise MeasurementError("no steps given")
+    if full_scale <= 0 or period <= 0:
+        raise MeasurementError("full scale and period must be positive")
+    errors = []
+    for start, stop, current in steps:
+        if stop - start < period:
+            raise MeasurementError(f"step from {start:g} s is shorter than a period")
+        reading = interval_average(time, output, stop - period, stop)
+        errors.append(100.0 * (reading - current * transimpedance) / full_scale)
+    return np.array(errors)
+
+
+def worst(errors):
+    """The error of largest magnitude, with its sign."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size == 0 or not np.all(np.isfinite(errors)):
+        raise MeasurementError("no finite errors to judge")
+    return float(errors[np.argmax(np.abs(errors))])
+
+
+def settling_time(time, output, start, final, tolerance, period):
+    """Time after `start` from which the output stays within `tolerance` of `final`."""
+    mask = time >= start
+    t = time[mask]
+    outside = np.abs(output[mask] - final) > abs(tolerance)
+    if t.size == 0:
+        raise MeasurementError("no samples after the release")
+    if t[-1] - start < period:
+        raise MeasurementError("record ends too soon after the release")
+    if outside[-1]:
+        raise MeasurementError("the output is still outside the band at the end of the record")
+    last_outside = np.nonzero(outside)[0]
+    if last_outside.size == 0:
+        return 0.0
+    return float(t[last_outside[-1] + 1] - start)

@@ -1,0 +1,107 @@
+"""Waveform records and whole-period measurements."""
+
+import numpy as np
+
+
+class MeasurementError(RuntimeError):
+    """A record is missing, garbled or too short for the measurement asked of it."""
+
+
+def read_wrdata(path, names):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    if not lines:
+        raise MeasurementError(f"{path} is empty")
+
+    header = lines[0]
+    if len(header) != len(names) + 1:
+        raise MeasurementError(f"{path} has columns {header}, expected time and {names}")
+    try:
+        table = np.array(lines[1:], dtype=float)
+    except ValueError as error:
+        raise MeasurementError(f"{path} holds a line that is not numbers: {error}") from error
+    if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] != len(names) + 1:
+        raise MeasurementError(f"{path} holds too few rows or ragged rows")
+    if not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path} holds a value that is not finite")
+    if np.any(np.diff(table[:, 0]) < 0):
+        raise MeasurementError(f"{path} has time running backwards")
+
+    record = {"time": table[:, 0]}
+    for index, name in enumerate(names):
+        record[name] = table[:, index + 1]
+    return record
+
+
+def interval_average(time, value, start, stop):
+    """Average of a piecewise-linear waveform over [start, stop]."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError(
+            f"window {start:.6g} to {stop:.6g} s lies outside the record "
+            f"{time[0]:.6g} to {time[-1]:.6g} s")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(grid, time, value)
+    return float(np.trapezoid(samples, grid) / (stop - start))
+
+
+def period_averages(time, value, period, start, count):
+    """Averages over `count` whole periods, the first beginning at `start`."""
+    if count < 1 or period <= 0:
+        raise MeasurementError("need at least one period of positive length")
+    return np.array([
+        interval_average(time, value, start + index * period, start + (index + 1) * period)
+        for index in range(count)])
+
+
+def settled_value(averages):
+    """Final value of a first-order settling sequence of period averages.
+
+    Uses Aitken's delta-squared on the last three averages. Where the sequence
+    has already settled (second difference below noise), the last average stands.
+    """
+    averages = np.asarray(averages, dtype=float)
+    if averages.size < 3:
+        raise MeasurementError("need three period averages to extrapolate")
+    first, second, third = averages[-3:]
+    step_one = second - first
+    step_two = third - second
+    curvature = step_two - step_one
+    scale = max(abs(third), 1e-12)
+    if abs(curvature) < 1e-9 * scale or step_one * step_two <= 0:
+        return float(third)
+    ratio = step_two / step_one
+    if not 0 < ratio < 1:
+        raise MeasurementError(f"period averages do not settle (ratio {ratio:.3g})")
+    return float(third + step_two * ratio / (1 - ratio))
+
+
+def peak_to_peak(time, value, start, stop):
+    """Peak-to-peak of a waveform within [start, stop]."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError("too few samples in the ripple window")
+    window = value[inside]
+    return float(window.max() - window.min())
+
+
+def crossing_time(time, value, level, after, rising=True):
+    """First time after `after` at which the waveform crosses `level` in the given sense."""
+    mask = time >= after
+    t = time[mask]
+    v = value[mask] - level
+    if t.size < 2:
+        raise MeasurementError("no samples after the start time")
+    if rising:
+        hits = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
+    else:
+        hits = np.nonzero((v[:-1] > 0) & (v[1:] <= 0))[0]
+    if hits.size == 0:
+        raise MeasurementError(f"no {'rising' if rising else 'falling'} crossing of {level:g}")
+    index = hits[0]
+    fraction = -v[index] / (v[index + 1] - v[index])
+    return float(t[index] + fraction * (t[index + 1] - t[index]))

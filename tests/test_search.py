@@ -1,0 +1,48 @@
+import pytest
+
+from mertia.search import successive_approximation, trimmed_error_bounds
+
+
+@pytest.mark.parametrize("threshold", [0, 1, 17, 31, 32, 40, 62, 63])
+def test_finds_largest_code_below_reference(threshold):
+    # output rises with the code and first reaches the reference at code threshold + 1
+    code, trials = successive_approximation(lambda trial: trial > threshold)
+    assert code == threshold
+    assert len(trials) == 6
+
+
+def test_output_always_above_gives_zero():
+    code, _ = successive_approximation(lambda trial: True)
+    assert code == 0
+
+
+def test_trial_order_is_msb_first():
+    _, trials = successive_approximation(lambda trial: trial > 40)
+    assert [trial for trial, _ in trials] == [32, 48, 40, 44, 42, 41]
+
+
+def test_non_boolean_decision_fails():
+    with pytest.raises(ValueError):
+        successive_approximation(lambda trial: None)
+
+
+def test_ideal_search_gives_half_lsb_either_way():
+    lowest, highest = trimmed_error_bounds(1.0e6, 2e3, 4e3, 1.0e6, 0.0)
+    assert lowest == pytest.approx(-0.002)
+    assert highest == pytest.approx(0.002)
+
+
+def test_threshold_and_spread_shift_and_widen():
+    lowest, highest = trimmed_error_bounds(1.003e6, 2e3, 4e3, 1.0e6, 0.006)
+    assert lowest == pytest.approx(0.001 - 0.006)
+    assert highest == pytest.approx(0.005 + 0.006)
+
+
+def test_missing_search_segment_biases_low():
+    lowest, highest = trimmed_error_bounds(1.0e6, 0.0, 4e3, 1.0e6, 0.0)
+    assert (lowest, highest) == pytest.approx((-0.004, 0.0))
+
+
+def test_bad_lsb_fails():
+    with pytest.raises(ValueError):
+        trimmed_error_bounds(1.0e6, 2e3, 0.0, 1.0e6, 0.0)

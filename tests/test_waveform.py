@@ -1,0 +1,75 @@
+import pathlib
+
+import numpy as np
+import pytest
+
+from mertia.waveform import (MeasurementError, crossing_time, interval_average, peak_to_peak,
+                             period_averages, read_wrdata, settled_value)
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+def test_reads_named_columns():
+    record = read_wrdata(CASES / "wrdata_sine.txt", ["out"])
+    assert record["time"][-1] == pytest.approx(1e-6)
+    assert record["out"][1] == 1.0
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        read_wrdata(tmp_path / "absent.txt", ["out"])
+
+
+def test_garbled_file_fails():
+    with pytest.raises(MeasurementError):
+        read_wrdata(CASES / "wrdata_garbled.txt", ["out"])
+
+
+def test_wrong_column_count_fails():
+    with pytest.raises(MeasurementError):
+        read_wrdata(CASES / "wrdata_sine.txt", ["out", "extra"])
+
+
+def test_whole_period_average_removes_square_ripple():
+    time = np.linspace(0, 10e-6, 10001)
+    square = 0.3 + 0.2 * np.sign(np.sin(2 * np.pi * time / 1e-6))
+    averages = period_averages(time, square, 1e-6, 2e-6, 5)
+    assert averages == pytest.approx(np.full(5, 0.3), abs=1e-3)
+
+
+def test_partial_window_fails():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(MeasurementError):
+        interval_average(time, time, 0.5e-6, 2e-6)
+
+
+def test_settled_value_extrapolates_exponential():
+    averages = 1.0 - 0.5 * 0.6 ** np.arange(4)
+    assert settled_value(averages) == pytest.approx(1.0, rel=1e-9)
+
+
+def test_settled_value_falling_and_rising_agree():
+    rising = 0.2 - 0.1 * 0.5 ** np.arange(3)
+    falling = 0.2 + 0.1 * 0.5 ** np.arange(3)
+    assert settled_value(rising) == pytest.approx(0.2)
+    assert settled_value(falling) == pytest.approx(0.2)
+
+
+def test_settled_value_needs_three():
+    with pytest.raises(MeasurementError):
+        settled_value([1.0, 2.0])
+
+
+def test_diverging_sequence_fails():
+    with pytest.raises(MeasurementError):
+        settled_value([1.0, 2.0, 4.0])
+
+
+def test_peak_to_peak_and_crossings():
+    time = np.linspace(0, 1, 1001)
+    value = np.sin(2 * np.pi * time)
+    assert peak_to_peak(time, value, 0, 1) == pytest.approx(2.0, abs=1e-3)
+    assert crossing_time(time, value, 0.5, 0.0, rising=True) == pytest.approx(1 / 12, abs=1e-3)
+    assert crossing_time(time, value, 0.5, 0.0, rising=False) == pytest.approx(5 / 12, abs=1e-3)
+    with pytest.raises(MeasurementError):
+        crossing_time(time, value, 2.0, 0.0)
