@@ -24,7 +24,7 @@ SEARCH_PERIODS = 5
 THRESHOLD_BISECTIONS = 3
 STEP_HOLD = 600e-6
 
-# The comparator's 3 sigma offset enters the trimmed error at the specification's limit of
+# The comparator's 3 sigma offset enters the trimmed error at the comparator row's limit of
 # 0.8 mV sigma, because one channel run holds no mismatch.
 COMPARATOR_SIGMA_LIMIT = 0.8e-3
 

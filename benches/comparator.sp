@@ -1,11 +1,11 @@
 MERTIA trim comparator bench
 .include $ROOT/cells/mertia_filter.spice
 
-* supplies and bias
+* supply and bias
 vdda vdda 0 {vdd}
 ibn vdda vbn 1u
 xmbn vbn vbn 0 0 sg13_lv_nmos w=2u l=2u
-cvbn vbn 0 1p
+cvbn vbn 0 1p ; bias line decoupling
 
 * demodulator outputs through the filter
 vdmp dmp 0 {vdd/2 + 0.2}
@@ -24,7 +24,7 @@ rrefn refnsrc refn 10k
 * controls
 vsearch searchsrc 0 {vdd}
 rsearch searchsrc search 1k
-vstrobe strobesrc 0 pulse(0 {vdd} 0.05u 5n 5n 0.25u 10u)
+vstrobe strobesrc 0 pulse(0 {vdd} 0.05u 5n 5n 0.6u 10u)
 rstrobe strobesrc strobe 1k
 ccmp cmp 0 1p
 
@@ -34,66 +34,67 @@ xcmp outp outn refp refn strobe search cmp vbn vdda 0 mertia_comparator
 set num_threads=1
 save cmp vdda outp outn refp refn
 op
-let vh = v(vdda)/2
-set vhs = "$&vh"
+let half_supply_op = v(vdda)/2
+set half_supply_text = "$&half_supply_op"
 destroy all
-let vhalf = $vhs
+let half_supply = $half_supply_text
 
 * Binary search of the trip point: each step restarts from its own operating point,
 * so the networks are fully settled before its single strobe.
-let cms = vector(3)
-let cms[0] = 0
-let cms[1] = 0.01
-let cms[2] = -0.01
-let trips = vector(3)
-let span = vector(3)
-let span[0] = 0.008
-let span[1] = 0.002
-let span[2] = 0.002
-let steps = vector(3)
-let steps[0] = 9
-let steps[1] = 7
-let steps[2] = 7
-let k = 0
-while k < 3
+let cm_offsets = vector(3)
+let cm_offsets[0] = 0
+let cm_offsets[1] = 0.01
+let cm_offsets[2] = -0.01
+let trip_points = vector(3)
+let half_span = vector(3)
+let half_span[0] = 0.008
+let half_span[1] = 0.002
+let half_span[2] = 0.002
+let step_counts = vector(3)
+let step_counts[0] = 9
+let step_counts[1] = 7
+let step_counts[2] = 7
+let case_index = 0
+while case_index < 3
   let centre = 0
-  if k > 0
-    let centre = trips[0]
+  if case_index > 0
+    let centre = trip_points[0]
   end
-  let lo = centre - span[k]
-  let hi = centre + span[k]
-  let lo_pin = 0.4 + lo
-  let hi_pin = 0.4 + hi
-  let n = 0
-  while n < steps[k]
-    let mid = (lo + hi)/2
-    let vp = vhalf + cms[k] + (0.4 + mid)/2
-    let vn = vhalf + cms[k] - (0.4 + mid)/2
-    alter vdmp dc = $&vp
-    alter vdmn dc = $&vn
-    tran 5n 0.45u
-    meas tran cmp_end find v(cmp) at=0.44u
-    let vdiff = v(outp) - v(outn)
-    meas tran pins find vdiff at=0.04u
+  let low = centre - half_span[case_index]
+  let high = centre + half_span[case_index]
+  let low_pins = 0.4 + low
+  let high_pins = 0.4 + high
+  let step_index = 0
+  while step_index < step_counts[case_index]
+    let middle = (low + high)/2
+    let dmp_level = half_supply + cm_offsets[case_index] + (0.4 + middle)/2
+    let dmn_level = half_supply + cm_offsets[case_index] - (0.4 + middle)/2
+    alter vdmp dc = $&dmp_level
+    alter vdmn dc = $&dmn_level
+    tran 5n 0.8u
+    meas tran cmp_end find v(cmp) at=0.79u
+    let pin_difference = v(outp) - v(outn)
+    meas tran pins find pin_difference at=0.04u
     set decision = "$&cmp_end"
-    set pinval = "$&pins"
+    set pins_text = "$&pins"
     destroy all
-    let cmp_high = $decision
-    if cmp_high > vhalf
-      let hi = mid
-      let hi_pin = $pinval
+    let cmp_level = $decision
+    if cmp_level > half_supply
+      let high = middle
+      let high_pins = $pins_text
     else
-      let lo = mid
-      let lo_pin = $pinval
+      let low = middle
+      let low_pins = $pins_text
     end
-    let n = n + 1
+    let step_index = step_index + 1
   end
-  let trips[k] = (lo_pin + hi_pin)/2 - 0.4
-  let k = k + 1
+  let trip_points[case_index] = (low_pins + high_pins)/2 - 0.4
+  let case_index = case_index + 1
 end
-let vos_mv = trips[0]*1000
-let vos_cm_plus_mv = trips[1]*1000
-let vos_cm_minus_mv = trips[2]*1000
-print vos_mv vos_cm_plus_mv vos_cm_minus_mv
+let vos_mv = trip_points[0]*1000
+let vos_cm_plus_mv = trip_points[1]*1000
+let vos_cm_minus_mv = trip_points[2]*1000
+let vos_cm_shift_mv = max(abs(vos_cm_plus_mv - vos_mv), abs(vos_cm_minus_mv - vos_mv))
+print vos_mv vos_cm_plus_mv vos_cm_minus_mv vos_cm_shift_mv
 .endc
 .end

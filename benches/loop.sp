@@ -1,7 +1,7 @@
 MERTIA core loop gain
 * One fixture per code and probe run: Tian's method needs a voltage-injection run and a
 * current-injection run of the same loop, so each pair shares its code and differs in the probe.
-.subckt loopfix code=0 vdm=0 idm=0 vcm=0 icm=0 voc=0 ioc=0
+.subckt loopfix code=0 vdm=0 idm=0 vcm=0 icm=0 voc=0 ioc=0 hold=0
 vsa vdda 0 {vdd}
 vsd vddd 0 {vddd}
 vpd pdin 0 0
@@ -36,8 +36,11 @@ vprn oan otan dc 0 ac {voc-vdm}
 iprp 0 oap dc 0 ac {ioc+idm}
 iprn 0 oan dc 0 ac {ioc-idm}
 * common-mode probe between the CMFB output and the first-stage loads
-vprc cmcf cmca dc 0 ac {vcm}
+vprc cmcf cmcx dc 0 ac {vcm}
 iprc 0 cmcf dc 0 ac {icm}
+* hold=1 keeps the CMFB bias but grounds CMC for signals, leaving only the inner loop
+lhold cmcx cmca {1p+hold*1meg}
+chold cmca 0 {1a+hold}
 .ends loopfix
 
 xd0v loopfix code=0 vdm=1
@@ -50,6 +53,8 @@ xc3v loopfix code=1 vcm=1
 xc3i loopfix code=1 icm=1
 xo0v loopfix code=0 voc=1
 xo0i loopfix code=0 ioc=1
+xi0v loopfix code=0 voc=1 hold=1
+xi0i loopfix code=0 ioc=1 hold=1
 
 .control
 set num_threads=1
@@ -58,6 +63,7 @@ save v(xd3v.oap) v(xd3v.oan) v(xd3i.oap) v(xd3i.oan) i(v.xd3v.vprp) i(v.xd3v.vpr
 save v(xc0v.cmcf) v(xc0i.cmcf) i(v.xc0v.vprc) i(v.xc0i.vprc)
 save v(xc3v.cmcf) v(xc3i.cmcf) i(v.xc3v.vprc) i(v.xc3i.vprc)
 save v(xo0v.oap) v(xo0v.oan) v(xo0i.oap) v(xo0i.oan) i(v.xo0v.vprp) i(v.xo0v.vprn) i(v.xo0i.vprp) i(v.xo0i.vprn)
+save v(xi0v.oap) v(xi0v.oan) v(xi0i.oap) v(xi0i.oan) i(v.xi0v.vprp) i(v.xi0v.vprn) i(v.xi0i.vprp) i(v.xi0i.vprn)
 ac dec 40 10 1g
 
 * Tian: T = -1/(1 - 1/(2(Iv*Vi - Vv*Ii) + Vv + Ii))
@@ -86,6 +92,11 @@ let iv = (i(v.xo0v.vprp)+i(v.xo0v.vprn))/2
 let vi = (v(xo0i.oap)+v(xo0i.oan))/2
 let ii = (i(v.xo0i.vprp)+i(v.xo0i.vprn))/2
 let tco0 = -1/(1-1/(2*(iv*vi-vv*ii)+vv+ii))
+let vv = (v(xi0v.oap)+v(xi0v.oan))/2
+let iv = (i(v.xi0v.vprp)+i(v.xi0v.vprn))/2
+let vi = (v(xi0i.oap)+v(xi0i.oan))/2
+let ii = (i(v.xi0i.vprp)+i(v.xi0i.vprn))/2
+let tin0 = -1/(1-1/(2*(iv*vi-vv*ii)+vv+ii))
 
 let mdm0 = mag(tdm0)
 let mdm3 = mag(tdm3)
@@ -116,6 +127,13 @@ let gdm = db(mdm0)
 let gcm = db(mcm0)
 meas ac t_dm_dc_db find gdm at=10
 meas ac t_cm_dc_db find gcm at=10
+* DC phase 0 means negative feedback, -180 positive
+let pcmdc = cph(tcm0)*180/pi
+meas ac t_cm_dc_deg find pcmdc at=10
+let gin = db(mag(tin0))
+let pindc = cph(tin0)*180/pi
+meas ac t_inner_dc_db find gin at=10
+meas ac t_inner_dc_deg find pindc at=10
 
 let pm_dm_deg = min(pm_dm_code0_deg, pm_dm_code63_deg)
 let pm_cm_deg = min(min(pm_cm_code0_deg, pm_cm_code63_deg), pm_cm_outputs_deg)

@@ -13,8 +13,8 @@ iin inn inp dc 0
 csensor inp inn 5p
 rsensor inp inn 1g
 
-* host clock and controls, code 32
-vclk clk_s 0 pulse(0 {vddd} 25u 5n 5n 24.995u 50u)
+* host clock at the 50.1% duty limit, controls, code 32
+vclk clk_s 0 pulse(0 {vddd} 25u 5n 5n 25.045u 50u)
 rclk clk_s clk 1k
 vpd pd_s 0 0
 rpd pd_s pd 1k
@@ -42,7 +42,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn)
-tran 20n 625u 0 100n
+tran 20n 325u 0 100n
 wrdata offset.txt v(outp,outn)
 .endc
 .end

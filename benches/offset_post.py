@@ -11,7 +11,7 @@ from mertia.waveform import MeasurementError, period_averages, read_wrdata, sett
 
 PERIOD = 50e-6
 FIRST_RISE = 25e-6
-PERIODS = 12
+PERIODS = 6
 TRANSIMPEDANCE = 1.00e6
 
 

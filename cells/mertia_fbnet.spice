@@ -87,14 +87,16 @@ XWB62 b62 VSS cparasitic c=10f ; R0 meander wiring
 XWB63 b63 VSS cparasitic c=10f ; R0 meander wiring
 
 * output demodulator
+* In power-down the full supply sits across every open gate, so the PMOS is of medium length, which
+* leaks least for its on-conductance near VCM.
 XMD1PN OTAP DPH1 DMP VSS sg13_lv_nmos w=1u l=0.25u ; phase 1 straight, a few 10k against the 1M filter leg
-XMD1PP OTAP DPH1B DMP VDDD sg13_lv_pmos w=1u l=0.25u ; phase 1 straight, passes the upper swing
-XMD1NN OTAN DPH1 DMN VSS sg13_lv_nmos w=1u l=0.25u ; phase 1 straight, matched to its twin
-XMD1NP OTAN DPH1B DMN VDDD sg13_lv_pmos w=1u l=0.25u ; phase 1 straight, matched to its twin
-XMD2PN OTAP DPH2 DMN VSS sg13_lv_nmos w=1u l=0.25u ; phase 2 crossed, matched to phase 1
-XMD2PP OTAP DPH2B DMN VDDD sg13_lv_pmos w=1u l=0.25u ; phase 2 crossed, matched to phase 1
-XMD2NN OTAN DPH2 DMP VSS sg13_lv_nmos w=1u l=0.25u ; phase 2 crossed, matched to phase 1
-XMD2NP OTAN DPH2B DMP VDDD sg13_lv_pmos w=1u l=0.25u ; phase 2 crossed, matched to phase 1
+XMD1PP OTAP DPH1B DMP VDDD sg13_lv_pmos w=2u l=0.5u ; phase 1 straight, L=0.5u leaks little for its on-conductance
+XMD1NN OTAN DPH1 DMN VSS sg13_lv_nmos w=1u l=0.25u ; phase 1 straight, same as the OTAP side
+XMD1NP OTAN DPH1B DMN VDDD sg13_lv_pmos w=2u l=0.5u ; phase 1 straight, same as the OTAP side
+XMD2PN OTAP DPH2 DMN VSS sg13_lv_nmos w=1u l=0.25u ; phase 2 crossed, same as phase 1
+XMD2PP OTAP DPH2B DMN VDDD sg13_lv_pmos w=2u l=0.5u ; phase 2 crossed, same as phase 1
+XMD2NN OTAN DPH2 DMP VSS sg13_lv_nmos w=1u l=0.25u ; phase 2 crossed, same as phase 1
+XMD2NP OTAN DPH2B DMP VDDD sg13_lv_pmos w=2u l=0.5u ; phase 2 crossed, same as phase 1
 XWDP DMP VSS cparasitic c=10f ; route to the filter
 XWDN DMN VSS cparasitic c=10f ; route to the filter
 

@@ -2,84 +2,52 @@
 .subckt mertia_ota_amp VGP VGN OTAP OTAN CMC VBN VBP PD VDDA VSS
 
 * Input pair
-XNINP STAGEP VGP TAIL VSS sg13_lv_nmos w=16u l=1u
-* weak inversion for gm at 3 uA; 16 um2 keeps the offset near 1 mV sigma
-XNINN STAGEN VGN TAIL VSS sg13_lv_nmos w=16u l=1u
-* matched to XNINP
-XNTAIL TAILD VBN VSS VSS sg13_lv_nmos w=2u l=2u m=6
-* six units, 6 uA
-XNTSW TAIL PDB TAILD VSS sg13_lv_nmos w=1u l=0.13u
-* breaks the tail in power-down; 6 uA drops about 6 mV
+XNINP STAGEP VGP TAIL VSS sg13_lv_nmos w=16u l=1u ; weak inversion at 3 uA; 16 um2 for about 1 mV offset sigma
+XNINN STAGEN VGN TAIL VSS sg13_lv_nmos w=16u l=1u ; other half, same area for the offset
+XNTAIL TAILD VBN VSS VSS sg13_lv_nmos w=2u l=2u m=6 ; six units, 6 uA
+XNTSW TAIL PDB TAILD VSS sg13_lv_nmos w=1u l=0.13u ; breaks the tail in power-down; 6 uA drops about 6 mV
 
 * First-stage loads
-XPLP STAGEP CMC VDDA VDDA sg13_lv_pmos w=4u l=2u m=3
-* three units under common-mode control, 3 uA from the 2 uA CMFB diode
-XPLN STAGEN CMC VDDA VDDA sg13_lv_pmos w=4u l=2u m=3
-* matched to XPLP
+XPLP STAGEP CMC VDDA VDDA sg13_lv_pmos w=4u l=2u m=3 ; three units, 3 uA from the 2 uA CMFB diode
+XPLN STAGEN CMC VDDA VDDA sg13_lv_pmos w=4u l=2u m=3 ; three units, 3 uA
 
 * Second stage, VGP inverted to OTAN
-XPOUTP OTAP STAGEP VDDA VDDA sg13_lv_pmos w=12u l=0.5u
-* 10 uA near weak inversion, short for a high second pole
-XPOUTN OTAN STAGEN VDDA VDDA sg13_lv_pmos w=12u l=0.5u
-* matched to XPOUTP
-XNSKP SINKP VBN VSS VSS sg13_lv_nmos w=2u l=2u m=10
-* ten units, 10 uA
-XNSKN SINKN VBN VSS VSS sg13_lv_nmos w=2u l=2u m=10
-* matched to XNSKP
-XNSWP OTAP PDB STACKP VSS sg13_lv_nmos w=2u l=0.13u
-* breaks the sink in power-down with the output held at VDDA; 10 uA drops about 5 mV
-XNSTP STACKP PDB SINKP VSS sg13_lv_nmos w=2u l=0.13u
-* stacked with XNSWP, cuts the power-down leakage severalfold
-XNSWN OTAN PDB STACKN VSS sg13_lv_nmos w=2u l=0.13u
-* matched to XNSWP
-XNSTN STACKN PDB SINKN VSS sg13_lv_nmos w=2u l=0.13u
-* matched to XNSTP
+XPOUTP OTAP STAGEP VDDA VDDA sg13_lv_pmos w=12u l=0.5u ; 10 uA near weak inversion, short for a high second pole
+XPOUTN OTAN STAGEN VDDA VDDA sg13_lv_pmos w=12u l=0.5u ; 10 uA near weak inversion, high second pole
+XNSKP SINKP VBN VSS VSS sg13_lv_nmos w=2u l=2u m=10 ; ten units, 10 uA
+XNSKN SINKN VBN VSS VSS sg13_lv_nmos w=2u l=2u m=10 ; ten units, 10 uA
+XNSWP OTAP PDB STACKP VSS sg13_lv_nmos w=2u l=0.13u ; breaks the sink in power-down; 10 uA drops about 5 mV
+XNSTP STACKP PDB SINKP VSS sg13_lv_nmos w=2u l=0.13u ; stacked break, cuts the power-down leakage severalfold
+XNSWN OTAN PDB STACKN VSS sg13_lv_nmos w=2u l=0.13u ; breaks the sink in power-down; 10 uA drops about 5 mV
+XNSTN STACKN PDB SINKN VSS sg13_lv_nmos w=2u l=0.13u ; stacked break, cuts the power-down leakage severalfold
 
 * Miller compensation
-XCCP STAGEP MIDP cap_cmim w=32u l=32u
-* 1.5 pF sets GBW near 8 MHz
-XRZP MIDP OTAP VSS rppd w=0.5u l=15u b=1
-* about 8 kOhm, above 1/gm2 to move the zero into the left half plane
-XCCN STAGEN MIDN cap_cmim w=32u l=32u
-* matched to XCCP
-XRZN MIDN OTAN VSS rppd w=0.5u l=15u b=1
-* matched to XRZP
+XCCP STAGEP MIDP cap_cmim w=32u l=32u ; 1.5 pF sets GBW near 8 MHz
+XRZP MIDP OTAP VSS rppd w=0.5u l=15u b=1 ; about 8 kOhm, above 1/gm2, zero in the left half plane
+XCCN STAGEN MIDN cap_cmim w=32u l=32u ; 1.5 pF sets GBW near 8 MHz
+XRZN MIDN OTAN VSS rppd w=0.5u l=15u b=1 ; about 8 kOhm, zero in the left half plane
 
 * Power-down inverter
-XPINV PDB PD VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u
-* longer than minimum for lower leakage
-XNINV PDB PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-* minimum size
+XPINV PDB PD VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u ; longer than minimum for lower leakage
+XNINV PDB PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ; minimum size
 
 * Outputs held at VDDA in power-down
-XPHOP OTAP PDB VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
-* sinks a sensor current of 0.5 uA with little drop
-XPHON OTAN PDB VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
-* matched to XPHOP
+XPHOP OTAP PDB VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ; sinks a sensor current of 0.5 uA with little drop
+XPHON OTAN PDB VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ; sinks a sensor current of 0.5 uA with little drop
 
 * Both virtual grounds low: start-up detector
-XPDTA DETM VGP VDDA VDDA sg13_lv_pmos w=0.15u l=10u
-* long and narrow, tens of nA when the inputs sit at VCM
-XPDTB LOW VGN DETM VDDA sg13_lv_pmos w=0.15u l=10u
-* stacked with XPDTA, conducts only when both inputs are low
-XNDTP LOW VGP VSS VSS sg13_lv_nmos w=0.5u l=0.3u
-* outweighs the PMOS stack at VCM in ss_cold
-XNDTN LOW VGN VSS VSS sg13_lv_nmos w=0.5u l=0.3u
-* as XNDTP
+XPDTA DETM VGP VDDA VDDA sg13_lv_pmos w=0.15u l=10u ; long and narrow, tens of nA when the inputs sit at VCM
+XPDTB LOW VGN DETM VDDA sg13_lv_pmos w=0.15u l=10u ; stacked, conducts only when both inputs are low
+XNDTP LOW VGP VSS VSS sg13_lv_nmos w=0.5u l=0.3u ; outweighs the PMOS stack at VCM in ss_cold
+XNDTN LOW VGN VSS VSS sg13_lv_nmos w=0.5u l=0.3u ; outweighs the PMOS stack at VCM in ss_cold
 
 * Hold gate: low in power-down or with both inputs low
-XPHGA HOLDM PD VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u
-* minimum size logic
-XPHGB HOLDB LOW HOLDM VDDA sg13_lv_pmos w=0.15u l=0.13u
-* minimum size logic
-XNHGA HOLDB PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-* minimum size logic
-XNHGB HOLDB LOW VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-* minimum size logic
-XPHGP VGP HOLDB VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
-* lifts the virtual ground; narrow to add little capacitance and leakage
-XPHGN VGN HOLDB VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
-* matched to XPHGP
+XPHGA HOLDM PD VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u ; minimum size logic
+XPHGB HOLDB LOW HOLDM VDDA sg13_lv_pmos w=0.15u l=0.13u ; minimum size logic
+XNHGA HOLDB PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ; minimum size logic
+XNHGB HOLDB LOW VSS VSS sg13_lv_nmos w=0.15u l=0.13u ; minimum size logic
+XPHGP VGP HOLDB VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ; narrow to add little capacitance and leakage
+XPHGN VGN HOLDB VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ; narrow to add little capacitance and leakage
 
 * Wire loads
 XWSP STAGEP VSS cparasitic c=20f

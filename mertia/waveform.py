@@ -38,7 +38,16 @@ def read_wrdata(path, names):
 
 
 def interval_average(time, value, start, stop):
-    """Average of a piecewise-linear waveform over [start, stop]."""
+    """Average of a piecewise-linear waveform over [start, stop].
+
+    A window edge within a millionth of the record's length of its ends is taken
+    as the end itself, since a simulator's last time point carries rounding.
+    """
+    slack = 1e-6 * (time[-1] - time[0])
+    if time[-1] < stop <= time[-1] + slack:
+        stop = time[-1]
+    if time[0] - slack <= start < time[0]:
+        start = time[0]
     if not time[0] <= start < stop <= time[-1]:
         raise MeasurementError(
             f"window {start:.6g} to {stop:.6g} s lies outside the record "

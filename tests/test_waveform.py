@@ -73,3 +73,9 @@ def test_peak_to_peak_and_crossings():
     assert crossing_time(time, value, 0.5, 0.0, rising=False) == pytest.approx(5 / 12, abs=1e-3)
     with pytest.raises(MeasurementError):
         crossing_time(time, value, 2.0, 0.0)
+
+
+def test_window_edge_rounding_at_record_end_is_accepted():
+    time = np.linspace(0, 325e-6, 3251)
+    time[-1] = 324.9999999e-6
+    assert interval_average(time, np.ones_like(time), 275e-6, 325e-6) == pytest.approx(1.0)

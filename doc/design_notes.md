@@ -13,3 +13,47 @@ Each entry is a failure met while designing MERTIA, with its cause and the fix t
 **Output pull-downs leaked 0.44 nA each at ff_hot.** A single minimum NMOS was used. Two stacked minimum devices leak 0.15 nA at ff_hot and 1 pA at tt.
 
 **Bench results vanished after each operating point.** Every ngspice analysis opens a new plot, so vectors set after an `op` were lost. The trimdac bench keeps its results in the `const` plot.
+
+**Power-down current of the demodulator was about 25 nA at ff_hot.** In power-down the OTA outputs are held at VDDA while the filter pulls DMP and DMN to VSS, so the full supply sits across the open demodulator gates (NMOS and PMOS of 1 µm/0.25 µm). A PMOS of 2 µm/0.5 µm leaks far less for its on-conductance near VCM, and the macro's power-down current at ff_hot is about 54 nA with it.
+
+**Whole-channel transients stopped with "timestep too small" at the end of a guard time.** The demodulator had first been rebuilt with each NMOS path as a stack of two 0.5 µm/0.18 µm devices, which cut its power-down leakage to 4.3 nA. From then on, transients at ss_cold stopped at the instant the demodulator closed, and ngspice named VBN as the troubled node. A 1 pF cap_cmim on VBN and VBP, a 2 fF wire load on each stack node, other demodulator sizes, Gear in place of the trapezoidal method, a larger iteration limit and a 1e15 Ω shunt at every node each moved the failure to another guard time without removing it. The runs had used reltol = 1e-4. With ngspice's default of 1e-3 every failing deck ran through, and the transimpedance at both codes agreed with the runs that had got past the failure within 0.004%. Every bench now runs at reltol = 1e-3, and the offset bench's known 5 pA case shows what that costs in resolution. The demodulator keeps single NMOS devices of 1 µm/0.25 µm beside the 2 µm/0.5 µm PMOS.
+
+**The 1 pF cap_cmim on VBN stopped transients on its own too.** The kit's cap_cmim has 55 mΩ in series with its plate, so a bias line held only by gates and that capacitor has a time constant of femtoseconds. The capacitors were removed, since the bias lines ran cleanly without them.
+
+## Core
+
+**The loop latched with OTAP at VSS and OTAN at VDDA.** Each first-stage node had been taken to drive the opposite output. Each first-stage node now drives the output on its own side, with its Miller capacitor and zero resistor from that output.
+
+**The output common mode sat 66 mV high at tt and 29 mV low at ss_cold, and stuck low at ff_hot.** The first-stage loads were split into fixed PMOS units and one unit under CMFB control, and the fixed part did not track the NMOS tail. All loads are now under CMFB control, so tail and loads both follow VBN, and the error is 3.5 to 4.3 mV.
+
+**The CMFB return ratio at CMC starts near −180° at DC.** An inner positive common-mode loop stays closed: the output common mode reaches the virtual grounds through Rf and moves the tail's current through its finite output resistance. Its gain is about 250 at tt. The closed loop is stable because the CMFB gain is larger, and loop.sp prints both the CMC break and the whole common-mode loop broken at the outputs (74 to 76°). With about 17.5 dB less CMFB gain the loop would latch. A cascode on the tail and the CMFB sinks raises that margin to about 40 dB and was tried, but it did not make the inner loop negative and was not taken in. A small input common-mode transconductor feeding the first-stage loads would make it negative. It is an open point of the core.
+
+**The OTA drew 4.5 nA per side at ff_hot in power-down.** The output sinks held off 1.32 V with a single short switch. Two stacked 2 µm/0.13 µm switches cost about 10 mV of headroom at 10 µA and cut the leakage severalfold.
+
+**Using the tail cascodes as the power-down breaks raised the OTA's power-down current from 35.5 to 62 nA at ff_hot.** Long NMOS devices leak far more at Vgs = 0 than short ones. Short switches stay in series with every long device that must be off.
+
+## Clock generator and comparator
+
+**Delay cells gave only 0.6 to 1.2 ns of non-overlap, and with buf_2 and inv_2 drivers the clock generator leaked 120 nA at ff_hot.** The phases now wait for each other through 80 kΩ of rppd and 56 fF of cap_cmim, with inv_1 drivers and nor2 gates, which gives 4.5 to 7 ns and 47 nA of VDDD leakage at ff_hot.
+
+**An inv_1 sensing the guard-time capacitor drew 14 to 46 µA while its input ramped slowly.** A weak custom threshold inverter senses the capacitor, and a snap PMOS pulls the capacitor high once it trips, which ends the crowbar current.
+
+**The ±20% spread of the one-shot's RC almost filled the 4 to 6 µs window.** The threshold inverter's trip ratio moves against the RC spread (0.495 at ss_cold, 0.563 at ff_hot), so the guard time stays within 4.4 to 5.5 µs.
+
+**The comparator's trip point moved about ±2 mV for a ±10 mV shift of the output common mode.** The tails were switched by the strobe, so the two common sources slewed from different levels during the decision. The tails now run for the whole search and the strobe only releases the reset, which left 0.8 to 1.0 mV.
+
+**The two input pairs still differed by 7 to 10% in strength.** The upper pair's drains fall close to its common source late in the integration, which lowers its gain. The upper pair was made narrower and longer (40 µm/6.4 µm against 64 µm/4 µm), which lowers its gm/I by the same amount. The residual is at most 2.2%.
+
+**The comparator's offset sigma was 0.86 mV with a 4 µm² latch NMOS.** Its offset reaches the input divided by about 5.3, not 10. A 16 µm² latch NMOS brought it to 0.708 mV. A 32 µm² device was too slow for the bench's 250 ns strobe.
+
+**The comparator drew 24 µA when idle.** The symmetric NOR latch settled at its balanced point in the operating point and stayed there. SEARCH low now clears it.
+
+**The comparator's offset sigma of 0.708 mV misses the plan's 0.5 mV budget.** A fit of each sample's offset against its devices' threshold draws left a residual of 0.05 mV, with the four input devices at unit weight, the latch NMOS at about 0.18 and the latch PMOS at 0.03 or less, and these 30 seeds happen to draw the input pairs large. Input pairs of four times the area (1024 µm², W and L both doubled) gave 0.414 mV on the comparator bench. In the channel, though, their slower regeneration let both latch outputs fall past the result latch's inverters together, so CMP glitched high and settled at random: the search at tt read code 30 as above the reference with its output 2.5 mV below. The 256 µm² pairs were kept, with 0.708 mV, and the channel takes the comparator at its 0.8 mV limit. A result latch that waits for the outputs to separate is needed before the pairs can grow.
+
+**The demodulator opened only 0.36 ns before the chopper switched at ff_hot.** The two paths differed by only two lightly loaded gates. Each phase gate now takes its enable through 40 kΩ of rppd and 56 fF of cap_cmim, which holds back the chopper edge by about 1 ns and leaves the guard time and the non-overlap as they were.
+
+## Benches
+
+**The first channel search took 14 transients of 430 µs, about 15 minutes a corner.** Each trial started from the operating point at its own code and waited eight chopping periods, as the logic will. Since the operating point already lies close to the chopped steady state, five periods settle the filter, the threshold bracket comes from the measured LSB, and the search-mode transimpedance is read from the trial records themselves.
+
+**The offset record ended a rounding error short of its last whole period.** ngspice's last time point can lie a few femtoseconds before the stop time, so the averaging window was refused. A window edge within a millionth of the record's length of its ends is now taken as that end.
