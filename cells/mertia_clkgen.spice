@@ -40,12 +40,10 @@ xc1 x1 VSS cap_cmim w=44.7u l=44.7u ; 3.0 pF; same kind as Cf so tg tracks Rf*Cf
 xrst1 x1 en1b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; empties 3 pF well within a half period
 * The threshold inverter has a weak long NMOS and a stronger PMOS: its threshold
 * moves lower at ss_cold and higher at ff_hot, which offsets part of the RC spread
-* and limits its crowbar current to about 1 uA while x1 ramps.
+* and limits its crowbar current to about 1 uA while x1 ramps. No positive feedback
+* speeds the trip: a snap switch around the inverter stalled the simulator at the trip.
 xtp1 y1 x1 VDDD VDDD sg13_lv_pmos w=0.3u l=1u ; sets the threshold near VDDD/2
 xtn1 y1 x1 VSS VSS sg13_lv_nmos w=0.15u l=6u ; weak, limits the crowbar current
-* The snap switch takes its source from the enable, so it cannot hold x1 up against
-* the reset when CLK falls.
-xfb1 x1 y1 en1 VDDD sg13_lv_pmos w=0.3u l=0.13u ; snaps x1 high once tripped, ending the crowbar
 xo1 DPH1 en1b y1 VDDD VSS sg13g2_nor2_1 ; turns the demodulator's phase 1 on tg after CLK rises
 xo1b DPH1B DPH1 VDDD VSS sg13g2_inv_1 ; drives the demodulator's PMOS gates, about 100 fF
 
@@ -55,7 +53,6 @@ xc2 x2 VSS cap_cmim w=44.7u l=44.7u ; matched to the phase 1 capacitor
 xrst2 x2 en2b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; empties 3 pF well within a half period
 xtp2 y2 x2 VDDD VDDD sg13_lv_pmos w=0.3u l=1u ; matched to the phase 1 threshold
 xtn2 y2 x2 VSS VSS sg13_lv_nmos w=0.15u l=6u ; matched to the phase 1 threshold
-xfb2 x2 y2 en2 VDDD sg13_lv_pmos w=0.3u l=0.13u ; snaps x2 high once tripped
 xo2 DPH2 en2b y2 VDDD VSS sg13g2_nor2_1 ; turns the demodulator's phase 2 on tg after CLK falls
 xo2b DPH2B DPH2 VDDD VSS sg13g2_inv_1 ; drives the demodulator's PMOS gates, about 100 fF
 

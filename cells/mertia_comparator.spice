@@ -21,22 +21,18 @@ xcrp grp VSS cap_cmim w=36.5u l=36.5u ; matched to the other three inputs
 xcrn grn VSS cap_cmim w=36.5u l=36.5u ; matched to the other three inputs
 
 * upper pair, gates near VCM + 0.2 V
-* The upper pair's drains come within about 0.15 V of its common source late in the
-* integration, which costs it some gain. A narrower, longer device runs it closer to
-* moderate inversion and lowers its gm/I by the same few percent, so both pairs keep
-* equal strength and a common-mode step between outputs and reference cancels.
-xmop sidex gop taila VSS sg13_lv_nmos w=40u l=6.4u ng=5 ; 256 um2 for sigma VT of 0.24 mV; W/L balances the lower pair
+xmop sidex gop taila VSS sg13_lv_nmos w=40u l=6.4u ng=5 ; 256 um2 keeps sigma VT near 0.25 mV
 xmrp sidey grp taila VSS sg13_lv_nmos w=40u l=6.4u ng=5 ; matched to its partner
 * lower pair, gates near VCM - 0.2 V
-* The lower pair's gates sit at 0.34 V at ss_cold. Wide long devices in weak inversion
-* need only 0.2 V there and leave about 0.15 V across the tail.
-xmon sidey gon tailb VSS sg13_lv_nmos w=64u l=4u ng=8 ; 256 um2 for sigma VT of 0.24 mV; wide for a low gate-source voltage
+* The lower pair's gates sit at 0.34 V at ss_cold. Long low-threshold devices in
+* weak inversion still leave about 0.15 V across its tail there.
+xmon sidey gon tailb VSS sg13_lv_nmos w=64u l=4u ng=8 ; 256 um2 keeps sigma VT near 0.25 mV
 xmrn sidex grn tailb VSS sg13_lv_nmos w=64u l=4u ng=8 ; matched to its partner
 
 * tails, about 1 uA each from the unit mirror
-* Each tail is two stacks of two unit devices. The longer channel of a stack makes its
-* current depend less on the voltage across it, which at ss_cold is about 0.15 V for
-* the lower tail and 0.5 V for the upper one.
+* Each tail is two stacks of two unit devices. The stack's longer channel keeps the
+* lower tail, with about 0.15 V across it at ss_cold, at the same current as the
+* upper tail with 0.5 V, so that both pairs keep the same transconductance.
 xswa taila search_on mira VSS sg13_lv_nmos w=1u l=0.13u ; a few mV drop at 1 uA; off outside the search
 xswb tailb search_on mirb VSS sg13_lv_nmos w=1u l=0.13u ; a few mV drop at 1 uA; off outside the search
 xta1 mira VBN sta1 VSS sg13_lv_nmos w=2u l=2u ; unit mirror device, upper half of a stack
@@ -49,29 +45,29 @@ xtb3 mirb VBN stb3 VSS sg13_lv_nmos w=2u l=2u ; unit mirror device, upper half o
 xtb4 stb3 VBN VSS VSS sg13_lv_nmos w=2u l=2u ; unit mirror device, lower half of a stack
 
 * latch
-xlnx outx outy sidex VSS sg13_lv_nmos w=8u l=2u ; 16 um2; its offset reaches the input divided by about 5
-xlny outy outx sidey VSS sg13_lv_nmos w=8u l=2u ; matched to its partner
-xlpx outx outy VDDA VDDA sg13_lv_pmos w=2u l=1u ; acts late; its offset reaches the input divided by about 150
+xlnx outx outy sidex VSS sg13_lv_nmos w=4u l=1u ; 4 um2; fast regeneration, its offset reaches the input divided by about 5
+xlny outy outx sidey VSS sg13_lv_nmos w=4u l=1u ; matched to its partner
+xlpx outx outy VDDA VDDA sg13_lv_pmos w=2u l=1u ; acts late in the decision, so 2 um2 is enough
 xlpy outy outx VDDA VDDA sg13_lv_pmos w=2u l=1u ; matched to its partner
 
 * reset to VDDA between strobes
-xrsx outx strobe_on VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ; small; nodes of about 100 fF reset within 10 ns
+xrsx outx strobe_on VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ; small; nodes of about 100 fF have microseconds to reset
 xrsy outy strobe_on VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ; small; matched to its partner
 xrdx sidex strobe_on VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ; small; matched to its partner
 xrdy sidey strobe_on VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ; small; matched to its partner
 
 * result latch
-* SEARCH low clears it, so it never rests in its balanced state; a latch that starts
-* balanced draws about 25 uA through both gates.
+* SEARCH low clears it, so it never rests in its balanced state, where it draws about
+* 25 uA through both gates.
 xsx setx outx VDDA VSS sg13g2_inv_1 ; high once the OUTP side wins
 xsy sety outy VDDA VSS sg13g2_inv_1 ; equal load on the other output
 xq CMP sety search_n cmpb VDDA VSS sg13g2_nor3_1 ; holds the decision between strobes, low outside the search
 xqb cmpb setx CMP VDDA VSS sg13g2_nor2_1 ; holds the decision between strobes
 
 * wire loads
-xw1 sidex VSS cparasitic c=10f ; route between the two pairs and the latch
-xw2 sidey VSS cparasitic c=10f ; route between the two pairs and the latch
-xw3 outx VSS cparasitic c=5f ; short route to the result latch
-xw4 outy VSS cparasitic c=5f ; short route to the result latch
-xw5 strobe_on VSS cparasitic c=10f ; strobe route to four reset switches
+xw1 sidex VSS cparasitic c=10f
+xw2 sidey VSS cparasitic c=10f
+xw3 outx VSS cparasitic c=5f
+xw4 outy VSS cparasitic c=5f
+xw5 strobe_on VSS cparasitic c=10f
 .ends mertia_comparator

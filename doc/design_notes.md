@@ -16,7 +16,7 @@ Each entry is a failure met while designing MERTIA, with its cause and the fix t
 
 **Power-down current of the demodulator was about 25 nA at ff_hot.** In power-down the OTA outputs are held at VDDA while the filter pulls DMP and DMN to VSS, so the full supply sits across the open demodulator gates (NMOS and PMOS of 1 µm/0.25 µm). A PMOS of 2 µm/0.5 µm leaks far less for its on-conductance near VCM, and the macro's power-down current at ff_hot is about 54 nA with it.
 
-**Whole-channel transients stopped with "timestep too small" at the end of a guard time.** The demodulator had first been rebuilt with each NMOS path as a stack of two 0.5 µm/0.18 µm devices, which cut its power-down leakage to 4.3 nA. From then on, transients at ss_cold stopped at the instant the demodulator closed, and ngspice named VBN as the troubled node. A 1 pF cap_cmim on VBN and VBP, a 2 fF wire load on each stack node, other demodulator sizes, Gear in place of the trapezoidal method, a larger iteration limit and a 1e15 Ω shunt at every node each moved the failure to another guard time without removing it. The runs had used reltol = 1e-4. With ngspice's default of 1e-3 every failing deck ran through, and the transimpedance at both codes agreed with the runs that had got past the failure within 0.004%. Every bench now runs at reltol = 1e-3, and the offset bench's known 5 pA case shows what that costs in resolution. The demodulator keeps single NMOS devices of 1 µm/0.25 µm beside the 2 µm/0.5 µm PMOS.
+**Whole-channel transients stopped with "timestep too small" at the end of a guard time.** The failures came at ss_cold first and later at every corner, always a few tens of ns before the demodulator closed, and ngspice named VBN as the troubled node. A 1 pF cap_cmim on VBN and VBP, a 2 fF wire load on internal nodes, other demodulator sizes, Gear in place of the trapezoidal method, a larger iteration limit, a 1e15 Ω shunt at every node and a looser reltol each moved the failure to another guard time without removing it. A looser reltol of 1e-3 also made the comparator's decisions in the channel inconsistent by about 1 mV. A deck that failed every time showed the cause: the guard-time one-shot had a PMOS "snap" switch that pulled its 3 pF timing capacitor high once the threshold inverter tripped. That positive-feedback loop around a cap_cmim, whose model has 55 mΩ in series with its plate, is faster than the simulator's smallest step. Without the snap switch every bench runs at reltol = 1e-4 with the trapezoidal method, and the threshold inverter's crowbar current of about 1 µA now lasts a few µs after each trip, about 0.2 µW in all. The demodulator had been stacked to cut its power-down leakage, and the stack was given up while the failure was being chased. It uses single 1 µm/0.25 µm NMOS devices beside 2 µm/0.5 µm PMOS devices, and the macro's power-down current at ff_hot is about 69 nA. Stacking it again is open.
 
 **The 1 pF cap_cmim on VBN stopped transients on its own too.** The kit's cap_cmim has 55 mΩ in series with its plate, so a bias line held only by gates and that capacitor has a time constant of femtoseconds. The capacitors were removed, since the bias lines ran cleanly without them.
 
@@ -44,11 +44,7 @@ Each entry is a failure met while designing MERTIA, with its cause and the fix t
 
 **The two input pairs still differed by 7 to 10% in strength.** The upper pair's drains fall close to its common source late in the integration, which lowers its gain. The upper pair was made narrower and longer (40 µm/6.4 µm against 64 µm/4 µm), which lowers its gm/I by the same amount. The residual is at most 2.2%.
 
-**The comparator's offset sigma was 0.86 mV with a 4 µm² latch NMOS.** Its offset reaches the input divided by about 5.3, not 10. A 16 µm² latch NMOS brought it to 0.708 mV. A 32 µm² device was too slow for the bench's 250 ns strobe.
-
-**The comparator drew 24 µA when idle.** The symmetric NOR latch settled at its balanced point in the operating point and stayed there. SEARCH low now clears it.
-
-**The comparator's offset sigma of 0.708 mV misses the plan's 0.5 mV budget.** A fit of each sample's offset against its devices' threshold draws left a residual of 0.05 mV, with the four input devices at unit weight, the latch NMOS at about 0.18 and the latch PMOS at 0.03 or less, and these 30 seeds happen to draw the input pairs large. Input pairs of four times the area (1024 µm², W and L both doubled) gave 0.414 mV on the comparator bench. In the channel, though, their slower regeneration let both latch outputs fall past the result latch's inverters together, so CMP glitched high and settled at random: the search at tt read code 30 as above the reference with its output 2.5 mV below. The 256 µm² pairs were kept, with 0.708 mV, and the channel takes the comparator at its 0.8 mV limit. A result latch that waits for the outputs to separate is needed before the pairs can grow.
+**Slower comparators failed in the channel though they passed the comparator bench.** The first comparator had a 4 µm²/1 µm latch NMOS, with its tails on for the whole search and a NOR latch holding the result, and its offset sigma was about 0.86 mV on the comparator bench. A fit of each sample's offset against its devices' threshold draws showed the latch NMOS entering divided by only about 5. A 16 µm² latch NMOS (8 µm/2 µm) and a NOR3 result latch that SEARCH low clears brought the sigma to 0.708 mV, and input pairs of four times the area then to 0.414 mV. Both passed the comparator bench, where each decision starts from the operating point with a 1 µA unit current. In the channel, where the unit current is the bias cell's (0.66 µA at ss_cold) and the filter floats during the guard time, both read outputs 1.5 to 11 mV from the reference on the wrong side, and the transient stopped at the strobe at tt. These runs were made at reltol = 1e-3, which itself blurs decisions by about 1 mV, and the stall at the strobe suggests that the slower regeneration lets both latch outputs fall past the result latch's inverters together. The first comparator, which had read the channel consistently, was restored, and its offset is taken from the 30-sample run. The slower comparators were not run again in the channel at reltol = 1e-4. A result latch that waits for the latch outputs to separate is needed before the latch or the input pairs can grow.
 
 **The demodulator opened only 0.36 ns before the chopper switched at ff_hot.** The two paths differed by only two lightly loaded gates. Each phase gate now takes its enable through 40 kΩ of rppd and 56 fF of cap_cmim, which holds back the chopper edge by about 1 ns and leaves the guard time and the non-overlap as they were.
 
