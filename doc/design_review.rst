@@ -35,7 +35,7 @@ Findings
      - blocks wake_up, function
      - Guard-time demodulation (F1). The wake bench reads the instantaneous filtered output.
      - wake and channel at every corner
-     - wake_up 307, 374 and 245 µs at tt, ss_cold and ff_hot. function 0.007% FS at tt and 0.18% at ff_hot, not measured at ss_cold (pending).
+     - wake_up 307 and 245 µs at tt and ff_hot. The run at ss_cold stops in ngspice (pending). function 0.007% FS at tt and 0.18% at ff_hot, not measured at ss_cold (pending).
    * - F3
      - The span was centred on 500 kΩ and the settling loss grows with the code, so code 63
        misses 1.02 MΩ at ff_hot while code 0 wastes span at ss_cold.
@@ -43,7 +43,7 @@ Findings
      - With the guard time the loss is small. R0 is 429 kΩ and RLSB 2.2 kΩ per side, chosen
        to balance the two span margins over the switch resistance.
      - span at every corner, with the loop running at the code in question
-     - Code 0 gives 0.868, 0.955 and 0.789 MΩ and code 63 gives 1.146, 1.258 and 1.042 MΩ at tt, ss_cold and ff_hot. Met.
+     - Code 0 gives 0.868, 0.948 and 0.789 MΩ and code 63 gives 1.146, 1.258 and 1.042 MΩ at tt, ss_cold and ff_hot. Met.
    * - F4
      - Trim switches at the virtual-ground end add 4 to 15 pF per side and cut the
        differential phase margin to 51 to 57°.
@@ -67,7 +67,7 @@ Findings
      - Pairs grouped as (OUTP, REFP) and (OUTN, REFN), each with its own tail, balanced at
        the trip point.
      - comparator_offset (30 samples)
-     - comparator_offset sigma 0.87 mV over 30 samples against 0.8 mV. Missed and pending.
+     - comparator_offset sigma 0.862 mV over 30 samples against 0.8 mV. Missed and pending.
    * - F7
      - With the outputs pulled to VSS through the OTA in power-down, the NMOS input pair is
        off at release and nothing raises the input common mode.
@@ -76,7 +76,7 @@ Findings
        OTA outputs and virtual grounds at VDDA.
      - wake at every corner from the power-down state; startup releases the OTA from either
        rail
-     - The wake bench starts from the power-down state and meets its row at every corner. The OTA released from either rail and after a supply ramp settles within 3.5 to 4.3 mV of VCM. Met.
+     - The wake bench starts from the power-down state and meets its row at tt and ff_hot; its run at ss_cold stops in ngspice. The OTA released from either rail and after a supply ramp settles within 3.5 to 4.3 mV of VCM. Met.
    * - F8
      - With 250 Ω switches the 31 to 32 step is 1.5 LSB and even-to-odd steps 0.9 LSB.
      - margin on tz_error
@@ -90,7 +90,7 @@ Findings
      - Offset averaged over whole periods from the operating point and extrapolated, trim
        trials started at their own operating point, faults aimed at short benches.
      - CI wall time, recorded in the README
-     - @WALL@
+     - The whole CI run took 16 minutes of wall time on 8 cores.
    * - F10
      - The folding weight (2/nπ)² is per sideband; applied once per harmonic it halves the
        folded power.
@@ -149,7 +149,7 @@ Findings
        value from successive whole-period averages. A second bench injects 5 pA at the input
        and 40 pA into one filter output.
      - offset; offset_resolution and offset_output rows
-     - The known 5 pA reads within 0.05 pA at tt and 0.41 pA at ff_hot, and 40 pA at one filter output reads 49.9 and 44.5 pA, which is 40 pA raised by the demodulator duty. Not measured at ss_cold, where the run stops in ngspice (pending).
+     - The known 5 pA reads within 0.05, 0.55 and 0.41 pA at tt, ss_cold and ff_hot, and 40 pA at one filter output reads 49.9, 56.5 and 44.5 pA, which is 40 pA raised by the demodulator duty. Met at every corner.
    * - R5
      - The OTA offset cancels only for equal conduction times of the two phases, and a 51%
        host clock leaves about 75 pA.
@@ -157,4 +157,4 @@ Findings
      - The CLK duty cycle is specified as 50 ± 0.1% in the port table, and the offset bench
        runs at the 50.1% limit.
      - offset (30 samples)
-     - |mean| + 3σ of 12.8 pA over the 27 of 30 samples that ran at the 50.1% duty limit, against 50 pA. Three samples stop in ngspice, so the row is pending.
+     - The absolute mean plus 3σ is 12.8 pA over the 27 of 30 samples that ran at the 50.1% duty limit, against 50 pA. Three samples stop in ngspice, so the row is pending.

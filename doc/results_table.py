@@ -49,6 +49,23 @@ def closeness(row, value):
     return max(distances)
 
 
+def printed_figure(run_folder, figure):
+    """A figure printed as `name = number` in a run folder's logs, or None."""
+    name = figure.split(".", 1)[1]
+    for log in ("post.log", "run.log", "command.log"):
+        path = run_folder / log
+        if not path.exists():
+            continue
+        for line in path.read_text().splitlines():
+            parts = line.split("=")
+            if len(parts) == 2 and parts[0].strip() == name:
+                try:
+                    return float(parts[1])
+                except ValueError:
+                    continue
+    return None
+
+
 def main(configuration, values_file):
     rows = {row["name"]: row for row in rows_of(configuration)}
     figures = {}
@@ -68,12 +85,18 @@ def main(configuration, values_file):
     for row in rows_of(configuration):
         cells = []
         states = []
-        corners = row.get("corners", CORNERS)
+        corners = ["tt"] if row.get("samples") else row.get("corners", CORNERS)
         for corner in CORNERS:
             if corner not in corners:
                 cells.append("")
                 continue
             found = figures.get((row["name"], corner))
+            if found is None and not row.get("samples"):
+                bench = row["figure"].split(".")[0]
+                run_folder = pathlib.Path(values_file).parent / bench / corner
+                value = printed_figure(run_folder, row["figure"])
+                if value is not None:
+                    found = (value, "schematic")
             if found is None:
                 cells.append("not run")
                 states.append("pending")

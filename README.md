@@ -21,7 +21,54 @@ Every block is a hand-written SPICE subcircuit on the kit's sg13_lv MOS, rppd, c
 
 ## Results
 
-@RESULTS@
+The table holds every row of `signoff/mertia.toml`: the specification's locked rows first, then the project's own rows from the design review. Each figure comes from the schematic with estimated wire loads, from the CI run of `signoff run signoff/mertia.toml` on the commit that last changed this table (16 minutes of wall time on 8 cores), and is printed by `python3 doc/results_table.py signoff/mertia.toml build/signoff/mertia/spec/values.csv`. Mismatch rows give their statistic over 30 fixed seeds at tt. A figure shown as "not run" did not come out of that run, and the reason stands in `signoff/pending`.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| tz_error | -1 to 1 % | 0.8209 | not run | 0.8627 | pending |
+| offset (3sigma of 30) | -50 to 50 pA | not run |  |  | pending |
+| noise | ≤ 450 fA/rtHz | 245.5 | 218.9 | 281.5 | met |
+| pm_differential | ≥ 55 deg | 108 | 128.9 | 105.8 | met |
+| pm_common_mode | ≥ 55 deg | 70.98 | 70.83 | 70.75 | met |
+| active_power | ≤ 120 uW | 44.65 |  |  | met |
+| powerdown_current | ≤ 100 nA | 1.786 | 0.3148 | 68.86 | met |
+| wake_up | ≤ 1000 us | 307.1 | not run | 245.1 | pending |
+| inl | ≤ 0.05 %FS | not run | not run | not run | stretch, not run |
+| trim_lsb | ≤ 1 % | 0.4409 | 0.4835 | 0.4025 | met |
+| trim_monotonic | ≥ 0 % | 0.4399 | 0.4799 | 0.3992 | met |
+| trim_span_low | ≤ 0.98 MOhm | 0.8685 | 0.9476 | 0.7893 | met |
+| trim_span_high | ≥ 1.02 MOhm | 1.146 | 1.258 | 1.042 | met |
+| filter_bandwidth | ≥ 1 kHz | 3.134 | 2.617 | 3.812 | met |
+| comparator_offset (sigma of 30) | ≤ 0.8 mV | 0.8622 |  |  | missed |
+| function_typical | ≤ 1 %FS | 0.0068 |  |  | met |
+| function | ≤ 1 %FS | 0.0068 | not run | 0.1812 | pending |
+| bias_startup | ≤ 100 us | 0.2694 | 0.3009 | 0.229 | met |
+| bias_supply_ramp | 0.95 to 1.05 | 1 | 1 | 1 | met |
+| model_agreement | -1 to 1 % | not run | not run | not run | pending |
+| logic_bench | ≤ 0 | not run |  |  | pending |
+| logic_reset | ≤ 0 | not run |  |  | pending |
+| logic_setup_slack | ≥ 0 ns | not run |  |  | pending |
+| logic_hold_slack | ≥ 0 ns | not run |  |  | pending |
+| logic_routing | ≤ 0 | not run |  |  | pending |
+| ota_restart_ramp | ≤ 20 mV | 3.788 | 3.491 | 4.271 | met |
+| ota_restart_low | ≤ 20 mV | 3.788 | 3.491 | 4.271 | met |
+| ota_restart_high | ≤ 20 mV | 3.788 | 3.491 | 4.271 | met |
+| offset_resolution | ≤ 1 pA | 0.047 | 0.547 | 0.413 | met |
+| offset_output | ≥ 40 pA | 49.88 | 56.48 | 44.51 | met |
+| comparator_common_mode | ≤ 0.25 mV | 0.032 | 0.232 | 0.205 | met |
+| guard_time_rise | 4 to 6 us | 4.945 | 5.464 | 4.564 | met |
+| guard_time_fall | 4 to 6 us | 4.946 | 5.465 | 4.564 | met |
+| chopper_nonoverlap | ≥ 1 ns | 5.36 | 7.14 | 4.45 | met |
+| demodulator_first_rise | ≥ 1 ns | 1.68 | 2.42 | 1.27 | met |
+| demodulator_first_fall | ≥ 1 ns | 2.89 | 4.49 | 1.98 | met |
+
+![Filtered output for full-scale steps at tt](doc/channel_steps.png)
+
+The plot shows the filtered output of the channel bench's full-scale step run at tt, after the trim search found code 30. The flat segments are the guard times, in which the filter holds. It is drawn by `benches/plot_channel.py` from that run's `steps.txt`, and `make demo` draws the same plot into `build/`.
+
+The drawn core has its own configuration, `signoff/core.toml`, whose one binding row (the extracted core's differential phase margin) waits for the core's layout and its coreloop bench.
+
+Three things are not yet signed off. At ss_cold the channel's full-scale step run and the offset bench's run stop in ngspice with "timestep too small" at a chopping edge, the wake run stops in the same way at ss_cold, and so do three of the 30 offset samples at tt. The 27 offset samples that ran give |mean| + 3σ of 12.8 pA. The comparator's offset sigma of 0.862 mV misses its 0.8 mV row. The model, the trim logic, the core's layout and the planted faults are not built yet. `signoff/pending` lists each of them.
 
 ## Getting started
 
@@ -35,7 +82,7 @@ Run the tests that CI runs (the measurement code's unit tests, then `signoff run
 
     make check
 
-`make sim BENCH=loop CORNER=ss_cold` runs one bench at one corner while you work.
+`make sim BENCH=loop CORNER=ss_cold` runs one bench at one corner while you work. Every simulation runs with Gear integration at reltol = 1e-4 and one ngspice thread.
 
 ## Ports
 
