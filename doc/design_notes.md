@@ -18,6 +18,8 @@ Each entry is a failure met while designing MERTIA, with its cause and the fix t
 
 **Whole-channel transients stopped with "timestep too small" at the end of a guard time.** The failures came at ss_cold first and later at every corner, always a few tens of ns before the demodulator closed, and ngspice named VBN as the troubled node. A 1 pF cap_cmim on VBN and VBP, a 2 fF wire load on internal nodes, other demodulator sizes, Gear in place of the trapezoidal method, a larger iteration limit, a 1e15 Ω shunt at every node and a looser reltol each moved the failure to another guard time without removing it. A looser reltol of 1e-3 also made the comparator's decisions in the channel inconsistent by about 1 mV. A deck that failed every time showed the cause: the guard-time one-shot had a PMOS "snap" switch that pulled its 3 pF timing capacitor high once the threshold inverter tripped. That positive-feedback loop around a cap_cmim, whose model has 55 mΩ in series with its plate, is faster than the simulator's smallest step. Without the snap switch every bench runs at reltol = 1e-4 with the trapezoidal method, and the threshold inverter's crowbar current of about 1 µA now lasts a few µs after each trip, about 0.2 µW in all. The demodulator had been stacked to cut its power-down leakage, and the stack was given up while the failure was being chased. It uses single 1 µm/0.25 µm NMOS devices beside 2 µm/0.5 µm PMOS devices, and the macro's power-down current at ff_hot is about 69 nA. Stacking it again is open.
 
+**Some whole-channel runs still stop at a chopping edge.** In the CI run the channel's step run and the wake run at ss_cold and three of the 30 offset samples at tt stop with "timestep too small", again naming VBN, and which runs stop changes with any edit of the netlist. The wake run at ss_cold runs through once the comparator's tail stacks, whose internal nodes (mira, sta1, taila and their twins) hang on VBN-driven devices with no capacitance of their own, get 2 fF wire loads. That was tried on a copy of the failing deck only and is not in the cell yet, so these runs stay pending.
+
 **The 1 pF cap_cmim on VBN stopped transients on its own too.** The kit's cap_cmim has 55 mΩ in series with its plate, so a bias line held only by gates and that capacitor has a time constant of femtoseconds. The capacitors were removed, since the bias lines ran cleanly without them.
 
 ## Core
