@@ -68,7 +68,7 @@ The plot shows the filtered output of the channel bench's full-scale step run at
 
 The drawn core has its own configuration, `signoff/core.toml`, whose one binding row (the extracted core's differential phase margin) waits for the core's layout and its coreloop bench.
 
-Three things are not yet signed off. At ss_cold the channel's full-scale step run and the offset bench's run stop in ngspice with "timestep too small" at a chopping edge, the wake run stops in the same way at ss_cold, and so do three of the 30 offset samples at tt. The 27 offset samples that ran give |mean| + 3σ of 12.8 pA. The comparator's offset sigma of 0.862 mV misses its 0.8 mV row. The model, the trim logic, the core's layout and the planted faults are not built yet. `signoff/pending` lists each of them.
+Three things are not yet signed off. At ss_cold the channel's full-scale step run and the wake run stop in ngspice with "timestep too small" at a chopping edge, and so do three of the 30 offset samples at tt, whose other 27 give |mean| + 3σ of 12.8 pA. The comparator's offset sigma of 0.862 mV misses its 0.8 mV row. The model, the trim logic, the core's layout and the planted faults are not built yet. `signoff/pending` lists each of them.
 
 ## Getting started
 
