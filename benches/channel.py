@@ -9,13 +9,12 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from mertia import spice  # noqa: E402
+from mertia.clock import FIRST_RISE, PERIOD  # noqa: E402
 from mertia.search import successive_approximation, trimmed_error_bounds  # noqa: E402
 from mertia.steps import step_errors, worst  # noqa: E402
 from mertia.waveform import (MeasurementError, interval_average, peak_to_peak,  # noqa: E402
                              period_averages, read_wrdata, settled_value)
 
-PERIOD = 50e-6
-FIRST_RISE = 25e-6
 TARGET = 1.00e6
 REFERENCE_CURRENT = 0.40e-6
 REFERENCE_VOLTAGE = 0.400

@@ -8,11 +8,10 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
+from mertia.clock import CHOP_FREQUENCY, PERIOD  # noqa: E402
 from mertia.noise import chopped_input_noise  # noqa: E402
 from mertia.waveform import MeasurementError, read_wrdata  # noqa: E402
 
-CHOP_FREQUENCY = 20e3
-PERIOD = 1 / CHOP_FREQUENCY
 BAND = (100.0, 1000.0)
 
 

@@ -7,10 +7,9 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
+from mertia.clock import FIRST_RISE, PERIOD  # noqa: E402
 from mertia.waveform import MeasurementError, period_averages, read_wrdata, settled_value  # noqa: E402
 
-PERIOD = 50e-6
-FIRST_RISE = 25e-6
 PERIODS = 6
 TRANSIMPEDANCE = 1.00e6
 

@@ -7,10 +7,10 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
+from mertia.clock import PERIOD  # noqa: E402
 from mertia.steps import settling_time  # noqa: E402
 from mertia.waveform import MeasurementError, period_averages, read_wrdata, settled_value  # noqa: E402
 
-PERIOD = 50e-6
 RELEASE = 50e-6
 TOLERANCE = 0.01
 
