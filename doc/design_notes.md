@@ -55,3 +55,11 @@ Each entry is a failure met while designing MERTIA, with its cause and the fix t
 **The first channel search took 14 transients of 430 µs, about 15 minutes a corner.** Each trial started from the operating point at its own code and waited eight chopping periods, as the logic will. Since the operating point already lies close to the chopped steady state, five periods settle the filter, the threshold bracket comes from the measured LSB, and the search-mode transimpedance is read from the trial records themselves.
 
 **The offset record ended a rounding error short of its last whole period.** ngspice's last time point can lie a few femtoseconds before the stop time, so the averaging window was refused. A window edge within a millionth of the record's length of its ends is now taken as that end.
+
+**The restored comparator drew 24 µA in power-down at tt and 75 µA at ff_hot.** Its NOR result latch can settle at its balanced point in the operating point and stay there, and nothing cleared it outside the search. SEARCH low now clears it through a NOR3, and the power-down current is back at 1.8 nA at tt and 68.9 nA at ff_hot.
+
+**The noise deck aborted with "no data saved for Noise analysis".** A `save` line meant for the guard-time transient also limited what `.noise` kept. The deck saves everything.
+
+**The span deck's measures found no vector `v(outp,outn)`.** ngspice's `meas` does not take a differential probe, so the deck forms the difference with `let` first.
+
+**signoff refused the clock generator bench.** A deck must take its supply from `{vdd}`, and the bench used `{vddd}` alone. VDDD equals VDDA at every corner, so the bench now feeds the clock generator from `{vdd}`.
