@@ -23,10 +23,17 @@ csen inp inn 5p
 rsen inp inn 1g
 xbias vdda 0 pd vbn vbp vcmref mertia_bias
 xchop inp inn vgp vgn ph1 ph1b ph2 ph2b vdda 0 mertia_chopper
-xamp vgp vgn oap oan cmca vbn vbp pd vdda 0 mertia_ota_amp
+xamp vgp vgn oap oan cmca vcmref vbn vbp pd vdda 0 mertia_ota_amp
 xcmfb otap otan vcmref cmcf vbn vbp pd vdda 0 mertia_ota_cmfb
 xfb vgp vgn otap otan dmp dmn trim trim trim trim trim trim search dph1 dph1b dph2 dph2b vddd 0 mertia_fbnet
 xfilt dmp dmn outp outn pd 0 mertia_filter
+* wire loads of the core's parents
+xwgp vgp 0 cparasitic c=50f
+xwgn vgn 0 cparasitic c=50f
+xwop otap 0 cparasitic c=50f
+xwon otan 0 cparasitic c=50f
+xwcmc cmcf 0 cparasitic c=30f
+xwvcm vcmref 0 cparasitic c=20f
 cop outp 0 1p
 con outn 0 1p
 * output probe: antisymmetric injection for the differential loop, symmetric for the whole
@@ -116,9 +123,9 @@ meas ac pm_dm_code0_deg find pdm0 when mdm0=1 fall=1
 meas ac pm_dm_code63_deg find pdm3 when mdm3=1 fall=1
 meas ac pm_cm_code0_deg find pcm0 when mcm0=1 fall=1
 meas ac pm_cm_code63_deg find pcm3 when mcm3=1 fall=1
-* The CMC break leaves closed an inner positive loop (output common mode through Rf to the
-* inputs, the tail's output resistance and both stages), so the CMC return ratio starts near
-* -180 degrees; the whole common-mode loop, broken at the outputs, is printed beside it.
+* The CMC break leaves closed the inner loop (output common mode through Rf to the inputs, then
+* the input common-mode transconductor and the tail's output resistance into both stages), which
+* is negative; the whole common-mode loop, broken at the outputs, is printed beside it.
 meas ac fu_co0 when mco0=1 fall=1
 meas ac pm_cm_outputs_deg find pco0 when mco0=1 fall=1
 let gco = db(mco0)
@@ -134,6 +141,10 @@ let gin = db(mag(tin0))
 let pindc = cph(tin0)*180/pi
 meas ac t_inner_dc_db find gin at=10
 meas ac t_inner_dc_deg find pindc at=10
+* A negative inner loop (positive real part) reads as a large margin
+let rin = real(tin0)
+meas ac t_inner_re find rin at=10
+let inner_margin_db = t_cm_outputs_dc_db - 20*log10(max(-t_inner_re, 1e-6))
 
 let pm_dm_deg = min(pm_dm_code0_deg, pm_dm_code63_deg)
 let pm_cm_deg = min(min(pm_cm_code0_deg, pm_cm_code63_deg), pm_cm_outputs_deg)
@@ -142,7 +153,7 @@ let ugf_dm_code63_mhz = fu_dm3/1e6
 let ugf_cm_code0_mhz = fu_cm0/1e6
 let ugf_cm_code63_mhz = fu_cm3/1e6
 let ugf_cm_outputs_mhz = fu_co0/1e6
-print pm_dm_deg pm_cm_deg
+print pm_dm_deg pm_cm_deg inner_margin_db
 print ugf_dm_code0_mhz ugf_dm_code63_mhz ugf_cm_code0_mhz ugf_cm_code63_mhz ugf_cm_outputs_mhz
 .endc
 .end

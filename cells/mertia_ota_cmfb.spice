@@ -17,15 +17,11 @@ XNSWS SRCS PDB KS VSS sg13_lv_nmos w=0.5u l=0.13u ; breaks the sink in power-dow
 XNSWR SRCR PDB KR VSS sg13_lv_nmos w=0.5u l=0.13u ; breaks the sink in power-down; 2 uA drops about 5 mV
 
 * Loads
-XPDC CMC CMC VDDA VDDA sg13_lv_pmos w=4u l=2u m=2 ; two units, mirrors 2:3 into the first-stage loads
+XPDC CMC CMC VDDA VDDA sg13_lv_pmos w=4u l=2u m=2 ; two units, mirrors 1:1 into the first-stage loads
 XPDR REFD REFD VDDA VDDA sg13_lv_pmos w=4u l=2u m=2 ; two units, balances the control diode
 
 * Power-down
 XPINV PDB PD VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u ; longer than minimum for lower leakage
 XNINV PDB PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ; minimum size
 XPHC CMC PDB VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ; turns the control loads off, carries no current
-
-* Wire loads
-XWCMC CMC VSS cparasitic c=30f
-XWSEN SENSE VSS cparasitic c=20f
 .ends mertia_ota_cmfb
