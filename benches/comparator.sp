@@ -28,7 +28,10 @@ vstrobe strobesrc 0 pulse(0 {vdd} 0.05u 5n 5n 0.6u 10u)
 rstrobe strobesrc strobe 1k
 ccmp cmp 0 1p
 
-xcmp outp outn refp refn strobe search cmp vbn vdda 0 mertia_comparator
+* start each decision from a cleared result latch, as at the start of a search
+.nodeset v(cmp)=0
+
+xcmp outp outn refp refn strobe search pd cmp vbn vdda 0 mertia_comparator
 
 .control
 set num_threads=1
@@ -47,13 +50,13 @@ let cm_offsets[1] = 0.01
 let cm_offsets[2] = -0.01
 let trip_points = vector(3)
 let half_span = vector(3)
-let half_span[0] = 0.008
-let half_span[1] = 0.002
-let half_span[2] = 0.002
+let half_span[0] = 0.004
+let half_span[1] = 0.001
+let half_span[2] = 0.001
 let step_counts = vector(3)
-let step_counts[0] = 9
-let step_counts[1] = 7
-let step_counts[2] = 7
+let step_counts[0] = 8
+let step_counts[1] = 6
+let step_counts[2] = 6
 let case_index = 0
 while case_index < 3
   let centre = 0
@@ -71,8 +74,11 @@ while case_index < 3
     let dmn_level = half_supply + cm_offsets[case_index] - (0.4 + middle)/2
     alter vdmp dc = $&dmp_level
     alter vdmn dc = $&dmn_level
-    tran 5n 0.8u
-    meas tran cmp_end find v(cmp) at=0.79u
+
+    * Hold the step to 2.5 ns and read CMP after STROBE has fallen. With 5 ns steps one
+    * mismatch sample stopped with "timestep too small" at VBN as the result latch switched.
+    tran 2.5n 0.72u
+    meas tran cmp_end find v(cmp) at=0.715u
     let pin_difference = v(outp) - v(outn)
     meas tran pins find pin_difference at=0.04u
     set decision = "$&cmp_end"

@@ -16,7 +16,7 @@ xfb VGP VGN OTAP OTAN DMP DMN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH
 
 * output filter and trim comparator
 xfilt DMP DMN OUTP OUTN PD VSS mertia_filter
-xcmp OUTP OUTN REFP REFN STROBE SEARCH CMP VBN VDDA VSS mertia_comparator
+xcmp OUTP OUTN REFP REFN STROBE SEARCH PD CMP VBN VDDA VSS mertia_comparator
 
 * block-to-block wiring
 xwvgp VGP VSS cparasitic c=20f
