@@ -23,9 +23,11 @@ SEARCH_PERIODS = 5
 THRESHOLD_BISECTIONS = 3
 STEP_HOLD = 600e-6
 
-# The comparator's 3 sigma offset enters the trimmed error at the comparator row's limit of
-# 0.8 mV sigma, because one channel run holds no mismatch.
-COMPARATOR_SIGMA_LIMIT = 0.8e-3
+# One channel run holds no mismatch, so the comparator's 3 sigma offset and the amplifier
+# offset's 3 sigma ripple at the strobe enter the trimmed error at their budgets, which the
+# rows comparator_offset_budget and strobe_ripple hold over 30 samples.
+COMPARATOR_SIGMA_BUDGET = 0.5e-3
+STROBE_RIPPLE_BUDGET = 0.15e-2
 
 TOP_INCLUDES = ["mertia_ota.spice", "mertia_core.spice", "mertia.spice"]
 
@@ -181,7 +183,8 @@ def main():
     threshold_tz = search_tz * threshold_current / REFERENCE_CURRENT
     segment = normal_tz - search_tz
     bounds = [100 * bound for bound in trimmed_error_bounds(
-        threshold_tz, segment, lsb, TARGET, 3 * COMPARATOR_SIGMA_LIMIT / REFERENCE_VOLTAGE)]
+        threshold_tz, segment, lsb, TARGET,
+        3 * COMPARATOR_SIGMA_BUDGET / REFERENCE_VOLTAGE + STROBE_RIPPLE_BUDGET)]
 
     # full-scale steps
     print("channel: full-scale steps", flush=True)

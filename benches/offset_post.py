@@ -8,10 +8,13 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from mertia.clock import FIRST_RISE, PERIOD  # noqa: E402
-from mertia.waveform import MeasurementError, period_averages, read_wrdata, settled_value  # noqa: E402
+from mertia.waveform import (MeasurementError, edge_deviation, period_averages,  # noqa: E402
+                             read_wrdata, settled_value)
 
 PERIODS = 6
+RIPPLE_PERIODS = 3
 TRANSIMPEDANCE = 1.00e6
+REFERENCE_VOLTAGE = 0.400
 
 
 def input_current(path):
@@ -21,11 +24,24 @@ def input_current(path):
     return settled_value(averages) / TRANSIMPEDANCE * 1e12
 
 
+def strobe_ripple(path):
+    """Output at the rising CLK edges beyond the period average, in % of the search reference.
+
+    The trim strobe falls at a rising edge, so this is the part of the demodulated
+    amplifier offset that the search sees and a whole-period reading does not.
+    """
+    record = read_wrdata(path, ["output"])
+    start = FIRST_RISE + (PERIODS - RIPPLE_PERIODS) * PERIOD
+    deviation = edge_deviation(record["time"], record["output"], PERIOD, start, RIPPLE_PERIODS)
+    return 100 * deviation / REFERENCE_VOLTAGE
+
+
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     records = {name: folder / f"offset_{name}.txt" for name in ("base", "known", "output")}
     if (folder / "offset.txt").exists():
         print(f"ios_pa = {input_current(folder / 'offset.txt'):.3f}")
+        print(f"strobe_ripple_pct = {strobe_ripple(folder / 'offset.txt'):.4f}")
     elif all(path.exists() for path in records.values()):
         base = input_current(records["base"])
         known = input_current(records["known"]) - base

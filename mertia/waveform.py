@@ -114,3 +114,17 @@ def crossing_time(time, value, level, after, rising=True):
     index = hits[0]
     fraction = -v[index] / (v[index + 1] - v[index])
     return float(t[index] + fraction * (t[index + 1] - t[index]))
+
+
+def edge_deviation(time, value, period, start, count):
+    """Mean of the value at the end of each period less that period's average.
+
+    This is what a strobe at the period's closing edge sees beyond the whole-period
+    reading, such as the demodulated amplifier offset's ripple on the filter.
+    """
+    averages = period_averages(time, value, period, start, count)
+    edges = start + period * np.arange(1, count + 1)
+    if edges[-1] > time[-1] + 1e-6 * (time[-1] - time[0]):
+        raise MeasurementError("the last edge lies outside the record")
+    at_edges = np.interp(edges, time, value)
+    return float(np.mean(at_edges - averages))

@@ -79,3 +79,36 @@ def test_window_edge_rounding_at_record_end_is_accepted():
     time = np.linspace(0, 325e-6, 3251)
     time[-1] = 324.9999999e-6
     assert interval_average(time, np.ones_like(time), 275e-6, 325e-6) == pytest.approx(1.0)
+
+
+def ramp_ripple(peak, period=50e-6, periods=6):
+    """Triangle about 0.1 V that peaks at every period edge and has zero mean."""
+    time = np.linspace(0, periods * period, 60001)
+    phase = (time / period) % 1.0
+    return time, 0.1 + peak * (2 * np.abs(2 * phase - 1) - 1)
+
+
+def test_edge_deviation_reads_the_peak_of_a_triangle():
+    from mertia.waveform import edge_deviation
+    time, value = ramp_ripple(1e-3)
+    deviation = edge_deviation(time, value, 50e-6, 100e-6, 3)
+    assert deviation == pytest.approx(1e-3, rel=0.02)
+
+
+def test_edge_deviation_keeps_the_sign():
+    from mertia.waveform import edge_deviation
+    time, value = ramp_ripple(-0.5e-3)
+    assert edge_deviation(time, value, 50e-6, 100e-6, 3) == pytest.approx(-0.5e-3, rel=0.02)
+
+
+def test_edge_deviation_of_a_flat_record_is_zero():
+    from mertia.waveform import edge_deviation
+    time = np.linspace(0, 300e-6, 3001)
+    assert edge_deviation(time, np.full(time.size, 0.2), 50e-6, 50e-6, 4) == pytest.approx(0, abs=1e-12)
+
+
+def test_edge_deviation_past_the_record_fails():
+    from mertia.waveform import edge_deviation
+    time, value = ramp_ripple(1e-3)
+    with pytest.raises(MeasurementError):
+        edge_deviation(time, value, 50e-6, 200e-6, 3)
