@@ -2,8 +2,9 @@
 
 CORNER ?= tt
 RUNS := build/signoff
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all setup test check demo sim clean
+.PHONY: all setup test layout picture check demo sim stress clean
 
 all: check
 
@@ -13,7 +14,15 @@ setup:
 test: setup
 	python3 -m pytest -q tests
 
-check: test
+# draw the core's three leaves into build/layout
+layout:
+	klayout -zz -r layout/mertia_core.py
+
+# redraw the committed layout picture
+picture:
+	MERTIA_PICTURE=doc/core_layout.png klayout -zz -r layout/mertia_core.py
+
+check: test layout
 	@status=0; \
 	for config in signoff/mertia.toml signoff/core.toml; do \
 	  echo "== signoff run $$config"; \
@@ -23,12 +32,20 @@ check: test
 	cat signoff/pending; \
 	exit $$status
 
-demo: setup
+demo: setup layout
 	signoff sim signoff/mertia.toml channel --corner tt
 	python3 benches/plot_channel.py $(RUNS)/mertia.sim.channel/spec/channel/tt build/channel_steps.png
 
-sim:
+sim: layout
 	signoff sim signoff/mertia.toml $(BENCH) --corner $(CORNER)
+
+# rerun every deck that once stopped with "timestep too small"
+stress: setup layout
+	signoff sim tests/stress.toml wake_release search_trial --corner ss_cold
+	signoff sim tests/stress.toml overload --corner ff_hot
+	signoff sim tests/stress.toml clock_source --corner tt
+	signoff sim signoff/mertia.toml channel wake --corner ss_cold
+	signoff sim signoff/mertia.toml offset --corner tt --samples 30
 
 clean:
 	rm -rf build

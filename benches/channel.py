@@ -4,6 +4,8 @@
 import os
 import pathlib
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -22,6 +24,9 @@ FULL_SCALE_CURRENT = 0.5e-6
 SEARCH_PERIODS = 5
 THRESHOLD_BISECTIONS = 3
 STEP_HOLD = 600e-6
+
+# Independent runs at one corner go side by side, so the serial chain stays short.
+WORKERS = 3
 
 # One channel run holds no mismatch, so the comparator's 3 sigma offset and the amplifier
 # offset's 3 sigma ripple at the strobe enter the trimmed error at their budgets, which the
@@ -45,8 +50,10 @@ class Channel:
         except KeyError as missing:
             raise MeasurementError(f"environment variable {missing} is not set") from None
         self.runs = 0
+        self.lock = threading.Lock()
 
-    def deck(self, code, search, current, stop, strobe=None, record="v(outp)-v(outn) v(cmp)"):
+    def deck(self, code, search, current, stop, strobe=None, record="v(outp)-v(outn) v(cmp)",
+             record_file="record.txt"):
         bits = [(code >> bit) & 1 for bit in range(5, -1, -1)]
         lines = [
             f"* MERTIA channel at {os.environ.get('SIGNOFF_CORNER', 'unknown')}",
@@ -93,23 +100,27 @@ class Channel:
             "cloadp outp 0 1p",
             "cloadn outn 0 1p",
             "",
+            "* cleared result latch",
+            "* The comparator's NAND result latch is symmetric and holds either state, so the",
+            "* operating point is started from the state that SEARCH low leaves behind.",
+            ".nodeset v(cmp)=0 v(xdut.xcmp.cmpb)=1",
+            "",
             ".control",
             "set num_threads=1",
             "set wr_singlescale",
             "set wr_vecnames",
             f"tran 20n {stop} 0 100n",
-            f"wrdata record.txt {record}",
+            f"wrdata {record_file} {record}",
             ".endc",
             ".end",
         ]
         return "\n".join(lines) + "\n"
 
     def run(self, name, *args, **kwargs):
-        self.runs += 1
-        spice.run(self.deck(*args, **kwargs), self.folder, name)
-        record = read_wrdata(self.folder / "record.txt", ["output", "cmp"])
-        (self.folder / "record.txt").rename(self.folder / f"{name}.txt")
-        return record
+        with self.lock:
+            self.runs += 1
+        spice.run(self.deck(*args, record_file=f"{name}.txt", **kwargs), self.folder, name)
+        return read_wrdata(self.folder / f"{name}.txt", ["output", "cmp"])
 
     @staticmethod
     def dc(value):
@@ -150,10 +161,20 @@ def main():
     if code == 63:
         raise MeasurementError("the search ended at code 63, so the span does not reach 1.00 MOhm")
 
-    # transimpedance at the code and its neighbour
-    print("channel: transimpedance at the searched code", flush=True)
-    normal_tz, ripple = channel.transimpedance("tz_normal", code, False)
-    neighbour_tz, _ = channel.transimpedance("tz_neighbour", code + 1, False)
+    # transimpedance at the code and its neighbour, with the steps alongside
+    print("channel: transimpedance at the searched code, full-scale steps", flush=True)
+    pool = ThreadPoolExecutor(WORKERS)
+    normal_run = pool.submit(channel.transimpedance, "tz_normal", code, False)
+    neighbour_run = pool.submit(channel.transimpedance, "tz_neighbour", code + 1, False)
+    first_step = FIRST_RISE + 2 * PERIOD
+    second_step = first_step + STEP_HOLD
+    stop = second_step + STEP_HOLD
+    low_level, high_level = -FULL_SCALE_CURRENT, FULL_SCALE_CURRENT
+    stimulus = (f"iin inn inp pwl(0 {low_level} {first_step} {low_level} {first_step + 5e-9} "
+                f"{high_level} {second_step} {high_level} {second_step + 5e-9} {low_level})")
+    steps_run = pool.submit(channel.run, "steps", code, False, stimulus, stop)
+    normal_tz, ripple = normal_run.result()
+    neighbour_tz, _ = neighbour_run.result()
     lsb = neighbour_tz - normal_tz
     if lsb <= 0:
         raise MeasurementError(f"the step from code {code} to {code + 1} is not positive")
@@ -162,8 +183,10 @@ def main():
     print("channel: comparator threshold", flush=True)
     low = REFERENCE_CURRENT * (1 - 0.25 * lsb / normal_tz)
     high = REFERENCE_CURRENT * (1 + 1.25 * lsb / normal_tz)
-    above_low, search_low = channel.decision("threshold_low", code, low)
-    above_high, search_high = channel.decision("threshold_high", code, high)
+    low_run = pool.submit(channel.decision, "threshold_low", code, low)
+    high_run = pool.submit(channel.decision, "threshold_high", code, high)
+    above_low, search_low = low_run.result()
+    above_high, search_high = high_run.result()
     if above_low or not above_high:
         raise MeasurementError(f"the comparator threshold at code {code} lies outside "
                                f"{low * 1e6:.5f} to {high * 1e6:.5f} uA")
@@ -186,15 +209,9 @@ def main():
         threshold_tz, segment, lsb, TARGET,
         3 * COMPARATOR_SIGMA_BUDGET / REFERENCE_VOLTAGE + STROBE_RIPPLE_BUDGET)]
 
-    # full-scale steps
-    print("channel: full-scale steps", flush=True)
-    first_step = FIRST_RISE + 2 * PERIOD
-    second_step = first_step + STEP_HOLD
-    stop = second_step + STEP_HOLD
-    low_level, high_level = -FULL_SCALE_CURRENT, FULL_SCALE_CURRENT
-    stimulus = (f"iin inn inp pwl(0 {low_level} {first_step} {low_level} {first_step + 5e-9} "
-                f"{high_level} {second_step} {high_level} {second_step + 5e-9} {low_level})")
-    record = channel.run("steps", code, False, stimulus, stop)
+    # full-scale step errors
+    record = steps_run.result()
+    pool.shutdown()
     errors = step_errors(record["time"], record["output"],
                          [(first_step, second_step, high_level), (second_step, stop, low_level)],
                          TARGET, PERIOD, FULL_SCALE_CURRENT * TARGET)

@@ -1,0 +1,41 @@
+* MERTIA channel stimulus
+
+* supplies and the channel
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+xdut vdda vddd 0 inp inn outp outn clk pd trim5 trim4 trim3 trim2 trim1 trim0
++ search strobe cmp refp refn mertia
+
+* sensor capacitance and leakage
+csensor inp inn 5p
+rsensor inp inn 1g
+
+* host pins through 1 kOhm
+* The deck drives clk_s and pd_s, and sets the trim code on high_s (TRIM5) and low_s (TRIM4 to TRIM0).
+rclk clk_s clk 1k
+rpd pd_s pd 1k
+vsearch search_s 0 0
+rsearch search_s search 1k
+vstrobe strobe_s 0 0
+rstrobe strobe_s strobe 1k
+rtrim5 high_s trim5 1k
+rtrim4 low_s trim4 1k
+rtrim3 low_s trim3 1k
+rtrim2 low_s trim2 1k
+rtrim1 low_s trim1 1k
+rtrim0 low_s trim0 1k
+
+* comparator reference through 10 kOhm
+vrefp refp_s 0 {vdd/2+0.2}
+vrefn refn_s 0 {vdd/2-0.2}
+rrefp refp_s refp 10k
+rrefn refn_s refn 10k
+
+* output loads
+cloadp outp 0 1p
+cloadn outn 0 1p
+
+* cleared result latch
+* The comparator's NAND result latch is symmetric and holds either state, so the operating
+* point is started from the state that SEARCH low leaves behind.
+.nodeset v(cmp)=0 v(xdut.xcmp.cmpb)=1

@@ -18,7 +18,24 @@ Each entry is a failure met while designing MERTIA, with its cause and the fix t
 
 **Whole-channel transients stopped with "timestep too small" at the end of a guard time.** The failures came at ss_cold first and later at every corner, always a few tens of ns before the demodulator closed, and ngspice named VBN as the troubled node. A 1 pF cap_cmim on VBN and VBP, a 2 fF wire load on internal nodes, other demodulator sizes, Gear in place of the trapezoidal method, a larger iteration limit, a 1e15 Ω shunt at every node and a looser reltol each moved the failure to another guard time without removing it. A looser reltol of 1e-3 also made the comparator's decisions in the channel inconsistent by about 1 mV. A deck that failed every time showed the cause: the guard-time one-shot had a PMOS "snap" switch that pulled its 3 pF timing capacitor high once the threshold inverter tripped. That positive-feedback loop around a cap_cmim, whose model has 55 mΩ in series with its plate, is faster than the simulator's smallest step. Without the snap switch every bench runs at reltol = 1e-4 with the trapezoidal method, and the threshold inverter's crowbar current of about 1 µA now lasts a few µs after each trip, about 0.2 µW in all. The demodulator had been stacked to cut its power-down leakage, and the stack was given up while the failure was being chased. It uses single 1 µm/0.25 µm NMOS devices beside 2 µm/0.5 µm PMOS devices, and the macro's power-down current at ff_hot is about 69 nA. Stacking it again is open.
 
-**Some whole-channel runs still stop at a chopping edge.** In the CI run the channel's step run and the wake run at ss_cold and three of the 30 offset samples at tt stop with "timestep too small", again naming VBN, and which runs stop changes with any edit of the netlist. The wake run at ss_cold runs through once the comparator's tail stacks, whose internal nodes (mira, sta1, taila and their twins) hang on VBN-driven devices with no capacitance of their own, get 2 fF wire loads. That was tried on a copy of the failing deck only and is not in the cell yet, so these runs stay pending.
+**Some whole-channel runs still stopped at the end of a guard time.** The channel's step run and the wake run at ss_cold and three of the 30 offset samples at tt stopped with "timestep too small", again naming VBN. VBN is only the first node of the netlist: ngspice names the first node that has not converged, and VBN moves with the OTA outputs through the sinks' gate-drain capacitance whenever Newton's method wanders. Every stop came while the guard-time one-shot tripped. A run that passed shows why. The simulator took 100 ns steps right up to the trip, one step carried the threshold inverter's output from 0.96 to 0.74 V, and the next had to be cut to 35 ps before Newton converged. In a run that stopped, the cuts went on down to 1e-19 s, where the capacitors' C/h terms beside the cap_cmim's 55 mΩ plate resistors leave the matrix too ill-conditioned to converge. The truncation-error control never slowed down ahead of the trip because it ignores charge below `chgtol` (1e-14 C by default), and the logic nodes that switch at the trip carry far less. The cause was found with a deck that stops within a minute (wake at ss_cold, cut at 250 µs), run at eight to twelve sensor currents from 0.250 to 0.272 µA, each of which moves the trips against the simulator's time points. The table gives the runs that stopped.
+
+| Variant of the wake deck at ss_cold | Stopped |
+| --- | --- |
+| first channel, as committed | 3 of 12 |
+| first channel with a latch that finishes the one-shot's fall once it begins | 0 of 12 |
+| new core (larger input pair, input common-mode transconductor) with that latch | 5 of 12 |
+| the same, comparator tails held on | 6 of 12 |
+| the same, `rshunt=1e12` | 3 of 8 |
+| the same, ideal 3 pF timing capacitor | 2 of 8 |
+| the same, ideal 2.1 MΩ timing resistor | 1 of 8 |
+| the same, 50 fF more on the threshold inverter's output | 4 of 8 |
+| the same, `chgtol=1e-15` | 4 of 8 |
+| the same, `chgtol=1e-16` | 0 of 8 |
+| the same, maximum step 20 ns | 0 of 8 |
+| new core without the latch, `chgtol=1e-16` | 0 of 8 |
+
+No circuit change removed the stops, because the circuit is not at fault: its trip is clean, and only the simulator's step control strides across it. `chgtol=1e-16` is now in the options of every configuration, and the latch was not kept. It costs about 1.7 times the run time of a long transient, as does a 20 ns maximum step. A comparator bench sample that stopped the same way while its result latch switched also runs through with it. The decks that once stopped are kept in `tests/cases/stress/` and `make stress` runs them with the whole-channel benches that stopped.
 
 **The 1 pF cap_cmim on VBN stopped transients on its own too.** The kit's cap_cmim has 55 mΩ in series with its plate, so a bias line held only by gates and that capacitor has a time constant of femtoseconds. The capacitors were removed, since the bias lines ran cleanly without them.
 
@@ -28,11 +45,21 @@ Each entry is a failure met while designing MERTIA, with its cause and the fix t
 
 **The output common mode sat 66 mV high at tt and 29 mV low at ss_cold, and stuck low at ff_hot.** The first-stage loads were split into fixed PMOS units and one unit under CMFB control, and the fixed part did not track the NMOS tail. All loads are now under CMFB control, so tail and loads both follow VBN, and the error is 3.5 to 4.3 mV.
 
-**The CMFB return ratio at CMC starts near −180° at DC.** An inner positive common-mode loop stays closed: the output common mode reaches the virtual grounds through Rf and moves the tail's current through its finite output resistance. Its gain is about 250 at tt. The closed loop is stable because the CMFB gain is larger, and loop.sp prints both the CMC break and the whole common-mode loop broken at the outputs (74 to 76°). With about 17.5 dB less CMFB gain the loop would latch. A cascode on the tail and the CMFB sinks raises that margin to about 40 dB and was tried, but it did not make the inner loop negative and was not taken in. A small input common-mode transconductor feeding the first-stage loads would make it negative. It is an open point of the core.
+**The CMFB return ratio at CMC started near −180° at DC.** An inner positive common-mode loop stayed closed: the output common mode reaches the virtual grounds through Rf and moved the tail's current through its finite output resistance. Only about 16.5 dB of CMFB gain stood between the channel and a latch. A cascode on the tail and the CMFB sinks raised that margin to about 40 dB but left the inner loop positive, and was not taken in. A degenerated input common-mode transconductor (VGP and VGN against VCM, 0.5 µA a device, 100 kΩ between the sources) now drives its own diode, CMI, which sets one of the three load units a side. The inner loop is negative at every corner, and the common-mode phase margin rose from 71 to 79 to 80°.
+
+**The input common-mode transconductor's first reference half put the output common mode 14 to 19 mV off.** One 8 µm reference device faced two 4 µm sense devices, and their thresholds differ by about 15 mV. The reference half is now two devices of the sense width. The output common mode still sits 7.3 to 8.7 mV from VCM (it was 3.5 to 4.3 mV), because the unit-current errors of tail, sinks and loads are now shared between two loops and the CMFB mirror fell from 2:3 to 1:1.
 
 **The OTA drew 4.5 nA per side at ff_hot in power-down.** The output sinks held off 1.32 V with a single short switch. Two stacked 2 µm/0.13 µm switches cost about 10 mV of headroom at 10 µA and cut the leakage severalfold.
 
 **Using the tail cascodes as the power-down breaks raised the OTA's power-down current from 35.5 to 62 nA at ff_hot.** Long NMOS devices leak far more at Vgs = 0 than short ones. Short switches stay in series with every long device that must be off.
+
+## Core layout
+
+**DRC flagged minimum areas on Metal1, Metal3 and Metal4.** Lone gate pads, single-via tracks and stacked vias were too small. Pads were enlarged and every track is at least 0.6 µm long.
+
+**DRC flagged NBL.a around thin wells and well ties.** The kit's deck derives a buried layer from NWell shrunk by 1.5 µm and grown by 0.5 µm, so thin wells and a tie's own buried layer across the well's edge left notches. Wells are at least 4 µm tall and reach 1.5 µm past every tie.
+
+**DRC flagged latch-up spacing and Metal2 spacing in the first rows.** Devices lay more than 20 µm from a tap, and the gate via of 0.15 µm devices sat too close to their source and drain vias. Taps are inserted along each row and the gate contact is raised.
 
 ## Clock generator and comparator
 
@@ -49,6 +76,26 @@ Each entry is a failure met while designing MERTIA, with its cause and the fix t
 **Slower comparators failed in the channel though they passed the comparator bench.** The first comparator had a 4 µm²/1 µm latch NMOS, with its tails on for the whole search and a NOR latch holding the result, and its offset sigma was about 0.86 mV on the comparator bench. A fit of each sample's offset against its devices' threshold draws showed the latch NMOS entering divided by only about 5. A 16 µm² latch NMOS (8 µm/2 µm) and a NOR3 result latch that SEARCH low clears brought the sigma to 0.708 mV, and input pairs of four times the area then to 0.414 mV. Both passed the comparator bench, where each decision starts from the operating point with a 1 µA unit current. In the channel, where the unit current is the bias cell's (0.66 µA at ss_cold) and the filter floats during the guard time, both read outputs 1.5 to 11 mV from the reference on the wrong side, and the transient stopped at the strobe at tt. These runs were made at reltol = 1e-3, which itself blurs decisions by about 1 mV, and the stall at the strobe suggests that the slower regeneration lets both latch outputs fall past the result latch's inverters together. The first comparator, which had read the channel consistently, was restored, and its offset is taken from the 30-sample run. The slower comparators were not run again in the channel at reltol = 1e-4. A result latch that waits for the latch outputs to separate is needed before the latch or the input pairs can grow.
 
 **The demodulator opened only 0.36 ns before the chopper switched at ff_hot.** The two paths differed by only two lightly loaded gates. Each phase gate now takes its enable through 40 kΩ of rppd and 56 fF of cap_cmim, which holds back the chopper edge by about 1 ns and leaves the guard time and the non-overlap as they were.
+
+**The larger input pairs broke the comparator's common-mode balance.** With the first W/L ratio kept, a 10 mV common-mode step moved the trip point by 0.36 mV at tt. The upper pair's W/L was raised to 8.3 (92 µm/11.1 µm against 128 µm/8 µm), which leaves 0.016 mV at tt and 0.167 mV at ss_cold.
+
+**A NAND result latch driven on its top inputs moved the trip point by 0.16 mV.** That device's gate capacitance followed the stored state and loaded one StrongARM output more than the other. The StrongARM outputs now drive the bottom NMOS of each stack, whose source and drain stay at VSS in either state.
+
+**A result latch left balanced at the strobe flipped a decision.** In the comparator bench a latch that came out of the operating point balanced snapped at the strobe edge, kicked the StrongARM outputs about 12 mV apart and read "low" for an input 0.2 mV above the trip point. The latch's third input, high only in the search with PD low, now forces CMP low outside the search, and the bench starts from a cleared latch. The wrong-side readings of the earlier slower comparators were not reproduced at reltol = 1e-4 in the channel at any corner, so their cause is not shown. A balanced result latch is the one mechanism found that gives errors of that size.
+
+**The channel's operating point failed at ss_cold with the new result latch.** The two NAND3 gates form a symmetric latch, and the DC solver found neither state with SEARCH high, and only through its transient fallback with SEARCH low. Every bench that includes the top cell sets the latch to its cleared state with a `.nodeset`, and the operating point then converges directly.
+
+## Trim logic and flow
+
+**The model stopped with "VVP ERROR: %cmp/u operand width mismatch" on any plusarg.** Icarus's `case` on a string against literals fails. It is now an if/else chain.
+
+**The model's parameter file accepted comment and junk lines.** A `$fscanf` with `"%s %f"` skips bad tokens. Each line is read with `$fgets` and `$sscanf`, and a line without exactly two fields is fatal.
+
+**The model lost inputs set at time 0.** An input change before the model's set-up block finished was dropped. The state has declaration initialisers, and the inputs are read again after the overrides.
+
+**An unsynchronised reset gave a removal check that depended only on the input-delay assumption.** RST_N's release and START pass two-stage synchronisers and are false-pathed from their ports.
+
+**`sta::find_corner` does not exist in the installed OpenROAD**, whose timer now names corners as scenes. The flow's timing script uses `sta::worst_slack -corner`.
 
 ## Benches
 
