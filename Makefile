@@ -40,12 +40,15 @@ sim: layout
 	signoff sim signoff/mertia.toml $(BENCH) --corner $(CORNER)
 
 # rerun every deck that once stopped with "timestep too small"
+# The behavioural clock case still stops; the design notes list it as a known miss.
 stress: setup layout
-	signoff sim tests/stress.toml wake_release search_trial --corner ss_cold
-	signoff sim tests/stress.toml overload --corner ff_hot
-	signoff sim tests/stress.toml clock_source --corner tt
-	signoff sim signoff/mertia.toml channel wake --corner ss_cold
-	signoff sim signoff/mertia.toml offset --corner tt --samples 30
+	@status=0; \
+	signoff sim tests/stress.toml wake_release search_trial --corner ss_cold || status=1; \
+	signoff sim tests/stress.toml overload --corner ff_hot || status=1; \
+	signoff sim tests/stress.toml clock_source --corner tt || status=1; \
+	signoff sim signoff/mertia.toml channel wake --corner ss_cold || status=1; \
+	signoff sim signoff/mertia.toml offset --corner tt --samples 30 || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

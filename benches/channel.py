@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from mertia import spice  # noqa: E402
 from mertia.clock import FIRST_RISE, PERIOD  # noqa: E402
-from mertia.search import successive_approximation, trimmed_error_bounds  # noqa: E402
+from mertia.search import paired_successive_approximation, trimmed_error_bounds  # noqa: E402
 from mertia.steps import step_errors, worst  # noqa: E402
 from mertia.waveform import (MeasurementError, interval_average, peak_to_peak,  # noqa: E402
                              period_averages, read_wrdata, settled_value)
@@ -22,11 +22,11 @@ REFERENCE_CURRENT = 0.40e-6
 REFERENCE_VOLTAGE = 0.400
 FULL_SCALE_CURRENT = 0.5e-6
 SEARCH_PERIODS = 5
-THRESHOLD_BISECTIONS = 3
+THRESHOLD_ROUNDS = 2
 STEP_HOLD = 600e-6
 
 # Independent runs at one corner go side by side, so the serial chain stays short.
-WORKERS = 3
+WORKERS = 4
 
 # One channel run holds no mismatch, so the comparator's 3 sigma offset and the amplifier
 # offset's 3 sigma ripple at the strobe enter the trimmed error at their budgets, which the
@@ -156,14 +156,14 @@ def main():
     print(f"channel at {os.environ.get('SIGNOFF_CORNER')}: trim search", flush=True)
 
     # search the code
-    code, _ = successive_approximation(
-        lambda trial: channel.decision(f"search_{trial}", trial, REFERENCE_CURRENT)[0])
+    pool = ThreadPoolExecutor(WORKERS)
+    code, _ = paired_successive_approximation(
+        lambda trial: channel.decision(f"search_{trial}", trial, REFERENCE_CURRENT)[0], pool.submit)
     if code == 63:
         raise MeasurementError("the search ended at code 63, so the span does not reach 1.00 MOhm")
 
     # transimpedance at the code and its neighbour, with the steps alongside
     print("channel: transimpedance at the searched code, full-scale steps", flush=True)
-    pool = ThreadPoolExecutor(WORKERS)
     normal_run = pool.submit(channel.transimpedance, "tz_normal", code, False)
     neighbour_run = pool.submit(channel.transimpedance, "tz_neighbour", code + 1, False)
     first_step = FIRST_RISE + 2 * PERIOD
@@ -190,15 +190,19 @@ def main():
     if above_low or not above_high:
         raise MeasurementError(f"the comparator threshold at code {code} lies outside "
                                f"{low * 1e6:.5f} to {high * 1e6:.5f} uA")
+    # narrow the bracket to a quarter a round, three decisions side by side
     search_readings = [search_low, search_high]
-    for index in range(THRESHOLD_BISECTIONS):
-        middle = (low + high) / 2
-        above, reading = channel.decision(f"threshold_{index}", code, middle)
-        search_readings.append(reading)
-        if above:
-            high = middle
-        else:
-            low = middle
+    for round_index in range(THRESHOLD_ROUNDS):
+        points = [low + (high - low) * quarter / 4 for quarter in (1, 2, 3)]
+        runs = [pool.submit(channel.decision, f"threshold_{round_index}_{quarter}", code, point)
+                for quarter, point in zip((1, 2, 3), points)]
+        decisions = [run.result() for run in runs]
+        search_readings += [reading for _, reading in decisions]
+        for point, (above, _) in zip(points, decisions):
+            if above:
+                high = point
+                break
+            low = point
     threshold_current = (low + high) / 2
     search_tz = sum(search_readings) / len(search_readings)
 

@@ -21,6 +21,34 @@ def successive_approximation(output_above_reference, bits=6):
     return code, trials
 
 
+def paired_successive_approximation(output_above_reference, submit, bits=6):
+    """The same search, two bits a round.
+
+    Each round runs the trial of one bit together with both trials the next bit can
+    take, so three runs go side by side and one of them is thrown away. `submit(function,
+    code)` starts a run and returns an object whose `result()` waits for it.
+    """
+    code = 0
+    trials = []
+    bit = bits - 1
+    while bit >= 0:
+        trial = code | (1 << bit)
+        runs = {trial: submit(output_above_reference, trial)}
+        if bit > 0:
+            for guess in (trial, code):
+                runs[guess | (1 << (bit - 1))] = submit(output_above_reference, guess | (1 << (bit - 1)))
+        for step in range(min(2, bit + 1)):
+            current = code | (1 << (bit - step))
+            above = runs[current].result()
+            if above not in (True, False):
+                raise ValueError(f"decision for code {current} is {above!r}, not a boolean")
+            trials.append((current, above))
+            if not above:
+                code = current
+        bit -= 2
+    return code, trials
+
+
 def trimmed_error_bounds(threshold, segment, lsb, target, spread):
     """Lowest and highest transimpedance error after trim, as fractions of the target.
 

@@ -5,6 +5,7 @@
 module mertia_model #(
     parameter real R0 = 0.869e6,
     parameter real RLSB = 4.4e3,
+    parameter real SEGMENT = 2.2e3,
     parameter real FEEDBACK_TAU = 0.7e-6,
     parameter real GUARD_TIME = 4.9e-6,
     parameter real FILTER_CORNER = 3.1e3,
@@ -33,6 +34,7 @@ module mertia_model #(
     // Working values, loaded from the parameters and overridden at time 0
     real r0 = R0;
     real rlsb = RLSB;
+    real segment = SEGMENT;
     real feedback_tau = FEEDBACK_TAU;
     real guard_time = GUARD_TIME;
     real filter_corner = FILTER_CORNER;
@@ -67,6 +69,7 @@ module mertia_model #(
     task automatic override(input string key, input real value);
         if (key == "r0") r0 = value;
         else if (key == "rlsb") rlsb = value;
+        else if (key == "segment") segment = value;
         else if (key == "feedback_tau") feedback_tau = value;
         else if (key == "guard_time") guard_time = value;
         else if (key == "filter_corner") filter_corner = value;
@@ -112,10 +115,10 @@ module mertia_model #(
     endtask
 
     // Trim resistance in the chopped frame
-    // SEARCH shorts the half-LSB segment. An unknown code keeps the last resistance.
+    // SEARCH shorts the half-LSB segment, nominally RLSB/2. An unknown code keeps the last resistance.
     function automatic real feedback_resistance();
         if ($isunknown(TRIM) || $isunknown(SEARCH)) return rf;
-        return r0 + TRIM * rlsb + (SEARCH ? 0.0 : rlsb / 2.0);
+        return r0 + TRIM * rlsb + (SEARCH ? 0.0 : segment);
     endfunction
 
     // Advance the channel to the present time
@@ -164,6 +167,7 @@ module mertia_model #(
         if ($value$plusargs("mertia_parameters=%s", path)) read_parameter_file(path);
         read_plusarg("r0");
         read_plusarg("rlsb");
+        read_plusarg("segment");
         read_plusarg("feedback_tau");
         read_plusarg("guard_time");
         read_plusarg("filter_corner");

@@ -46,3 +46,52 @@ def test_missing_search_segment_biases_low():
 def test_bad_lsb_fails():
     with pytest.raises(ValueError):
         trimmed_error_bounds(1.0e6, 2e3, 0.0, 1.0e6, 0.0)
+
+
+class Done:
+    """A finished run, as an executor would hand it back."""
+
+    def __init__(self, value):
+        self.value = value
+
+    def result(self):
+        return self.value
+
+
+def run_now(function, code):
+    return Done(function(code))
+
+
+@pytest.mark.parametrize("threshold", [0, 1, 17, 31, 32, 40, 62, 63])
+def test_paired_search_agrees_with_the_serial_one(threshold):
+    from mertia.search import paired_successive_approximation
+    decide = lambda trial: trial > threshold  # noqa: E731
+    assert paired_successive_approximation(decide, run_now) == successive_approximation(decide)
+
+
+def test_paired_search_runs_three_trials_a_round():
+    from mertia.search import paired_successive_approximation
+    started = []
+
+    def submit(function, code):
+        started.append(code)
+        return Done(function(code))
+
+    paired_successive_approximation(lambda trial: trial > 40, submit)
+    assert len(started) == 9
+    assert started[:3] == [32, 48, 16]
+
+
+def test_paired_search_in_threads_keeps_the_order():
+    from concurrent.futures import ThreadPoolExecutor
+    from mertia.search import paired_successive_approximation
+    with ThreadPoolExecutor(3) as pool:
+        code, trials = paired_successive_approximation(lambda trial: trial > 21, pool.submit)
+    assert code == 21
+    assert [trial for trial, _ in trials] == [32, 16, 24, 20, 22, 21]
+
+
+def test_paired_search_refuses_a_non_boolean_decision():
+    from mertia.search import paired_successive_approximation
+    with pytest.raises(ValueError):
+        paired_successive_approximation(lambda trial: None, run_now)

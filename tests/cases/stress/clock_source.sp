@@ -45,12 +45,14 @@ rrefn refn_s refn 10k
 cloadp outp 0 1p
 cloadn outn 0 1p
 
+* cleared result latch
+.nodeset v(cmp)=0 v(xdut.xcmp.cmpb)=1
+
 .control
 set num_threads=1
 save v(outp) v(outn)
 tran 20n 325u 0 100n
 meas tran out_v find v(outp) at=324u
-let completed_runs = 1
-print completed_runs
+print out_v
 .endc
 .end

@@ -37,6 +37,9 @@ rrefn refn_s refn 10k
 cloadp outp 0 1p
 cloadn outn 0 1p
 
+* cleared result latch
+.nodeset v(cmp)=0 v(xdut.xcmp.cmpb)=1
+
 .control
 set num_threads=1
 save v(outp) v(outn)
@@ -44,17 +47,52 @@ save v(outp) v(outn)
 * step the sensor current in small steps
 * Each current moves the guard-time trips against the simulator's time points, which
 * is what decided whether a run stopped at a trip.
-let const.completed = 0
-foreach current 0.250u 0.252u 0.254u 0.256u 0.258u 0.260u 0.262u 0.264u
-  alter iin dc = $current
-  tran 20n 250u 0 100n
-  meas tran end_us find time at=250u
-  let const.completed = const.completed + (end_us gt 249e-6)
-  echo "  sensor $current A: ran to 250 us"
-  destroy all
-end
-setplot const
-let completed_runs = completed
-print completed_runs
+alter iin dc = 0.250u
+tran 20n 250u 0 100n
+meas tran output_1_v find v(outp) at=249u
+print output_1_v
+destroy all
+
+alter iin dc = 0.252u
+tran 20n 250u 0 100n
+meas tran output_2_v find v(outp) at=249u
+print output_2_v
+destroy all
+
+alter iin dc = 0.254u
+tran 20n 250u 0 100n
+meas tran output_3_v find v(outp) at=249u
+print output_3_v
+destroy all
+
+alter iin dc = 0.256u
+tran 20n 250u 0 100n
+meas tran output_4_v find v(outp) at=249u
+print output_4_v
+destroy all
+
+alter iin dc = 0.258u
+tran 20n 250u 0 100n
+meas tran output_5_v find v(outp) at=249u
+print output_5_v
+destroy all
+
+alter iin dc = 0.260u
+tran 20n 250u 0 100n
+meas tran output_6_v find v(outp) at=249u
+print output_6_v
+destroy all
+
+alter iin dc = 0.262u
+tran 20n 250u 0 100n
+meas tran output_7_v find v(outp) at=249u
+print output_7_v
+destroy all
+
+alter iin dc = 0.264u
+tran 20n 250u 0 100n
+meas tran output_8_v find v(outp) at=249u
+print output_8_v
+destroy all
 .endc
 .end
