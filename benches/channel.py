@@ -28,6 +28,10 @@ STEP_HOLD = 600e-6
 # Independent runs at one corner go side by side, so the serial chain stays short.
 WORKERS = 4
 
+# A run that stops with "timestep too small" at a clock edge is run once more with this
+# maximum step, which steps over the edge in pieces the solver can follow.
+RETRY_MAX_STEP = 20e-9
+
 # One channel run holds no mismatch, so the comparator's 3 sigma offset and the amplifier
 # offset's 3 sigma ripple at the strobe enter the trimmed error at their budgets, which the
 # rows comparator_offset_budget and strobe_ripple hold over 30 samples.
@@ -50,10 +54,11 @@ class Channel:
         except KeyError as missing:
             raise MeasurementError(f"environment variable {missing} is not set") from None
         self.runs = 0
+        self.retried = []
         self.lock = threading.Lock()
 
     def deck(self, code, search, current, stop, strobe=None, record="v(outp)-v(outn) v(cmp)",
-             record_file="record.txt"):
+             record_file="record.txt", max_step=100e-9):
         bits = [(code >> bit) & 1 for bit in range(5, -1, -1)]
         lines = [
             f"* MERTIA channel at {os.environ.get('SIGNOFF_CORNER', 'unknown')}",
@@ -109,7 +114,7 @@ class Channel:
             "set num_threads=1",
             "set wr_singlescale",
             "set wr_vecnames",
-            f"tran 20n {stop} 0 100n",
+            f"tran 20n {stop} 0 {max_step:.3g}",
             f"wrdata {record_file} {record}",
             ".endc",
             ".end",
@@ -119,7 +124,17 @@ class Channel:
     def run(self, name, *args, **kwargs):
         with self.lock:
             self.runs += 1
-        spice.run(self.deck(*args, record_file=f"{name}.txt", **kwargs), self.folder, name)
+        try:
+            spice.run(self.deck(*args, record_file=f"{name}.txt", **kwargs), self.folder, name)
+        except MeasurementError as error:
+            if "Timestep too small" not in str(error):
+                raise
+            print(f"  {name}: stopped with timestep too small, run again with a "
+                  f"{RETRY_MAX_STEP * 1e9:.0f} ns maximum step", flush=True)
+            with self.lock:
+                self.retried.append(name)
+            spice.run(self.deck(*args, record_file=f"{name}.txt", max_step=RETRY_MAX_STEP, **kwargs),
+                      self.folder, f"{name}_retry")
         return read_wrdata(self.folder / f"{name}.txt", ["output", "cmp"])
 
     @staticmethod
@@ -229,6 +244,7 @@ def main():
     print(f"ripple_pct = {100 * ripple / (normal_tz * REFERENCE_CURRENT):.4f}")
     print(f"step_error_pct = {abs(worst(errors)):.4f}")
     print(f"runs = {channel.runs}")
+    print(f"retried_runs = {len(channel.retried)}")
 
 
 if __name__ == "__main__":

@@ -2,7 +2,7 @@
 
 MERTIA is a hard-macro photocurrent front end for an optical sensor chip on IHP SG13G2. It converts a differential photodiode current of ±0.5 µA into a differential voltage at a transimpedance of 1.00 MΩ. The sensor current is chopped at the input, amplified by a transimpedance amplifier whose feedback works in the chopped frame, demodulated at the amplifier output and smoothed by a first-order RC filter. The demodulator opens for a guard time after every chopping edge, so the filter never sees the amplifier settle. A 6-bit gain trim, searched once against a reference with the macro's own comparator, removes the spread of the rppd resistors. The macro powers down below 100 nA and wakes within 1 ms.
 
-Every block is a hand-written SPICE subcircuit on the kit's sg13_lv MOS, rppd, cap_cmim and standard cells. No block is drawn yet, so every figure below comes from the schematic with estimated wire loads.
+Every block is a hand-written SPICE subcircuit on the kit's sg13_lv MOS, rppd, cap_cmim and standard cells. The core (input chopper, OTA amplifier and common-mode feedback) is drawn by `layout/mertia_core.py` as three leaf cells, and every bench simulates those leaves from their extracted layout. The other blocks are simulated from their schematics with estimated wire loads. The trim search is also written as synthesisable SystemVerilog (`rtl/mertia_trim.sv`), which is placed and routed with the kit's OpenROAD flow.
 
 ## Block diagram
 
@@ -72,24 +72,24 @@ Three things are not yet signed off. At ss_cold the channel's full-scale step ru
 
 ## Getting started
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 and the `signoff` command. `signoff` is the project's sign-off tool, and only a run whose last line is `SIGNOFF PASS` is signed off. Python packages are installed by the commands themselves.
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, KLayout, Magic and Netgen, Icarus Verilog, Yosys and OpenROAD-flow-scripts under `$FLOW_HOME`, and the `signoff` command. `signoff` is the project's sign-off tool, and only a run whose last line is `SIGNOFF PASS` is signed off. Python packages are installed by the commands themselves, and `.ci/run` installs Icarus Verilog and KLayout from Debian's packages where they are missing.
 
 Run the channel at the typical corner, with its trim search, figures and step-response plot (`build/channel_steps.png`):
 
     make demo
 
-Run the tests that CI runs (the measurement code's unit tests, then `signoff run` on each configuration, then the pending list):
+Run the tests that CI runs (the measurement code's unit tests, the core's layout, then `signoff run` on each configuration, then the pending list):
 
     make check
 
-`make sim BENCH=loop CORNER=ss_cold` runs one bench at one corner while you work. Every simulation runs with Gear integration at reltol = 1e-4 and one ngspice thread.
+`make sim BENCH=loop CORNER=ss_cold` runs one bench at one corner while you work. `make stress` reruns every deck that once stopped ngspice with "timestep too small" (`tests/stress.toml` and the whole-channel benches that stopped). `make picture` redraws `doc/core_layout.png`. Every simulation runs with Gear integration at reltol = 1e-4, a charge tolerance of 1e-16 C (the design notes explain why) and one ngspice thread.
 
 ## Ports
 
 | Port | Kind | Function |
 |---|---|---|
 | VDDA, VSS | supply | Analog supply, 1.08 to 1.32 V |
-| VDDD | supply | Clock, switch drivers and comparator latch, equal to VDDA |
+| VDDD | supply | Clock, switch drivers and trim logic, equal to VDDA |
 | INP, INN | analog input | Photodiode current, ±0.5 µA full scale, inputs held at VCM = VDDA/2 |
 | OUTP, OUTN | analog output | Filtered output, 1.00 V/µA differential around VCM, pulled to VSS in power-down |
 | CLK | digital input | 20 kHz chopping clock from the host, duty cycle 50 ± 0.1% |
@@ -110,19 +110,35 @@ The offset cancels only when both chopping phases conduct for equal times, so th
 
 ## Trim
 
-The search runs at 0.40 µA against the 0.400 V reference with SEARCH high. It keeps the largest code whose output stays below the reference, strobing the comparator at a rising CLK edge inside the guard time, 1 µs after the edge. Normal operation adds the half-LSB segment back, so the quantisation error is ±LSB/2. The search logic itself is not built yet; the channel bench runs the same search in Python.
+The search runs at 0.40 µA against the 0.400 V reference with SEARCH high. It keeps the largest code whose output stays below the reference, strobing the comparator at a rising CLK edge inside the guard time. The comparator holds its decision after STROBE falls until the next strobe. Normal operation adds the half-LSB segment back, so the quantisation error is ±LSB/2.
+
+`rtl/mertia_trim.sv` runs this search on CLK with 8 chopping periods of settling a bit, raises STROBE for one period from a rising edge, reads CMP after STROBE has fallen and then holds the code on TRIM with DONE high. Its bench runs it around the real-number model `model/mertia_model.sv`. The channel bench still runs the same search in Python, two bits a round.
+
+| Logic port | Direction | Function |
+|---|---|---|
+| CLK | input | Chopping clock |
+| RST_N | input | Reset, active low, released through a synchroniser |
+| START | input | A rising edge starts a search from idle or after DONE |
+| CMP | input | Comparator decision |
+| TRIM[5:0] | output | Trial code during the search, the result after it |
+| SEARCH, STROBE | output | To the macro's pins of the same name |
+| DONE | output | High once the code is held |
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| `cells/` | One subcircuit a file. `mertia.spice` is the top, `mertia_core.spice` (chopper and OTA) the block that will be drawn |
-| `benches/` | ngspice decks, one for each row, and the channel's trim search in Python |
-| `mertia/` | Measurement code: whole-period averaging, settling, trim search, noise folding, step errors |
-| `tests/` | Unit tests of the measurement code, with inputs in `tests/cases/` |
+| `cells/` | One subcircuit a file. `mertia.spice` is the top, `mertia_core.spice` (chopper and OTA) the drawn block |
+| `layout/` | The klayout.db script that draws the core's three leaves |
+| `benches/` | ngspice decks, one for each row, the channel's trim search and the model bench in Python, the logic and flow benches |
+| `rtl/`, `model/`, `flow/` | Trim logic, real-number model of the channel, OpenROAD flow settings |
+| `mertia/` | Measurement code: whole-period averaging, settling, trim search, noise folding, step errors, model parameters, logic and flow reports |
+| `tests/` | Unit tests of the measurement code with inputs in `tests/cases/`, planted faults in `tests/faults/`, the stress cases |
 | `signoff/` | `mertia.toml` (every block on transistors), `core.toml` (the drawn core), the locked limits, and `pending` |
-| `doc/` | Design review table and design notes |
+| `doc/` | Design review table, design notes, results table script, layout picture |
 
 ## Sign-off
 
 `signoff/mertia.limits.toml` and `signoff/core.limits.toml` hold the specification's rows and corners and are never edited here. `signoff/mertia.toml` adds the project's own rows, one for each case of the design review that a figure can show. Every row or part that is not met or not built yet stands in `signoff/pending` with its reason, and CI prints that list.
+
+Four planted faults are `[[fault]]` entries, each a patch in `tests/faults/` that signoff applies to a copy of the project: the bias start-up kick left unconnected (caught by bias_startup), the search segment's switch gates swapped (caught by search_step, and moving the model's segment parameter), a missing gate contact in the drawn core (caught by LVS) and the trim logic reading the comparator inverted (caught by the logic bench).
