@@ -28,9 +28,10 @@ STEP_HOLD = 600e-6
 # Independent runs at one corner go side by side, so the serial chain stays short.
 WORKERS = 4
 
-# A run that stops with "timestep too small" at a clock edge is run once more with this
-# maximum step, which steps over the edge in pieces the solver can follow.
-RETRY_MAX_STEP = 20e-9
+# A run that stops with "timestep too small" at a clock edge is run again with these
+# maximum steps in turn. A slightly shorter step moves the time points against the edge,
+# and 20 ns steps over it in pieces the solver can follow.
+RETRY_MAX_STEPS = (90e-9, 70e-9, 20e-9)
 
 # One channel run holds no mismatch, so the comparator's 3 sigma offset and the amplifier
 # offset's 3 sigma ripple at the strobe enter the trimmed error at their budgets, which the
@@ -129,13 +130,23 @@ class Channel:
         except MeasurementError as error:
             if "Timestep too small" not in str(error):
                 raise
-            print(f"  {name}: stopped with timestep too small, run again with a "
-                  f"{RETRY_MAX_STEP * 1e9:.0f} ns maximum step", flush=True)
             with self.lock:
                 self.retried.append(name)
-            spice.run(self.deck(*args, record_file=f"{name}.txt", max_step=RETRY_MAX_STEP, **kwargs),
-                      self.folder, f"{name}_retry")
+            self.run_again(name, args, kwargs)
         return read_wrdata(self.folder / f"{name}.txt", ["output", "cmp"])
+
+    def run_again(self, name, args, kwargs):
+        """Run a stopped deck with each shorter maximum step until one runs through."""
+        for attempt, max_step in enumerate(RETRY_MAX_STEPS, 1):
+            print(f"  {name}: stopped with timestep too small, run again with a "
+                  f"{max_step * 1e9:.0f} ns maximum step", flush=True)
+            deck = self.deck(*args, record_file=f"{name}.txt", max_step=max_step, **kwargs)
+            try:
+                spice.run(deck, self.folder, f"{name}_retry{attempt}")
+                return
+            except MeasurementError as error:
+                if "Timestep too small" not in str(error) or attempt == len(RETRY_MAX_STEPS):
+                    raise
 
     @staticmethod
     def dc(value):

@@ -35,7 +35,11 @@ Each entry is a failure met while designing MERTIA, with its cause and the fix t
 | the same, maximum step 20 ns | 0 of 8 |
 | new core without the latch, `chgtol=1e-16` | 0 of 8 |
 
-No circuit change removed the stops, because the circuit is not at fault: its trip is clean, and only the simulator's step control strides across it. `chgtol=1e-16` is now in the options of every configuration, and the latch was not kept. It costs about 1.7 times the run time of a long transient, as does a 20 ns maximum step. A comparator bench sample that stopped the same way while its result latch switched also runs through with it. The decks that once stopped are kept in `tests/cases/stress/` and `make stress` runs them with the whole-channel benches that stopped.
+No circuit change removed the stops, because the circuit is not at fault: its trip is clean, and only the simulator's step control strides across it. `chgtol=1e-16` is now in the options of every configuration, and the latch was not kept. It costs about 1.6 times the run time of a long transient, as does a 20 ns maximum step. A comparator bench sample that stopped the same way while its result latch switched also runs through with it.
+
+Two kinds of stop remain, both at an edge that no step control can see coming. A channel decision run at tt (code 30, 0.40154 µA) stopped exactly at the clock edge at 225 µs, with Gear and with the trapezoidal method alike, and ran through with a 20 ns maximum step. In the first CI run with `chgtol=1e-16`, three channel runs and the span deck at tt stopped the same way at clock edges. The channel bench therefore runs a stopped run again with a maximum step of 90, then 70, then 20 ns, each of which moves the time points against the edge, and prints how many runs it retried as `retried_runs`. The span deck, whose two runs are short, always uses a 20 ns maximum step. A deck whose clock comes from a behavioural source, which sets no breakpoints, stops at its first falling edge (49.97 µs at tt) even with `chgtol=1e-16`, and with the cap_cmim plate resistance raised from 55 mΩ to 10 Ω, and runs through with a 20 ns maximum step. Every bench clocks the macro from a pulse source, whose edges are breakpoints.
+
+The decks that once stopped are kept in `tests/cases/stress/`, and `make stress` runs them with the whole-channel benches that stopped. With `chgtol=1e-16`, the wake deck at eight sensor currents (ss_cold), the search trial at code 18 (ss_cold) and the overload at −2 µA (ff_hot) ran through, and the behavioural clock (tt) stopped as above. It stays in as a known miss, so `make stress` fails on it.
 
 **The 1 pF cap_cmim on VBN stopped transients on its own too.** The kit's cap_cmim has 55 mΩ in series with its plate, so a bias line held only by gates and that capacitor has a time constant of femtoseconds. The capacitors were removed, since the bias lines ran cleanly without them.
 
@@ -96,6 +100,29 @@ No circuit change removed the stops, because the circuit is not at fault: its tr
 **An unsynchronised reset gave a removal check that depended only on the input-delay assumption.** RST_N's release and START pass two-stage synchronisers and are false-pathed from their ports.
 
 **`sta::find_corner` does not exist in the installed OpenROAD**, whose timer now names corners as scenes. The flow's timing script uses `sta::worst_slack -corner`.
+
+## Crossed corners
+
+The locked corners move process, passives, supply and temperature together. The block benches were run once more, outside CI, at the crossings that the specification's ranges also allow, from `tests/crossed.toml`. Each crossing's MOS corner, rppd and cap_cmim corner, supply and temperature are in the table, and VDDD always equals the supply. The comparator bench ran at the nominal draw only. The channel and offset benches were not run, and the slow-and-cold crossing is the locked ss_cold.
+
+| Crossing | MOS, passives, supply, temperature | Benches run | Rows missed |
+| --- | --- | --- | --- |
+| ff_hot_low | ff, bcs, 1.08 V, 85 C | ten block benches | comparator_common_mode 0.352 mV |
+| ss_hot_low | ss, wcs, 1.08 V, 85 C | ten block benches, wake | comparator_common_mode 0.567 mV, trimdac stopped |
+| ss_hot_high | ss, wcs, 1.32 V, 85 C | ten block benches | guard_time_rise and guard_time_fall 6.32 µs, trimdac stopped |
+| ff_cold_high | ff, bcs, 1.32 V, -20 C | ten block benches | none, trim_span_high 1.021 MΩ against 1.02 |
+| ss_cold_bcs | ss, bcs, 1.08 V, -20 C | ten block benches | guard_time_rise and guard_time_fall 3.72 µs |
+| ff_hot_wcs | ff, wcs, 1.32 V, 85 C | ten block benches, wake | guard_time_rise and guard_time_fall 6.72 µs |
+| ss_hot_bcs | ss, bcs, 1.32 V, 85 C | filter, trimdac, loop, clkgen, comparator | trimdac stopped |
+| ff_cold_wcs | ff, wcs, 1.08 V, -20 C | filter, trimdac, loop, clkgen, comparator | none |
+
+The ten block benches are filter, trimdac, span, loop, startup, clkgen, comparator, powerdown, power and noise. Every other row run there was met. The wake-up at ss_hot_low and ff_hot_wcs was 397 and 414 µs at code 32.
+
+**The guard time leaves its 4 to 6 µs window when MOS and passives move apart.** The one-shot's RC alone spans 5.29 µs at bcs to 7.96 µs at wcs, which fills the whole window. The threshold inverter's trip ratio offsets that spread only while the MOS corner follows the passives, and it also moves with the supply, from 0.518 at 1.08 V to 0.543 at 1.32 V (ss, 85 C). The guard time covers the amplifier's settling, whose Rf·Cf comes from the same rppd and cap_cmim, so 3.7 µs at bcs is still about 6.5 Rf·Cf. A trip point set by an rppd divider would remove the inverter's share of the spread, but the RC spread alone would leave no margin in 4 to 6 µs. Not mended yet.
+
+**The trimdac deck stops in its first operating point with ss MOS at 85 C.** The deck asks for reltol = 1e-7 together with abstol = 1e-16, which Newton's method cannot meet there. With abstol = 1e-15 it converges in under a second and gives the same figures at ss_cold_bcs to nine digits. Not changed yet.
+
+**The comparator's trip point moves 0.35 to 0.57 mV with the output common mode at 1.08 V and 85 C.** The upper input pair's gates sit at VCM + 0.2 V, and with the low threshold at 85 C its common source rests only 0.49 V below VDDA. During integration the side nodes fall to that common source before the latch decides, the upper pair stops carrying signal while the lower pair goes on, and the two pairs no longer weigh a common-mode step equally. At 1.32 V the latch decides first and the shift is 0.16 mV. The upper pair needs more drain room, from a matched level shift on its gate and the reference's or from a latch that decides sooner. Not mended yet.
 
 ## Benches
 
