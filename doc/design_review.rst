@@ -3,10 +3,18 @@ Design review
 
 The plan was reviewed before any circuit was designed, from the specification and the plan
 alone. The reviewers worked concrete cases by hand from the kit's numbers and reported only
-faults they could show. A second review of the plan added the cases R1 to R5. The table keeps
-each failing case, its severity, the fix and the test or run that covers it, with the result of
-that run on the current schematic. Figures name the run that made them, and every figure comes
-from the schematic (no block is drawn yet).
+faults they could show. A second review of the plan added the cases R1 to R5. The first channel
+on transistors was reviewed from its netlists, a clean clone's CI run and reruns of each failing
+deck (L1 to L7), and the plan for the remaining work from the specification, the plan and the
+design as built (M1 to M5). The table keeps each failing case, its severity, the fix and the test
+or run that covers it, with its result now.
+
+Unless a row says otherwise, its result comes from the CI run of commit 2908505 (`.ci/run` on a
+clean clone, 67 minutes of wall time on 8 cores shared with other work). In that run the core's
+three leaves were simulated from their extracted layout and every other block from its
+schematic. The channel bench ran past its time limit there and the span deck stopped at tt, so
+those figures come from `signoff sim` runs of the two benches at every corner on commit d9e2b19,
+which changed only those two benches.
 
 Findings
 --------
@@ -28,14 +36,14 @@ Findings
      - Guard-time demodulation: both demodulator phases open for a guard time after each edge,
        timed by an rppd and cap_cmim one-shot, and the strobe falls inside it.
      - channel at every corner, which also prints the filtered ripple at 0.40 µA
-     - tz_error 0.82% at tt and 0.86% at ff_hot. The comparator trips within 0.06% of the ideal point, and the filtered ripple at 0.40 µA is 0.011% at tt. Not measured at ss_cold, where the step run stops in ngspice (pending).
+     - tz_error has no figure in the CI run, because the channel bench passed its time limit; the first channel's CI run gave 0.82% at tt and 0.86% at ff_hot. The search found codes 30, 9 and 53 at tt, ss_cold and ff_hot, and the comparator's threshold at code 30 lies between 0.39956 and 0.40220 µA at tt.
    * - F2
      - The same sawtooth keeps the instantaneous output outside 1% of final at 0.25 µA at
        ff_hot, and stretches settling at ss_cold.
      - blocks wake_up, function
      - Guard-time demodulation (F1). The wake bench reads the instantaneous filtered output.
      - wake and channel at every corner
-     - wake_up 307 and 245 µs at tt and ff_hot. The run at ss_cold stops in ngspice (pending). function 0.007% FS at tt and 0.18% at ff_hot, not measured at ss_cold (pending).
+     - wake_up 311.5, 383.9 and 249.1 µs at tt, ss_cold and ff_hot. function has no figure in the CI run (channel bench past its time limit).
    * - F3
      - The span was centred on 500 kΩ and the settling loss grows with the code, so code 63
        misses 1.02 MΩ at ff_hot while code 0 wastes span at ss_cold.
@@ -43,7 +51,7 @@ Findings
      - With the guard time the loss is small. R0 is 429 kΩ and RLSB 2.2 kΩ per side, chosen
        to balance the two span margins over the switch resistance.
      - span at every corner, with the loop running at the code in question
-     - Code 0 gives 0.868, 0.948 and 0.789 MΩ and code 63 gives 1.146, 1.258 and 1.042 MΩ at tt, ss_cold and ff_hot. Met.
+     - The span deck stopped at a clock edge at tt in the CI run and now uses a 20 ns maximum step. The first channel's CI run gave 0.868, 0.948 and 0.789 MΩ at code 0 and 1.146, 1.258 and 1.042 MΩ at code 63. At the crossing of ff MOS, bcs passives, 1.32 V and -20 C, code 63 gives 1.021 MΩ against 1.02.
    * - F4
      - Trim switches at the virtual-ground end add 4 to 15 pF per side and cut the
        differential phase margin to 51 to 57°.
@@ -51,7 +59,7 @@ Findings
      - Switch capacitance counted, switches kept small (paired series and bypass NMOS of
        8 µm/0.5 µm, about 0.5 pF per side), loop measured at codes 0 and 63.
      - loop at every corner, both codes
-     - pm_dm_deg 108, 129 and 106° at tt, ss_cold and ff_hot, worst of the two codes. The trim switches add about 0.5 pF per side. Met.
+     - pm_dm_deg 112.8, 127.1 and 111.6° at tt, ss_cold and ff_hot, worst of the two codes, with the core extracted. Met.
    * - F5
      - At the strobe REFP, a bare gate behind 10 kΩ, dips far more than OUTP on the filter's
        capacitance, and the search runs to code 0.
@@ -59,7 +67,7 @@ Findings
      - All four comparator inputs sit behind matched local rppd and cap_cmim networks. The
        comparator bench uses the filter's network on OUTP/OUTN and 10 kΩ on REFP/REFN.
      - comparator, channel
-     - The comparator bench reads 0.0005, 0.014 and −0.015 mV at tt, ss_cold and ff_hot, and the channel finds the trip point within 0.06% of 0.400 V at tt and ff_hot. Met where measured.
+     - The comparator bench's nominal trip point is −0.015, 0.011 and −0.037 mV at tt, ss_cold and ff_hot, and the channel's threshold at code 30 lies between 0.39956 and 0.40220 µA at tt. Met where measured.
    * - F6
      - Each input pair was driven 0.4 V apart, so only one device per pair conducts and the
        common-mode difference between outputs and reference enters the decision.
@@ -67,7 +75,7 @@ Findings
      - Pairs grouped as (OUTP, REFP) and (OUTN, REFN), each with its own tail, balanced at
        the trip point.
      - comparator_offset (30 samples)
-     - comparator_offset sigma 0.862 mV over 30 samples against 0.8 mV. Missed and pending.
+     - comparator_offset sigma 0.283 mV over 30 samples, against 0.8 mV and the 0.5 mV budget. Met.
    * - F7
      - With the outputs pulled to VSS through the OTA in power-down, the NMOS input pair is
        off at release and nothing raises the input common mode.
@@ -76,7 +84,7 @@ Findings
        OTA outputs and virtual grounds at VDDA.
      - wake at every corner from the power-down state; startup releases the OTA from either
        rail
-     - The wake bench starts from the power-down state and meets its row at tt and ff_hot; its run at ss_cold stops in ngspice. The OTA released from either rail and after a supply ramp settles within 3.5 to 4.3 mV of VCM. Met.
+     - The wake bench starts from the power-down state and meets its row at every corner (311.5, 383.9 and 249.1 µs). The OTA released from either rail and after a supply ramp settles within 8.7 to 10.0 mV of VCM. Met.
    * - F8
      - With 250 Ω switches the 31 to 32 step is 1.5 LSB and even-to-odd steps 0.9 LSB.
      - margin on tz_error
@@ -90,7 +98,7 @@ Findings
      - Offset averaged over whole periods from the operating point and extrapolated, trim
        trials started at their own operating point, faults aimed at short benches.
      - CI wall time, recorded in the README
-     - The whole CI run took 16 minutes of wall time on 8 cores.
+     - The CI run took 67 minutes of wall time on 8 cores that other work shared, over the 30-minute aim. The channel bench is the longest chain. Its independent runs go side by side and its search decides two bits a round, but `chgtol=1e-16` and the reruns at clock edges lengthen it. Missed.
    * - F10
      - The folding weight (2/nπ)² is per sideband; applied once per harmonic it halves the
        folded power.
@@ -105,7 +113,7 @@ Findings
      - margin
      - Each path is broken where it carries little current, with short or stacked devices.
      - powerdown at every corner
-     - 68.9 nA at ff_hot, 1.8 nA at tt and 0.3 nA at ss_cold. Met.
+     - 69.5 nA at ff_hot, 2.1 nA at tt and 0.11 nA at ss_cold. Met.
    * - F12
      - The demodulated OTA offset leaves a triangle of about ±0.17·Vos on the filter with its
        peak at the chopping edges, where the strobe falls.
@@ -113,7 +121,7 @@ Findings
      - Guard-time demodulation holds the filter at the edges. The channel bench measures the
        comparator's trip point in the channel, ripple included.
      - channel
-     - The filtered ripple at 0.40 µA is 0.011% at tt and 0.015% at ff_hot, and the trip point lies within 0.06% of the ideal. Met where measured.
+     - The ripple at the strobe over 30 offset samples at tt lies within ±0.106% at 3σ, against the 0.15% that tz_error counts (strobe_ripple row). Met.
    * - R1
      - The tz_error row left out the comparator's offset and most of the quantisation error,
        because one nominal search leaves a chance residue.
@@ -121,16 +129,16 @@ Findings
      - The channel bench finds the comparator's trip point at the searched code by bisection
        and reports the worst error over every residue (one LSB below the threshold, plus the
        search segment) widened by the comparator's 3σ offset at the project's budget of
-       0.5 mV, which the comparator_budget row holds.
-     - channel at every corner; comparator_budget
-     - tz_error 0.82% at tt and 0.86% at ff_hot with the comparator at its 0.8 mV limit. Not measured at ss_cold (pending).
+       0.5 mV, which the comparator_offset_budget row holds.
+     - channel at every corner; comparator_offset_budget
+     - tz_error has no figure in the CI run (channel bench past its time limit). It now counts the comparator's 3σ at the 0.5 mV budget and the strobe ripple at 0.15%.
    * - R2
      - The comparator's pairs are unequal at 0.74 V and 0.34 V in ss_cold, so an output
        common-mode shift becomes gain error.
      - margin on tz_error
      - NMOS pairs on equal current-source tails that run for the whole search. The upper pair is narrower and longer than the lower one, so both have the same gm/I at the trip point and still work at a 0.34 V gate in ss_cold.
      - comparator_common_mode row (output common mode moved ±10 mV)
-     - The trip point moves at most 0.032, 0.232 and 0.205 mV at tt, ss_cold and ff_hot. Met.
+     - The trip point moves at most 0.016, 0.167 and 0.031 mV at tt, ss_cold and ff_hot. Met at the locked corners. At 1.08 V and 85 C it moves 0.35 to 0.57 mV (crossed corners, listed in signoff/pending).
    * - R3
      - After a supply ramp with PD low the OTA can stay latched with its outputs at VSS, and
        no figure shows it.
@@ -139,7 +147,7 @@ Findings
        is. The startup bench reports the OTA's output common mode after the ramp and after a
        release from either rail.
      - ota_restart_ramp, ota_restart_low and ota_restart_high rows
-     - 3.8, 3.5 and 4.3 mV at tt, ss_cold and ff_hot for all three cases. Met.
+     - 9.7, 8.7 and 10.0 mV at tt, ss_cold and ff_hot for all three cases. Met.
    * - R4
      - An offset bench that averages the demodulated OTA output misses offset added behind the
        demodulator, and one that averages the filtered output from a zero start reads about
@@ -157,4 +165,113 @@ Findings
      - The CLK duty cycle is specified as 50 ± 0.1% in the port table, and the offset bench
        runs at the 50.1% limit.
      - offset (30 samples)
-     - The absolute mean plus 3σ is 12.8 pA over the 27 of 30 samples that ran at the 50.1% duty limit, against 50 pA. Three samples stop in ngspice, so the row is pending.
+     - The absolute mean plus 3σ is 10.1 pA over all 30 samples at the 50.1% duty limit, against 50 pA. Met.
+   * - L1
+     - Whole-channel transients stopped with "timestep too small" naming VBN: channel and wake
+       at ss_cold, offset samples 23, 29 and 30 at tt, and a channel deck at tt clocked
+       through a behavioural source. Option changes and netlist edits only moved the stops.
+     - blocks tz_error, offset, wake_up, function
+     - The cause is the simulator's step control, not the circuit (design notes). The
+       truncation-error control ignores charge below `chgtol`, so it strode 100 ns steps
+       across the guard-time trip, and Newton's method then failed at every smaller step.
+       `chgtol=1e-16` is in the options of every configuration. A channel run that still
+       stops at a clock edge is run once more with a 20 ns maximum step and counted in
+       `retried_runs`. Every deck that once stopped is a case that `make stress` runs.
+     - CI at every corner and all 30 offset samples; `make stress`
+     - In the CI run every plain deck ran at every corner, all 30 offset samples and the wake run at ss_cold included. Channel decks at tt and ss_cold and the span deck at tt stopped at clock edges; the channel's reruns ran through, but the bench passed its 45-minute limit, so tz_error and function have no figure there. `make stress`: the wake deck at eight currents (ss_cold), the search trial (ss_cold) and the overload (ff_hot) ran through, and the behavioural clock (tt) stops, a listed miss. Open until a CI run shows the channel at every corner.
+   * - L2
+     - The powerdown and span benches' operating points converged only through ngspice's
+       transient fallback, so a node may float.
+     - margin
+     - The new comparator's symmetric NAND result latch made the operating point fail
+       outright, so every bench with the top cell sets the latch's cleared state by
+       `.nodeset`. The operating points then converge directly or through gmin stepping.
+     - signoff's notes in the CI run
+     - No run in the CI run needed the transient fallback, and signoff printed no such note. Met.
+   * - L3
+     - The OTA's inner common-mode loop (output common mode through Rf to the inputs, the
+       tail and both stages) was positive, only about 16.5 dB below the whole loop.
+     - risk to function, wake_up
+     - A degenerated input common-mode transconductor (VGP and VGN against VCM) drives a
+       third of the first-stage loads, so the inner loop is negative.
+     - ota_inner_loop row (loop.inner_margin_db ≥ 30 dB) at every corner
+     - inner_margin_db 185.9, 193.9 and 180.5 dB at tt, ss_cold and ff_hot (the inner loop is negative), and pm_common_mode 77.9, 78.2 and 77.1°. Met.
+   * - L4
+     - Comparator offset σ 0.862 mV against 0.8 mV, and larger comparators had read the
+       channel on the wrong side.
+     - blocks comparator_offset, margin on tz_error
+     - A NAND result latch driven on the bottom inputs directly by the StrongARM outputs,
+       with a third input that forces CMP low outside the search and in power-down; input
+       pairs of about 1000 µm² and a 64 µm² latch NMOS. The wrong-side readings were not
+       reproduced at reltol = 1e-4; a latch left balanced at the strobe is the one
+       mechanism found that flips decisions by that much, and the clear removes it.
+     - comparator_offset and comparator_offset_budget (σ ≤ 0.5 mV) over 30 samples; the
+       channel, which reads CMP 2 µs after STROBE has fallen, at every corner
+     - σ 0.283 mV over 30 samples, which meets both rows, and a common-mode shift of 0.016, 0.167 and 0.031 mV. In decks built from the channel's search trials the comparator decided on the right side of outputs 0.3 mV from the reference at every corner, read after STROBE had fallen. The channel bench's own decisions at every corner wait for the next CI run.
+   * - L5
+     - The OTA offset leaves a ripple at the strobe that tz_error did not count.
+     - margin on tz_error
+     - Input pair of 64 µm² a side, drawn as four common-centroid units. The offset bench
+       prints the output at the rising CLK edges beyond the period average, held by the
+       strobe_ripple row (3σ ≤ 0.15% of 0.400 V over 30 samples), and tz_error counts
+       0.15% beside the comparator's 3σ at its 0.5 mV budget.
+     - strobe_ripple row; tz_error at every corner
+     - strobe_ripple lies within ±0.106% at 3σ over 30 samples, against 0.15%. Met. tz_error waits for the next CI run.
+   * - L6
+     - The README's results table was made by a script that judged rows itself.
+     - minor
+     - `doc/results_table.py` only formats signoff's own `report.json`, `spec/table.md`
+       and `spec/values.csv`, and fails on a file, row or status it cannot read.
+     - the README table, regenerated from the run it names; tests/test_results_table.py
+     - The README's tables are printed from the CI run.
+   * - L7
+     - The review cited a `comparator_budget` row that did not exist, a bench was in no
+       configuration, and seven decks repeated one stimulus block.
+     - minor
+     - R1 now cites comparator_offset_budget, which exists. `benches/core.sp` is removed
+       (its figures were either covered by loop, startup, span, power and powerdown or
+       were no row). The seven decks include `benches/channel_stimulus.inc`, and every
+       figure they print at tt was unchanged by the move.
+     - reading
+     - Done.
+   * - M1
+     - A flat drawn core would leave the loop bench's breaks between amplifier and CMFB
+       and at CMC with unknown subcircuits.
+     - blocks pm_differential, pm_common_mode
+     - The core is drawn as three leaves (mertia_chopper, mertia_ota_amp, mertia_ota_cmfb),
+       listed with their layouts in both configurations; the parents carry the wire loads
+       between them.
+     - loop and coreloop at every corner on the extracted leaves
+     - pm_differential 112.8, 127.1 and 111.6° and pm_common_mode 77.9, 78.2 and 77.1° on the extracted leaves; coreloop 114.8, 126.3 and 113.0°; the core configuration passes DRC, LVS and extraction. Met.
+   * - M2
+     - XSPICE's bridge levels suit no supply of this kit, so the logic in d_cosim would read
+       CLK and CMP as unknown.
+     - blocks tz_error and function once the logic runs in the channel
+     - Not built yet: the channel still runs the search in Python.
+     - the channel with the logic in d_cosim at every corner
+     - Open, listed in signoff/pending as logic-in-channel.
+   * - M3
+     - The OTA-offset ripple and the comparator spread would leave tz_error once the
+       logic's own search sets the code.
+     - margin
+     - The threshold bisection stays, and both 3σ terms stand in tz_error's bounds at their
+       budgets.
+     - tz_error at every corner
+     - tz_error counts both terms at their budgets. Its figure at every corner waits for the next CI run.
+   * - M4
+     - A NAND result latch behind inverters reads "above" whenever the strobe is low, and
+       one without a clear can rest balanced in power-down.
+     - blocks tz_error, powerdown_current
+     - NAND latch driven directly by the StrongARM outputs, cleared while SEARCH is low or
+       PD high.
+     - comparator rows, channel, powerdown
+     - Both comparator offset rows are met, and the power-down current is 2.1, 0.11 and 69.5 nA at tt, ss_cold and ff_hot. Met.
+   * - M5
+     - A circuit fault in a block whose parameters the model takes moves the model and the
+       transistor check together, so no model row catches it.
+     - blocks the planted faults
+     - The search segment's switch gates swapped in mertia_fbnet reverse the half-LSB step,
+       which the fixed-limit search_step row catches and which moves the model's segment
+       parameter from +0.22% to −0.22%.
+     - the search_gates_swapped [[fault]]
+     - Caught in the CI run (faults 3 of 3). The patch turns search_step to −0.22, −0.24 and −0.20% and the model's segment parameter to −0.22% at tt.

@@ -21,54 +21,71 @@ Every block is a hand-written SPICE subcircuit on the kit's sg13_lv MOS, rppd, c
 
 ## Results
 
-The table holds every row of `signoff/mertia.toml`: the specification's locked rows first, then the project's own rows from the design review. Each figure comes from the schematic with estimated wire loads, from the CI run of `signoff run signoff/mertia.toml` on the commit that last changed this table (16 minutes of wall time on 8 cores), and is printed by `python3 doc/results_table.py signoff/mertia.toml build/signoff/mertia/spec/values.csv`. Mismatch rows give their statistic over 30 fixed seeds at tt. A figure shown as "not run" did not come out of that run, and the reason stands in `signoff/pending`.
+The tables below are printed by `doc/results_table.py` from signoff's own report of the CI run of commit 2908505 (`.ci/run` on a clean clone, 67 minutes of wall time on 8 cores shared with other work). They hold every row of `signoff/mertia.toml` and `signoff/core.toml`: the specification's locked rows first, then the project's own rows from the design review. In the mertia run the core's three leaves were simulated from their extracted layout and every other block from its schematic. signoff calls a row "met on the schematic" whenever any block in its bench comes from a schematic, and the Netlist column repeats its word. Mismatch rows give the range that signoff printed for their statistic over 30 fixed seeds at tt.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| tz_error | -1 to 1 % | 0.8209 | not run | 0.8627 | pending |
-| offset (3sigma of 30) | -50 to 50 pA | not run |  |  | pending |
-| noise | ≤ 450 fA/rtHz | 245.5 | 218.9 | 281.5 | met |
-| pm_differential | ≥ 55 deg | 108 | 128.9 | 105.8 | met |
-| pm_common_mode | ≥ 55 deg | 70.98 | 70.83 | 70.75 | met |
-| active_power | ≤ 120 uW | 44.65 |  |  | met |
-| powerdown_current | ≤ 100 nA | 1.786 | 0.3148 | 68.86 | met |
-| wake_up | ≤ 1000 us | 307.1 | not run | 245.1 | pending |
-| inl | ≤ 0.05 %FS | not run | not run | not run | stretch, not run |
-| trim_lsb | ≤ 1 % | 0.4409 | 0.4835 | 0.4025 | met |
-| trim_monotonic | ≥ 0 % | 0.4399 | 0.4799 | 0.3992 | met |
-| trim_span_low | ≤ 0.98 MOhm | 0.8685 | 0.9476 | 0.7893 | met |
-| trim_span_high | ≥ 1.02 MOhm | 1.146 | 1.258 | 1.042 | met |
-| filter_bandwidth | ≥ 1 kHz | 3.134 | 2.617 | 3.812 | met |
-| comparator_offset (sigma of 30) | ≤ 0.8 mV | 0.8622 |  |  | missed |
-| function_typical | ≤ 1 %FS | 0.0068 |  |  | met |
-| function | ≤ 1 %FS | 0.0068 | not run | 0.1812 | pending |
-| bias_startup | ≤ 100 us | 0.2694 | 0.3009 | 0.229 | met |
-| bias_supply_ramp | 0.95 to 1.05 | 1 | 1 | 1 | met |
-| model_agreement | -1 to 1 % | not run | not run | not run | pending |
-| logic_bench | ≤ 0 | not run |  |  | pending |
-| logic_reset | ≤ 0 | not run |  |  | pending |
-| logic_setup_slack | ≥ 0 ns | not run |  |  | pending |
-| logic_hold_slack | ≥ 0 ns | not run |  |  | pending |
-| logic_routing | ≤ 0 | not run |  |  | pending |
-| ota_restart_ramp | ≤ 20 mV | 3.788 | 3.491 | 4.271 | met |
-| ota_restart_low | ≤ 20 mV | 3.788 | 3.491 | 4.271 | met |
-| ota_restart_high | ≤ 20 mV | 3.788 | 3.491 | 4.271 | met |
-| offset_resolution | ≤ 1 pA | 0.047 | 0.547 | 0.413 | met |
-| offset_output | ≥ 40 pA | 49.88 | 56.48 | 44.51 | met |
-| comparator_common_mode | ≤ 0.25 mV | 0.032 | 0.232 | 0.205 | met |
-| guard_time_rise | 4 to 6 us | 4.945 | 5.464 | 4.564 | met |
-| guard_time_fall | 4 to 6 us | 4.946 | 5.465 | 4.564 | met |
-| chopper_nonoverlap | ≥ 1 ns | 5.36 | 7.14 | 4.45 | met |
-| demodulator_first_rise | ≥ 1 ns | 1.68 | 2.42 | 1.27 | met |
-| demodulator_first_fall | ≥ 1 ns | 2.89 | 4.49 | 1.98 | met |
+In that run the channel bench ran past its 45-minute limit at every corner while it reran decks that had stopped ngspice at a clock edge, and the span deck stopped at a clock edge at tt. So tz_error, function_typical, function, trim_span_low and trim_span_high have no figure here, and the run's verdict is FAIL. Commit d9e2b19 reruns a stopped channel deck with shorter maximum steps, gives the channel 100 minutes and gives the span deck a 20 ns maximum step. The next CI run reports those rows, and the design notes keep the figures met before (tz_error 0.82% at tt and 0.86% at ff_hot, function 0.0068% FS at tt, from the first channel's CI run).
+
+| Row | Limit | tt | ss_cold | ff_hot | Status | Netlist |
+|---|---|---|---|---|---|---|
+| tz_error | -1 to 1 % | no value | no value | no value | not measured, error | none |
+| offset (3sigma of 30 samples) | -50 to 50 pA | -10.084 to 5.2966 | – | – | met on the schematic | schematic |
+| noise | ≤ 450 fA/rtHz | 239.98 | 214.33 | 274.68 | met on the schematic | schematic |
+| pm_differential | ≥ 55 deg | 112.81 | 127.09 | 111.59 | met on the schematic | schematic |
+| pm_common_mode | ≥ 55 deg | 77.884 | 78.186 | 77.093 | met on the schematic | schematic |
+| active_power | ≤ 120 uW | 47.393 | – | – | met on the schematic | schematic |
+| powerdown_current | ≤ 100 nA | 2.1156 | 0.11416 | 69.466 | met on the schematic | schematic |
+| wake_up | ≤ 1000 us | 311.54 | 383.88 | 249.06 | met on the schematic | schematic |
+| inl | ≤ 0.05 %FS | 0.00601 | 0.00527 | 0.00716 | met on the schematic (stretch) | schematic |
+| trim_lsb | ≤ 1 % | 0.44086 | 0.48351 | 0.40247 | met on the schematic | schematic |
+| trim_monotonic | ≥ 0 % | 0.43988 | 0.47987 | 0.39916 | met on the schematic | schematic |
+| trim_span_low | ≤ 0.98 MOhm | no value | no value | no value | not measured, error | none |
+| trim_span_high | ≥ 1.02 MOhm | no value | no value | no value | not measured, error | none |
+| filter_bandwidth | ≥ 1 kHz | 3.1342 | 2.6169 | 3.8121 | met on the schematic | schematic |
+| comparator_offset (sigma of 30 samples) | ≤ 0.8 mV | 0.28276 | – | – | met on the schematic | schematic |
+| function_typical | ≤ 1 %FS | no value | no value | no value | not measured, error | none |
+| function | ≤ 1 %FS | no value | no value | no value | not measured, error | none |
+| bias_startup | ≤ 100 us | 0.27712 | 0.32094 | 0.71524 | met on the schematic | schematic |
+| bias_supply_ramp | 0.95 to 1.05 | 1 | 1 | 1 | met on the schematic | schematic |
+| model_agreement | -1 to 1 % | 0.1003 | -0.0143 | 0.1845 | met on the schematic | schematic |
+| logic_bench | ≤ 0 | 0 | – | – | met | configured netlist |
+| logic_reset | ≤ 0 | 0 | – | – | met | configured netlist |
+| logic_setup_slack | ≥ 0 ns | 998.92 | – | – | met | configured netlist |
+| logic_hold_slack | ≥ 0 ns | 0.129 | – | – | met | configured netlist |
+| logic_routing | ≤ 0 | 0 | – | – | met | configured netlist |
+| ota_inner_loop | ≥ 30 dB | 185.92 | 193.9 | 180.54 | met on the schematic | schematic |
+| ota_restart_ramp | ≤ 20 mV | 9.6898 | 8.7167 | 10.036 | met on the schematic | schematic |
+| ota_restart_low | ≤ 20 mV | 9.6898 | 8.7167 | 10.036 | met on the schematic | schematic |
+| ota_restart_high | ≤ 20 mV | 9.6898 | 8.7167 | 10.036 | met on the schematic | schematic |
+| offset_resolution | ≤ 1 pA | 0.047 | 0.546 | 0.414 | met on the schematic | schematic |
+| offset_output | ≥ 40 pA | 49.894 | 56.518 | 44.501 | met on the schematic | schematic |
+| comparator_common_mode | ≤ 0.25 mV | 0.016 | 0.167 | 0.0305 | met on the schematic | schematic |
+| comparator_offset_budget (sigma of 30 samples) | ≤ 0.5 mV | 0.28276 | – | – | met on the schematic | schematic |
+| strobe_ripple (3sigma of 30 samples) | -0.15 to 0.15 % | -0.10556 to 0.10523 | – | – | met on the schematic | schematic |
+| guard_time_rise | 4 to 6 us | 4.9455 | 5.4643 | 4.5641 | met on the schematic | schematic |
+| guard_time_fall | 4 to 6 us | 4.9458 | 5.465 | 4.5643 | met on the schematic | schematic |
+| chopper_nonoverlap | ≥ 1 ns | 5.37 | 7.17 | 4.46 | met on the schematic | schematic |
+| demodulator_first_rise | ≥ 1 ns | 1.69 | 2.42 | 1.26 | met on the schematic | schematic |
+| demodulator_first_fall | ≥ 1 ns | 2.88 | 4.49 | 1.98 | met on the schematic | schematic |
+| search_step | 0.1 to 0.35 % | 0.22003 | 0.23967 | 0.20064 | met on the schematic | schematic |
+
+The drawn core, from the same CI run (verdict PASS, DRC, LVS, extraction and the planted layout fault all passed):
+
+| Row | Limit | tt | ss_cold | ff_hot | Status | Netlist |
+|---|---|---|---|---|---|---|
+| core_pm_differential | ≥ 55 deg | 114.81 | 126.29 | 113.04 | met | extracted layout |
+| core_area | no limit | no value | no value | no value | not measured (stretch) | none |
+
+The inl row comes from the real-number model, which is linear in the input current, so its figure reflects only the model's own noise and says nothing yet of the transistors' nonlinearity.
+
+The core's leaves measure 216 µm² (chopper), 16198 µm² (amplifier) and 11847 µm² (CMFB), 28261 µm² in all, and the side-by-side core view is 264.3 µm × 126.3 µm.
+
+![Drawn core: chopper, amplifier and CMFB leaves](doc/core_layout.png)
 
 ![Filtered output for full-scale steps at tt](doc/channel_steps.png)
 
-The plot shows the filtered output of the channel bench's full-scale step run at tt, after the trim search found code 30. The flat segments are the guard times, in which the filter holds. It is drawn by `benches/plot_channel.py` from that run's `steps.txt`, and `make demo` draws the same plot into `build/`.
+The plot shows the filtered output of the first channel's full-scale step run at tt, after its trim search found code 30. The flat segments are the guard times, in which the filter holds. It was drawn by `benches/plot_channel.py` from that run's `steps.txt` and is not yet redrawn for the present circuit. `make demo` draws the same plot into `build/`.
 
-The drawn core has its own configuration, `signoff/core.toml`, whose one binding row (the extracted core's differential phase margin) waits for the core's layout and its coreloop bench.
-
-Three things are not yet signed off. At ss_cold the channel's full-scale step run and the wake run stop in ngspice with "timestep too small" at a chopping edge, and so do three of the 30 offset samples at tt, whose other 27 give |mean| + 3σ of 12.8 pA. The comparator's offset sigma of 0.862 mV misses its 0.8 mV row. The model, the trim logic, the core's layout and the planted faults are not built yet. `signoff/pending` lists each of them.
+The model, the trim logic and the layout each have their rows above. What is not met or not built yet stands in `signoff/pending`: the long model records, the trim logic driving the channel through d_cosim, the datasheet, and three cases of the crossed corners that the design notes describe.
 
 ## Getting started
 
