@@ -51,7 +51,7 @@ Findings
      - With the guard time the loss is small. R0 is 429 kΩ and RLSB 2.2 kΩ per side, chosen
        to balance the two span margins over the switch resistance.
      - span at every corner, with the loop running at the code in question
-     - The span deck stopped at a clock edge at tt in the CI run and now uses a 20 ns maximum step. The first channel's CI run gave 0.868, 0.948 and 0.789 MΩ at code 0 and 1.146, 1.258 and 1.042 MΩ at code 63. At the crossing of ff MOS, bcs passives, 1.32 V and -20 C, code 63 gives 1.021 MΩ against 1.02.
+     - The span deck stopped at a clock edge at tt in the CI run and now uses a 20 ns maximum step. With it, `signoff sim` of commit d9e2b19 gives 0.869, 0.955 and 0.789 MΩ at code 0 and 1.146, 1.259 and 1.042 MΩ at code 63 at tt, ss_cold and ff_hot. Met. At the crossing of ff MOS, bcs passives, 1.32 V and -20 C, code 63 gives 1.021 MΩ against 1.02.
    * - F4
      - Trim switches at the virtual-ground end add 4 to 15 pF per side and cut the
        differential phase margin to 51 to 57°.
