@@ -4,7 +4,6 @@
 import os
 import pathlib
 import shutil
-import subprocess
 import sys
 import time
 
@@ -12,13 +11,13 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from mertia.logic import bench_failures, reset_unknown  # noqa: E402
+from mertia.tools import run_tool  # noqa: E402
 from mertia.waveform import MeasurementError  # noqa: E402
 
 RTL = ROOT / "rtl" / "mertia_trim.sv"
 MODEL = ROOT / "model" / "mertia_model.sv"
 SEARCH_BENCH = ROOT / "benches" / "logic_tb.sv"
 RESET_BENCH = ROOT / "benches" / "logic_reset_tb.sv"
-RUN_LIMIT = 600
 
 # Figures of the slow corner, read from a parameter file as the model bench will write them
 SLOW_FIGURES = """\
@@ -54,18 +53,6 @@ CASES = [
 ]
 
 
-def run(command, folder, name):
-    """Run one tool; raise with the log's tail when it fails."""
-    try:
-        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=RUN_LIMIT)
-    except subprocess.TimeoutExpired as error:
-        raise MeasurementError(f"{name}: ran past {RUN_LIMIT} s") from error
-    text = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(text)
-    if result.returncode != 0 or "FATAL" in text or "VVP ERROR" in text or "error:" in text.lower():
-        tail = "\n".join(text.strip().splitlines()[-12:])
-        raise MeasurementError(f"{name}: failed (exit {result.returncode}):\n{tail}")
-    return text
 
 
 def main():
@@ -79,16 +66,16 @@ def main():
 
     # compile both benches
     print("logic: compiling with iverilog", flush=True)
-    run(["iverilog", "-g2012", "-o", "search.vvp", "-s", "logic_tb", str(RTL), str(MODEL), str(SEARCH_BENCH)],
+    run_tool(["iverilog", "-g2012", "-o", "search.vvp", "-s", "logic_tb", str(RTL), str(MODEL), str(SEARCH_BENCH)],
         folder, "compile_search")
-    run(["iverilog", "-g2012", "-o", "reset.vvp", "-s", "logic_reset_tb", str(RTL), str(RESET_BENCH)],
+    run_tool(["iverilog", "-g2012", "-o", "reset.vvp", "-s", "logic_reset_tb", str(RTL), str(RESET_BENCH)],
         folder, "compile_reset")
 
     # run the search cases
     (folder / "slow_figures.txt").write_text(SLOW_FIGURES)
     failures = 0
     for name, plusargs in CASES:
-        log = run(["vvp", "-n", "search.vvp"] + plusargs, folder, f"search_{name}")
+        log = run_tool(["vvp", "-n", "search.vvp"] + plusargs, folder, f"search_{name}")
         failed = bench_failures(log)
         print(f"  {name}: {failed} failed", flush=True)
         for line in log.splitlines():
@@ -97,7 +84,7 @@ def main():
         failures += failed
 
     # run the reset test
-    log = run(["vvp", "-n", "reset.vvp"], folder, "reset")
+    log = run_tool(["vvp", "-n", "reset.vvp"], folder, "reset")
     unknown = reset_unknown(log)
     print(f"  reset: {unknown} output bits unknown after reset", flush=True)
 

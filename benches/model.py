@@ -3,7 +3,6 @@
 
 import os
 import pathlib
-import subprocess
 import sys
 import time
 
@@ -19,6 +18,7 @@ from mertia.clock import CHOP_FREQUENCY, FIRST_RISE, PERIOD  # noqa: E402
 from mertia.model import (agreement_pct, endpoint_inl, read_fbnet_table, settled_levels,  # noqa: E402
                           trim_parameters, write_parameter_file)
 from mertia.noise import chopped_input_noise  # noqa: E402
+from mertia.tools import run_tool  # noqa: E402
 from mertia.waveform import MeasurementError, read_wrdata  # noqa: E402
 
 CODE = 32
@@ -27,7 +27,6 @@ INL_POINTS = 21
 HOLD_PERIODS = 24
 AVERAGE_PERIODS = 8
 NOISE_BAND = (100.0, 1000.0)
-RUN_LIMIT = 600
 
 MODEL = ROOT / "model" / "mertia_model.sv"
 MODEL_BENCH = ROOT / "benches" / "model_tb.sv"
@@ -264,17 +263,6 @@ def simulate(channel, name, deck):
     return spice.run(deck, channel.folder, name)
 
 
-def run_tool(command, folder, name):
-    try:
-        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=RUN_LIMIT)
-    except subprocess.TimeoutExpired as error:
-        raise MeasurementError(f"{name}: ran past {RUN_LIMIT} s") from error
-    text = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(text)
-    if result.returncode != 0 or "FATAL" in text or "VVP ERROR" in text or "error:" in text.lower():
-        tail = "\n".join(text.strip().splitlines()[-12:])
-        raise MeasurementError(f"{name}: failed (exit {result.returncode}):\n{tail}")
-    return text
 
 
 def block_parameters(channel):
