@@ -13,6 +13,8 @@ def run_tool(command, folder, name, limit=RUN_LIMIT):
         result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=limit)
     except subprocess.TimeoutExpired as error:
         raise MeasurementError(f"{name}: ran past {limit} s") from error
+    except OSError as error:
+        raise MeasurementError(f"{name}: cannot start {command[0]}: {error}") from error
     text = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(text)
     if result.returncode != 0 or "FATAL" in text or "VVP ERROR" in text or "error:" in text.lower():
