@@ -142,6 +142,8 @@ The ten block benches are filter, trimdac, span, loop, startup, clkgen, comparat
 
 **The first channel search took 14 transients of 430 µs, about 15 minutes a corner.** Each trial started from the operating point at its own code and waited eight chopping periods, as the logic will. Since the operating point already lies close to the chopped steady state, five periods settle the filter, the threshold bracket comes from the measured LSB, and the search-mode transimpedance is read from the trial records themselves.
 
+**The channel bench passed its 45-minute limit in CI.** With `chgtol=1e-16`, the extracted core and the larger comparator, a 281 µs search trial takes about 2.5 minutes alone and 8 to 10 minutes when CI and other work share the cores, and the bench made 16 such runs one after another. Its independent runs now go side by side (the transimpedance pair, the step run, the threshold bracket), the search decides two bits a round from three trials, and the threshold is narrowed to a quarter a round from three decisions, so the longest chain is about eight runs. A stopped run is rerun with shorter maximum steps, and the limit is 100 minutes. The whole CI run is still about twice the 30-minute aim.
+
 **The offset record ended a rounding error short of its last whole period.** ngspice's last time point can lie a few femtoseconds before the stop time, so the averaging window was refused. A window edge within a millionth of the record's length of its ends is now taken as that end.
 
 **The restored comparator drew 24 µA in power-down at tt and 75 µA at ff_hot.** Its NOR result latch can settle at its balanced point in the operating point and stay there, and nothing cleared it outside the search. SEARCH low now clears it through a NOR3, and the power-down current is back at 1.8 nA at tt and 68.9 nA at ff_hot.
