@@ -36,14 +36,14 @@ Findings
      - Guard-time demodulation: both demodulator phases open for a guard time after each edge,
        timed by an rppd and cap_cmim one-shot, and the strobe falls inside it.
      - channel at every corner, which also prints the filtered ripple at 0.40 µA
-     - tz_error has no figure in the CI run, because the channel bench passed its time limit; the first channel's CI run gave 0.82% at tt and 0.86% at ff_hot. The search found codes 30, 9 and 53 at tt, ss_cold and ff_hot, and the comparator's threshold at code 30 lies between 0.39956 and 0.40220 µA at tt.
+     - tz_error has no figure in the CI run, because the channel bench passed its time limit. `signoff sim` of the channel on commit d9e2b19 gives 0.747, −0.840 and 0.822% at tt, ss_cold and ff_hot, with codes 30, 9 and 53 and a filtered ripple at 0.40 µA of 0.011, 0.007 and 0.014%. Met.
    * - F2
      - The same sawtooth keeps the instantaneous output outside 1% of final at 0.25 µA at
        ff_hot, and stretches settling at ss_cold.
      - blocks wake_up, function
      - Guard-time demodulation (F1). The wake bench reads the instantaneous filtered output.
      - wake and channel at every corner
-     - wake_up 311.5, 383.9 and 249.1 µs at tt, ss_cold and ff_hot. function has no figure in the CI run (channel bench past its time limit).
+     - wake_up 311.5, 383.9 and 249.1 µs at tt, ss_cold and ff_hot. function has no figure in the CI run (channel bench past its time limit). `signoff sim` of the channel on commit d9e2b19 gives 0.023, 0.337 and 0.159% FS at tt, ss_cold and ff_hot. Met.
    * - F3
      - The span was centred on 500 kΩ and the settling loss grows with the code, so code 63
        misses 1.02 MΩ at ff_hot while code 0 wastes span at ss_cold.
@@ -131,7 +131,7 @@ Findings
        search segment) widened by the comparator's 3σ offset at the project's budget of
        0.5 mV, which the comparator_offset_budget row holds.
      - channel at every corner; comparator_offset_budget
-     - tz_error has no figure in the CI run (channel bench past its time limit). It now counts the comparator's 3σ at the 0.5 mV budget and the strobe ripple at 0.15%.
+     - tz_error counts the comparator's 3σ at the 0.5 mV budget and the strobe ripple at 0.15%. It has no figure in the CI run (channel bench past its time limit); `signoff sim` of the channel on commit d9e2b19 gives 0.747, −0.840 and 0.822% at tt, ss_cold and ff_hot. Met.
    * - R2
      - The comparator's pairs are unequal at 0.74 V and 0.34 V in ss_cold, so an output
        common-mode shift becomes gain error.
@@ -178,7 +178,7 @@ Findings
        stops at a clock edge is run once more with a 20 ns maximum step and counted in
        `retried_runs`. Every deck that once stopped is a case that `make stress` runs.
      - CI at every corner and all 30 offset samples; `make stress`
-     - In the CI run every plain deck ran at every corner, all 30 offset samples and the wake run at ss_cold included. Channel decks at tt and ss_cold and the span deck at tt stopped at clock edges; the channel's reruns ran through, but the bench passed its 45-minute limit, so tz_error and function have no figure there. `make stress`: the wake deck at eight currents (ss_cold), the search trial (ss_cold) and the overload (ff_hot) ran through, and the behavioural clock (tt) stops, a listed miss. Open until a CI run shows the channel at every corner.
+     - In the CI run every plain deck ran at every corner, all 30 offset samples and the wake run at ss_cold included. Channel decks at tt and ss_cold and the span deck at tt stopped at clock edges; the channel's reruns ran through, but the bench passed its 45-minute limit, so tz_error and function have no figure there. `make stress`: the wake deck at eight currents (ss_cold), the search trial (ss_cold) and the overload (ff_hot) ran through, and the behavioural clock (tt) stops, a listed miss. On commit d9e2b19, which reruns a stopped channel deck with shorter maximum steps, `signoff sim` ran the channel at every corner (three reruns, all through) and the span deck with its 20 ns step at every corner. A CI run of that commit has not been made yet.
    * - L2
      - The powerdown and span benches' operating points converged only through ngspice's
        transient fallback, so a node may float.
@@ -207,7 +207,7 @@ Findings
        mechanism found that flips decisions by that much, and the clear removes it.
      - comparator_offset and comparator_offset_budget (σ ≤ 0.5 mV) over 30 samples; the
        channel, which reads CMP 2 µs after STROBE has fallen, at every corner
-     - σ 0.283 mV over 30 samples, which meets both rows, and a common-mode shift of 0.016, 0.167 and 0.031 mV. In decks built from the channel's search trials the comparator decided on the right side of outputs 0.3 mV from the reference at every corner, read after STROBE had fallen. The channel bench's own decisions at every corner wait for the next CI run.
+     - σ 0.283 mV over 30 samples, which meets both rows, and a common-mode shift of 0.016, 0.167 and 0.031 mV. In decks built from the channel's search trials the comparator decided on the right side of outputs 0.3 mV from the reference at every corner, read after STROBE had fallen. The channel bench, which reads CMP after STROBE has fallen, found the threshold at every corner on commit d9e2b19, each decision on the side of its filtered output.
    * - L5
      - The OTA offset leaves a ripple at the strobe that tz_error did not count.
      - margin on tz_error
@@ -216,7 +216,7 @@ Findings
        strobe_ripple row (3σ ≤ 0.15% of 0.400 V over 30 samples), and tz_error counts
        0.15% beside the comparator's 3σ at its 0.5 mV budget.
      - strobe_ripple row; tz_error at every corner
-     - strobe_ripple lies within ±0.106% at 3σ over 30 samples, against 0.15%. Met. tz_error waits for the next CI run.
+     - strobe_ripple lies within ±0.106% at 3σ over 30 samples, against 0.15%, and tz_error, which counts it, is 0.747, −0.840 and 0.822% (channel on commit d9e2b19). Met.
    * - L6
      - The README's results table was made by a script that judged rows itself.
      - minor
@@ -257,7 +257,7 @@ Findings
      - The threshold bisection stays, and both 3σ terms stand in tz_error's bounds at their
        budgets.
      - tz_error at every corner
-     - tz_error counts both terms at their budgets. Its figure at every corner waits for the next CI run.
+     - tz_error counts both terms at their budgets: 0.747, −0.840 and 0.822% at tt, ss_cold and ff_hot from `signoff sim` of the channel on commit d9e2b19. Met.
    * - M4
      - A NAND result latch behind inverters reads "above" whenever the strobe is low, and
        one without a clear can rest balanced in power-down.

@@ -23,7 +23,15 @@ Every block is a hand-written SPICE subcircuit on the kit's sg13_lv MOS, rppd, c
 
 The tables below are printed by `doc/results_table.py` from signoff's own report of the CI run of commit 2908505 (`.ci/run` on a clean clone, 67 minutes of wall time on 8 cores shared with other work). They hold every row of `signoff/mertia.toml` and `signoff/core.toml`: the specification's locked rows first, then the project's own rows from the design review. In the mertia run the core's three leaves were simulated from their extracted layout and every other block from its schematic. signoff calls a row "met on the schematic" whenever any block in its bench comes from a schematic, and the Netlist column repeats its word. Mismatch rows give the range that signoff printed for their statistic over 30 fixed seeds at tt.
 
-In that run the channel bench ran past its 45-minute limit at every corner while it reran decks that had stopped ngspice at a clock edge, and the span deck stopped at a clock edge at tt. So tz_error, function_typical, function, trim_span_low and trim_span_high have no figure here, and the run's verdict is FAIL. Commit d9e2b19 reruns a stopped channel deck with shorter maximum steps, gives the channel 100 minutes and gives the span deck a 20 ns maximum step. With the 20 ns step, `signoff sim` of the span bench on commit d9e2b19 gives 0.869, 0.955 and 0.789 MΩ at code 0 and 1.146, 1.259 and 1.042 MΩ at code 63 at tt, ss_cold and ff_hot, all met. The next CI run reports the channel's rows; the first channel's CI run had met tz_error with 0.82% at tt and 0.86% at ff_hot and function with 0.0068% FS at tt.
+In that run the channel bench ran past its 45-minute limit at every corner while it reran decks that had stopped ngspice at a clock edge, and the span deck stopped at a clock edge at tt. So tz_error, function_typical, function, trim_span_low and trim_span_high have no figure here, and the run's verdict is FAIL. Commit d9e2b19 reruns a stopped channel deck with shorter maximum steps, gives the channel 100 minutes and gives the span deck a 20 ns maximum step. With the 20 ns step, `signoff sim` of the span bench on commit d9e2b19 gives 0.869, 0.955 and 0.789 MΩ at code 0 and 1.146, 1.259 and 1.042 MΩ at code 63 at tt, ss_cold and ff_hot, all met. `signoff sim` of the channel bench at every corner on the same commit, with the machine shared, took 37 minutes and gives the figures below. The next CI run reports them in its own table.
+
+| Row (channel bench, commit d9e2b19) | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| tz_error | -1 to 1 % | 0.7474 | -0.8400 | 0.8220 | met |
+| function_typical, function | ≤ 1 %FS | 0.0233 | 0.3369 | 0.1588 | met |
+| searched code | | 30 | 9 | 53 | |
+| filtered ripple at 0.40 µA | | 0.0107 % | 0.0069 % | 0.0144 % | |
+| runs rerun after a stop | | 1 | 2 | 0 | |
 
 | Row | Limit | tt | ss_cold | ff_hot | Status | Netlist |
 |---|---|---|---|---|---|---|
