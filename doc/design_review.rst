@@ -207,7 +207,7 @@ Findings
        mechanism found that flips decisions by that much, and the clear removes it.
      - comparator_offset and comparator_offset_budget (σ ≤ 0.5 mV) over 30 samples; the
        channel, which reads CMP 2 µs after STROBE has fallen, at every corner
-     - σ 0.283 mV over 30 samples, which meets both rows, and a common-mode shift of 0.016, 0.167 and 0.031 mV. In decks built from the channel's search trials the comparator decided on the right side of outputs 0.3 mV from the reference at every corner, read after STROBE had fallen. The channel bench, which reads CMP after STROBE has fallen, found the threshold at every corner on commit d9e2b19, each decision on the side of its filtered output.
+     - σ 0.283 mV over 30 samples, which meets both rows, and a common-mode shift of 0.016, 0.167 and 0.031 mV. In decks built from the channel's search trials the comparator decided on the right side of outputs 0.3 mV from the reference at every corner, read after STROBE had fallen. The channel bench, which reads CMP after STROBE has fallen, found the threshold at every corner on commit d9e2b19. Its decisions were monotonic in the input current, and the trip point lay within 0.3 mV of 0.400 V as read from the filtered output's period average (the output at the strobe also carries the ripple), which tz_error takes in through the bisection.
    * - L5
      - The OTA offset leaves a ripple at the strobe that tz_error did not count.
      - margin on tz_error
