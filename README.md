@@ -91,7 +91,7 @@ The core's leaves measure 216 µm² (chopper), 16198 µm² (amplifier) and 11847
 
 ![Filtered output for full-scale steps at tt](doc/channel_steps.png)
 
-The plot shows the filtered output of the first channel's full-scale step run at tt, after its trim search found code 30. The flat segments are the guard times, in which the filter holds. It was drawn by `benches/plot_channel.py` from that run's `steps.txt` and is not yet redrawn for the present circuit. `make demo` draws the same plot into `build/`.
+The plot shows the filtered output of the channel bench's full-scale step run at tt, from the `signoff sim` run of commit d9e2b19, after its trim search found code 30. The flat segments are the guard times, in which the filter holds. It is drawn by `benches/plot_channel.py` from that run's `steps.txt`, and `make demo` draws the same plot into `build/`.
 
 The model, the trim logic and the layout each have their rows above. What is not met or not built yet stands in `signoff/pending`: the long model records, the trim logic driving the channel through d_cosim, the datasheet, and three cases of the crossed corners that the design notes describe.
 
