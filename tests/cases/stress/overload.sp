@@ -2,51 +2,16 @@ Overload at four times full scale
 .include $ROOT/cells/mertia_ota.spice
 .include $ROOT/cells/mertia_core.spice
 .include $ROOT/cells/mertia.spice
+.include $ROOT/benches/channel_stimulus.inc
 
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
-xdut vdda vddd 0 inp inn outp outn clk pd trim5 trim4 trim3 trim2 trim1 trim0
-+ search strobe cmp refp refn mertia
-
-* sensor
+* sensor at four times full scale
 iin inn inp dc -2u
-csensor inp inn 5p
-rsensor inp inn 1g
 
-* host clock and controls through 1 kOhm
+* host clock and controls, code 32
 vclk clk_s 0 pulse(0 {vddd} 25u 5n 5n 24.995u 50u)
-rclk clk_s clk 1k
 vpd pd_s 0 0
-rpd pd_s pd 1k
-vsearch search_s 0 0
-rsearch search_s search 1k
-vtrim5 trim5_s 0 {vddd}
-rtrim5 trim5_s trim5 1k
-vtrim4 trim4_s 0 0
-rtrim4 trim4_s trim4 1k
-vtrim3 trim3_s 0 0
-rtrim3 trim3_s trim3 1k
-vtrim2 trim2_s 0 0
-rtrim2 trim2_s trim2 1k
-vtrim1 trim1_s 0 0
-rtrim1 trim1_s trim1 1k
-vtrim0 trim0_s 0 0
-rtrim0 trim0_s trim0 1k
-vstrobe strobe_s 0 0
-rstrobe strobe_s strobe 1k
-
-* reference through 10 kOhm
-vrefp refp_s 0 {vdd/2+0.2}
-vrefn refn_s 0 {vdd/2-0.2}
-rrefp refp_s refp 10k
-rrefn refn_s refn 10k
-
-* output loads
-cloadp outp 0 1p
-cloadn outn 0 1p
-
-* cleared result latch
-.nodeset v(cmp)=0 v(xdut.xcmp.cmpb)=1
+vhigh high_s 0 {vddd}
+vlow low_s 0 0
 
 .control
 set num_threads=1

@@ -138,6 +138,16 @@ The ten block benches are filter, trimdac, span, loop, startup, clkgen, comparat
 
 **The comparator's trip point moves 0.35 to 0.57 mV with the output common mode at 1.08 V and 85 C.** The upper input pair's gates sit at VCM + 0.2 V, and with the low threshold at 85 C its common source rests only 0.49 V below VDDA. During integration the side nodes fall to that common source before the latch decides, the upper pair stops carrying signal while the lower pair goes on, and the two pairs no longer weigh a common-mode step equally. At 1.32 V the latch decides first and the shift is 0.16 mV. The upper pair needs more drain room, from a matched level shift on its gate and the reference's or from a latch that decides sooner. Not mended yet.
 
+## Model bench
+
+**The parameter file refused R0.** The model's name check rejected any parameter name with a digit. It now takes letters, digits and underscores after a leading letter.
+
+**The model's readings did not settle.** The three-period extrapolation used for the transistor records fails on the model's noisy output. Each level is held 24 periods and the last 8 are averaged.
+
+**The model's record ended 1 ns before the last period closed.** The testbench records two more samples before it stops.
+
+**The feedback-network sweep took 4.5 minutes at ss_cold.** Every operating point went into gmin stepping under reltol = 1e-7. The model bench's copy of the sweep uses reltol = 1e-6, which gives the same resistance table in 49 s. The trimdac deck keeps 1e-7 and about 2 minutes at ss_cold.
+
 ## Benches
 
 **The first channel search took 14 transients of 430 µs, about 15 minutes a corner.** Each trial started from the operating point at its own code and waited eight chopping periods, as the logic will. Since the operating point already lies close to the chopped steady state, five periods settle the filter, the threshold bracket comes from the measured LSB, and the search-mode transimpedance is read from the trial records themselves.
@@ -153,3 +163,5 @@ The ten block benches are filter, trimdac, span, loop, startup, clkgen, comparat
 **The span deck's measures found no vector `v(outp,outn)`.** ngspice's `meas` does not take a differential probe, so the deck forms the difference with `let` first.
 
 **signoff refused the clock generator bench.** A deck must take its supply from `{vdd}`, and the bench used `{vddd}` alone. VDDD equals VDDA at every corner, so the bench now feeds the clock generator from `{vdd}`.
+
+**The stress deck of eight wake runs printed no figure.** It counted its runs in a vector of the `const` plot that `destroy all` and each new analysis left out of reach, and measured at the last time point, which lies outside the interval. Each run now prints the output 1 µs before its end under a name of its own.
