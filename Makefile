@@ -4,7 +4,7 @@ CORNER ?= tt
 RUNS := build/signoff
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all setup test layout picture check demo sim stress curves records logic-channel clean
+.PHONY: all setup test layout picture check demo sim stress curves records clean
 
 all: check
 
@@ -48,10 +48,6 @@ stress: setup layout
 	signoff sim signoff/mertia.toml channel wake --corner ss_cold || status=1; \
 	signoff sim signoff/mertia.toml offset --corner tt --samples 30 || status=1; \
 	exit $$status
-
-# run the trim logic's search in the transistor channel at CORNER, outside CI
-logic-channel: setup layout
-	signoff sim tests/logic_channel.toml channel_logic --corner $(CORNER)
 
 # draw the datasheet's curves from signoff run folders
 CURVE_RUNS ?= $(RUNS)/mertia/spec

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""MERTIA channel: trim search, transimpedance and full-scale steps."""
+"""MERTIA channel: trim search by the trim logic, transimpedance and full-scale steps."""
 
 import os
 import pathlib
@@ -11,29 +11,41 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from mertia import spice  # noqa: E402
-from mertia.deck import channel_deck  # noqa: E402
 from mertia.clock import FIRST_RISE, PERIOD  # noqa: E402
-from mertia.search import (paired_successive_approximation, threshold_bracket,  # noqa: E402
-                           trimmed_error_bounds)
+from mertia.cosim import (BITS, DECISION_LINE, TRIM_PINS, WRAPPER_MODULE, cosim_faults,  # noqa: E402
+                          done_time, host_lines, logic_report, pin_code, pin_level, trial_readings)
+from mertia.deck import REFERENCE_VOLTAGE, channel_deck  # noqa: E402
+from mertia.search import threshold_bracket, trimmed_error_bounds  # noqa: E402
 from mertia.steps import step_errors, worst  # noqa: E402
+from mertia.tools import run_tool  # noqa: E402
 from mertia.waveform import (MeasurementError, interval_average, peak_to_peak,  # noqa: E402
                              period_averages, read_wrdata, settled_value)
 
+RTL = ROOT / "rtl" / "mertia_trim.sv"
+WRAPPER = ROOT / "benches" / "channel_logic_wrapper.sv"
+
 TARGET = 1.00e6
 REFERENCE_CURRENT = 0.40e-6
-REFERENCE_VOLTAGE = 0.400
 FULL_SCALE_CURRENT = 0.5e-6
-SEARCH_PERIODS = 3
+DECISION_PERIODS = 3
 THRESHOLD_ROUNDS = 2
 STEP_HOLD = 600e-6
+
+# The trim logic's own default, which a test holds equal to the RTL's
+SETTLE_PERIODS = 8
+STOP_MARGIN_PERIODS = 2
 
 # Independent runs at one corner go side by side, so the serial chain stays short.
 WORKERS = 4
 
-# A run that stops with "timestep too small" at a clock edge is run again with these
-# maximum steps in turn. A slightly shorter step moves the time points against the edge,
-# and 20 ns steps over it in pieces the solver can follow.
-RETRY_MAX_STEPS = (90e-9, 70e-9, 20e-9)
+# A run that stops with "timestep too small" at a clock edge is run again with the next
+# maximum step.
+MAX_STEPS = (100e-9, 90e-9, 70e-9, 20e-9)
+
+# ngspice's wall time for the logic's whole search at one corner
+SEARCH_LIMIT = 3 * 3600
+
+LOGIC_RECORD = [f"{pin}_s" for pin in TRIM_PINS] + ["done_s", "cmp", "outp", "outn"]
 
 # One channel run holds no mismatch, so the comparator's 3 sigma offset and the amplifier
 # offset's 3 sigma ripple at the strobe enter the trimmed error at their budgets, which the
@@ -54,12 +66,13 @@ class Channel:
             self.vddd = float(os.environ.get("SIGNOFF_VDDD", self.vdd))
         except KeyError as missing:
             raise MeasurementError(f"environment variable {missing} is not set") from None
+        self.corner = os.environ.get("SIGNOFF_CORNER", "unknown")
         self.runs = 0
         self.retried = []
         self.lock = threading.Lock()
 
-    def deck(self, code, search, current, stop, strobe=None, record="v(outp)-v(outn) v(cmp)",
-             record_file="record.txt", max_step=100e-9):
+    def deck(self, code, search, current, stop, max_step, record_file, strobe=None,
+             record="v(outp)-v(outn) v(cmp)"):
         host = ["* trim code, SEARCH and STROBE through 1 kOhm",
                 f"vsearch search_s 0 {self.vddd if search else 0}",
                 "rsearch search_s search 1k"]
@@ -71,33 +84,84 @@ class Channel:
         else:
             host.append(f"vstrobe strobe_s 0 pulse(0 {self.vddd} {strobe} 5n 5n 2u 1)")
         host.append("rstrobe strobe_s strobe 1k")
-        return channel_deck(f"MERTIA channel at {os.environ.get('SIGNOFF_CORNER', 'unknown')}",
+        return channel_deck(f"MERTIA channel at {self.corner}",
                             self.header, self.netlist, self.vdd, self.vddd, current, host,
                             [f"tran 20n {stop} 0 {max_step:.3g}", f"wrdata {record_file} {record}"])
 
-    def note_run(self):
-        with self.lock:
-            self.runs += 1
-
     def run(self, name, *args, **kwargs):
         """Run a deck, and run it again with each shorter maximum step while it stops."""
-        self.note_run()
-        steps = (None,) + RETRY_MAX_STEPS
-        for attempt, max_step in enumerate(steps):
-            deck_options = dict(kwargs, max_step=max_step) if max_step else kwargs
-            deck = self.deck(*args, record_file=f"{name}.txt", **deck_options)
-            try:
-                spice.run(deck, self.folder, f"{name}_retry{attempt}" if attempt else name)
-                break
-            except MeasurementError as error:
-                if "Timestep too small" not in str(error) or attempt == len(steps) - 1:
-                    raise
-                if not attempt:
-                    with self.lock:
-                        self.retried.append(name)
-                print(f"  {name}: stopped with timestep too small, run again with a "
-                      f"{steps[attempt + 1] * 1e9:.0f} ns maximum step", flush=True)
+        _, stopped = spice.run_with_shorter_steps(
+            lambda max_step: self.deck(*args, max_step, f"{name}.txt", **kwargs), self.folder, name,
+            MAX_STEPS)
+        with self.lock:
+            self.runs += 1
+            if stopped:
+                self.retried.append(name)
         return read_wrdata(self.folder / f"{name}.txt", ["output", "cmp"])
+
+    def logic_search(self):
+        """The trim logic's search in the channel through d_cosim.
+
+        Returns the code on the TRIM pins and the decision and search-mode transimpedance
+        of every trial the logic made.
+        """
+        run_tool(["iverilog", "-g2012", "-o", WRAPPER_MODULE, "-s", WRAPPER_MODULE,
+                  "-P", f"{WRAPPER_MODULE}.SETTLE_PERIODS={SETTLE_PERIODS}", str(RTL), str(WRAPPER)],
+                 self.folder, "logic_compile")
+
+        # check the compiled logic
+        # ngspice hangs after its port-count warning when d_cosim cannot open the file.
+        compiled = self.folder / WRAPPER_MODULE
+        if not compiled.is_file() or compiled.stat().st_size == 0:
+            raise MeasurementError(f"iverilog wrote no {WRAPPER_MODULE} in {self.folder}")
+
+        # run the search
+        stop = done_time(SETTLE_PERIODS) + STOP_MARGIN_PERIODS * PERIOD
+        print(f"  search: the trim logic in ngspice to {stop * 1e3:.3f} ms", flush=True)
+        log, stopped = spice.run_with_shorter_steps(
+            lambda max_step: self.logic_deck(stop, max_step), self.folder, "search", MAX_STEPS,
+            timeout=SEARCH_LIMIT, echo=DECISION_LINE)
+        with self.lock:
+            self.runs += 1
+            if stopped:
+                self.retried.append("search")
+        cosim_faults(log)
+
+        # read the logic's decisions and the pins
+        decisions, logic_code = logic_report(log, SETTLE_PERIODS)
+        record = read_wrdata(self.folder / "search.txt", LOGIC_RECORD)
+        if record["time"][-1] < stop * (1 - 1e-6):
+            raise MeasurementError(f"the search record ends at {record['time'][-1]:.6g} s, "
+                                   f"before {stop:.6g} s")
+        code = pin_code([record[f"{pin}_s"][-1] for pin in TRIM_PINS], self.vddd)
+        if not pin_level(record["done_s"][-1], self.vddd):
+            raise MeasurementError("DONE is low at the end of the search")
+        if code != logic_code:
+            raise MeasurementError(f"the TRIM pins hold code {code}, but the logic reported {logic_code}")
+
+        # read each trial's output before its strobe
+        trials = trial_readings(record["time"], record["outp"] - record["outn"], decisions,
+                                SETTLE_PERIODS, REFERENCE_CURRENT)
+        for decision_ns, trial, comparator in decisions:
+            verdict = "above" if comparator else "below"
+            print(f"  search: {decision_ns / 1e3:.1f} us, code {trial}, output "
+                  f"{trials[trial][1] * REFERENCE_CURRENT:.5f} V, CMP {comparator} ({verdict} the "
+                  f"reference)", flush=True)
+        return code, trials
+
+    def logic_deck(self, stop, max_step):
+        # ngspice lowers trtol from 7 to 1 for the whole circuit once any XSPICE device is
+        # present, which took 1.6 times the time points of the same channel without the
+        # logic. xtrtol keeps the step control of every other channel run.
+        analysis = [
+            "set xtrtol=7",
+            "save " + " ".join(LOGIC_RECORD),
+            f"tran 20n {stop:.6g} 0 {max_step:.3g}",
+            "wrdata search.txt " + " ".join(f"v({name})" for name in LOGIC_RECORD),
+        ]
+        return channel_deck(f"MERTIA channel with the trim logic at {self.corner}", self.header,
+                            self.netlist, self.vdd, self.vddd, self.dc(REFERENCE_CURRENT),
+                            host_lines(self.vddd), analysis)
 
     @staticmethod
     def dc(value):
@@ -106,14 +170,14 @@ class Channel:
     def decision(self, name, code, current):
         """Comparator decision in search mode, strobed at a rising CLK edge inside the guard time.
 
-        Each trial starts from the operating point at its own code and current, which lies
+        Each decision starts from the operating point at its own code and current, which lies
         close to the chopped steady state. After three periods the output is within about
-        20 uV (0.005%) of its settled value, and every trial at a code shares that lag.
+        20 uV (0.005%) of its settled value, and every decision at a code shares that lag.
         """
-        strobe = FIRST_RISE + SEARCH_PERIODS * PERIOD + 1e-6
+        strobe = FIRST_RISE + DECISION_PERIODS * PERIOD + 1e-6
         record = self.run(name, code, True, self.dc(current), strobe + 5e-6, strobe=strobe)
         level = interval_average(record["time"], record["cmp"], strobe + 3e-6, strobe + 4e-6)
-        averages = period_averages(record["time"], record["output"], PERIOD, FIRST_RISE, SEARCH_PERIODS)
+        averages = period_averages(record["time"], record["output"], PERIOD, FIRST_RISE, DECISION_PERIODS)
         reading = settled_value(averages)
         print(f"  {name}: code {code}, {current * 1e6:.5f} uA, output {reading:.5f} V, "
               f"CMP {level:.3f} V", flush=True)
@@ -131,18 +195,12 @@ class Channel:
 
 def main():
     channel = Channel()
-    print(f"channel at {os.environ.get('SIGNOFF_CORNER')}: trim search", flush=True)
-
-    # search the code, keeping every decision and reading
+    print(f"channel at {channel.corner}: trim search", flush=True)
     pool = ThreadPoolExecutor(WORKERS)
-    trials = {}
 
-    def search_trial(trial):
-        trials[trial] = channel.decision(f"search_{trial}", trial, REFERENCE_CURRENT)
-        return trials[trial][0]
-
-    code, _ = paired_successive_approximation(search_trial, pool.submit)
-    if code in (0, 63):
+    # search the code with the trim logic
+    code, trials = channel.logic_search()
+    if code in (0, 2 ** BITS - 1):
         raise MeasurementError(f"the search ended at code {code}, so the span does not reach 1.00 MOhm")
 
     # transimpedance at the code and its neighbour, with the steps alongside

@@ -35,16 +35,24 @@ module mertia_trim_cosim #(
 
     // Report each decision and the end
     // The logic reads CMP at the rising CLK edge one period after STROBE has fallen, so
-    // the trial code and CMP are taken at that edge before the logic updates them.
+    // the trial code and CMP are taken at that edge before the logic updates them. Each
+    // line is flushed at once, so that the bench can show the search while ngspice runs.
     always @(posedge clock) begin
-        if (read_next)
+        if (read_next) begin
             $display("trim logic: %0d ns trial code %0d CMP %b", $time, trim, comparator);
-        if (done && !done_last)
+            $fflush;
+        end
+        if (done && !done_last) begin
             $display("trim logic: %0d ns done code %0d", $time, trim);
+            $fflush;
+        end
         read_next <= strobe;
         done_last <= done;
     end
 
-    initial $display("trim logic: settle periods %0d", SETTLE_PERIODS);
+    initial begin
+        $display("trim logic: settle periods %0d", SETTLE_PERIODS);
+        $fflush;
+    end
 
 endmodule

@@ -18,6 +18,7 @@ RTL = ROOT / "rtl" / "mertia_trim.sv"
 MODEL = ROOT / "model" / "mertia_model.sv"
 SEARCH_BENCH = ROOT / "benches" / "logic_tb.sv"
 RESET_BENCH = ROOT / "benches" / "logic_reset_tb.sv"
+BENCH_INCLUDES = ROOT / "benches"
 
 # Figures of the slow corner, read from a parameter file as the model bench will write them
 SLOW_FIGURES = """\
@@ -66,8 +67,8 @@ def main():
 
     # compile both benches
     print("logic: compiling with iverilog", flush=True)
-    run_tool(["iverilog", "-g2012", "-o", "search.vvp", "-s", "logic_tb", str(RTL), str(MODEL), str(SEARCH_BENCH)],
-        folder, "compile_search")
+    run_tool(["iverilog", "-g2012", "-I", str(BENCH_INCLUDES), "-o", "search.vvp", "-s", "logic_tb",
+              str(RTL), str(MODEL), str(SEARCH_BENCH)], folder, "compile_search")
     run_tool(["iverilog", "-g2012", "-o", "reset.vvp", "-s", "logic_reset_tb", str(RTL), str(RESET_BENCH)],
         folder, "compile_reset")
 

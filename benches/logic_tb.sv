@@ -4,15 +4,14 @@
 
 module logic_tb;
 
+    `include "chop_clock.svh"
+
     localparam real PI = 3.141592653589793;
-    localparam real PERIOD = 50e-6;
-    localparam real FIRST_RISE = 25e-6;
     localparam int SETTLE_PERIODS = 8;
     localparam int BITS = 6;
     localparam int START_LATENCY = 3;
     localparam int SEARCH_LIMIT = BITS * (SETTLE_PERIODS + 2) + 4;
 
-    logic CLK = 1'b0;
     logic RST_N;
     logic START = 1'b0;
     logic PD = 1'b1;
@@ -57,17 +56,6 @@ module logic_tb;
             $display("check %s: FAIL %s", name, detail);
         end
     endtask
-
-    // Chopping clock, first rising edge at 25 us
-    initial begin
-        #(FIRST_RISE * 1e9);
-        forever begin
-            CLK = 1'b1;
-            #(PERIOD / 2 * 1e9);
-            CLK = 1'b0;
-            #(PERIOD / 2 * 1e9);
-        end
-    end
 
     always @(posedge CLK) begin
         rises += 1;

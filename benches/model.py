@@ -32,6 +32,7 @@ NOISE_BAND = (100.0, 1000.0)
 
 MODEL = ROOT / "model" / "mertia_model.sv"
 MODEL_BENCH = ROOT / "benches" / "model_tb.sv"
+BENCH_INCLUDES = ROOT / "benches"
 
 
 def head(channel, title, includes=()):
@@ -325,8 +326,8 @@ def model_readings(folder, parameters, levels):
     (folder / "model_levels.txt").write_text("".join(f"{level:.9e}\n" for level in levels))
 
     # compile and run the model
-    run_tool(["iverilog", "-g2012", "-o", "model.vvp", "-s", "model_tb", str(MODEL), str(MODEL_BENCH)],
-             folder, "model_compile")
+    run_tool(["iverilog", "-g2012", "-I", str(BENCH_INCLUDES), "-o", "model.vvp", "-s", "model_tb", str(MODEL),
+              str(MODEL_BENCH)], folder, "model_compile")
     run_tool(["vvp", "-n", "model.vvp", "+mertia_parameters=model_parameters.txt", f"+trim={CODE}",
               f"+hold_periods={HOLD_PERIODS}", "+levels=model_levels.txt", "+record=model_record.txt"],
              folder, "model_run")

@@ -4,11 +4,10 @@
 
 module model_tb;
 
-    localparam real PERIOD = 50e-6;
-    localparam real FIRST_RISE = 25e-6;
+    `include "chop_clock.svh"
+
     localparam real MODEL_STEP = 100e-9;
 
-    logic CLK = 1'b0;
     logic PD = 1'b0;
     logic [5:0] TRIM;
     logic SEARCH = 1'b0;
@@ -33,17 +32,6 @@ module model_tb;
         .CLK(CLK), .PD(PD), .TRIM(TRIM), .SEARCH(SEARCH), .STROBE(STROBE),
         .IIN(IIN), .VREF(VREF), .OUTP(OUTP), .OUTN(OUTN), .CMP(CMP)
     );
-
-    // Chopping clock, first rising edge at 25 us
-    initial begin
-        #(FIRST_RISE * 1e9);
-        forever begin
-            CLK = 1'b1;
-            #(PERIOD / 2 * 1e9);
-            CLK = 1'b0;
-            #(PERIOD / 2 * 1e9);
-        end
-    end
 
     // Read the controls
     // The sample time must be a whole number of model steps, so every sample stays halfway

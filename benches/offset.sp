@@ -18,7 +18,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn)
-tran 20n 225u 0 100n
+tran 20n 175u 0 100n
 wrdata offset.txt v(outp,outn)
 .endc
 .end

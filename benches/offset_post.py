@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Input offset current from settled whole-period averages of OUTP - OUTN."""
+"""Input offset current from the last three whole periods of OUTP - OUTN."""
 
 import os
 import pathlib
@@ -8,11 +8,10 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from mertia.clock import FIRST_RISE, PERIOD  # noqa: E402
-from mertia.waveform import (MeasurementError, edge_deviation, period_averages,  # noqa: E402
-                             read_wrdata, settled_value)
+from mertia.waveform import (MeasurementError, edge_deviation, last_periods_start,  # noqa: E402
+                             period_averages, read_wrdata, settled_value)
 
-PERIODS = 4
-RIPPLE_PERIODS = 3
+PERIODS = 3
 TRANSIMPEDANCE = 1.00e6
 REFERENCE_VOLTAGE = 0.400
 
@@ -20,7 +19,8 @@ REFERENCE_VOLTAGE = 0.400
 def input_current(path):
     """Settled output of one record, referred to the input in pA."""
     record = read_wrdata(path, ["output"])
-    averages = period_averages(record["time"], record["output"], PERIOD, FIRST_RISE, PERIODS)
+    start = last_periods_start(record["time"], PERIOD, FIRST_RISE, PERIODS)
+    averages = period_averages(record["time"], record["output"], PERIOD, start, PERIODS)
     return settled_value(averages) / TRANSIMPEDANCE * 1e12
 
 
@@ -31,8 +31,8 @@ def strobe_ripple(path):
     amplifier offset that the search sees and a whole-period reading does not.
     """
     record = read_wrdata(path, ["output"])
-    start = FIRST_RISE + (PERIODS - RIPPLE_PERIODS) * PERIOD
-    deviation = edge_deviation(record["time"], record["output"], PERIOD, start, RIPPLE_PERIODS)
+    start = last_periods_start(record["time"], PERIOD, FIRST_RISE, PERIODS)
+    deviation = edge_deviation(record["time"], record["output"], PERIOD, start, PERIODS)
     return 100 * deviation / REFERENCE_VOLTAGE
 
 

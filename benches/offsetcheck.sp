@@ -21,16 +21,16 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn)
-tran 20n 225u 0 100n
+tran 20n 175u 0 100n
 wrdata offset_base.txt v(outp,outn)
 alterparam iknown=5p
 reset
-tran 20n 225u 0 100n
+tran 20n 175u 0 100n
 wrdata offset_known.txt v(outp,outn)
 alterparam iknown=0
 alterparam ioutput=40p
 reset
-tran 20n 225u 0 100n
+tran 20n 175u 0 100n
 wrdata offset_output.txt v(outp,outn)
 .endc
 .end

@@ -20,6 +20,7 @@ from mertia.waveform import MeasurementError, period_averages, read_wrdata  # no
 
 MODEL = ROOT / "model" / "mertia_model.sv"
 RECORDS_BENCH = ROOT / "benches" / "model_tb.sv"
+BENCH_INCLUDES = ROOT / "benches"
 REQUIRED = ("r0", "rlsb", "segment", "guard_time", "filter_corner", "noise_density", "comparator_offset")
 
 REFERENCE_CURRENT = 0.40e-6
@@ -60,7 +61,7 @@ class Records:
         self.lines.append(text)
 
     def compile(self):
-        run_tool(["iverilog", "-g2012", "-o", "records.vvp", "-s", "model_tb", str(MODEL),
+        run_tool(["iverilog", "-g2012", "-I", str(BENCH_INCLUDES), "-o", "records.vvp", "-s", "model_tb", str(MODEL),
                   str(RECORDS_BENCH)], self.folder, "records_compile")
 
     def run(self, name, code, search, levels, hold_periods, sample_time):

@@ -16,23 +16,19 @@ vlow low_s 0 {vddd*bits}
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save v(outp) v(outn)
 
 * code 0
 * The maximum step is 20 ns: with 100 ns the run at tt stopped at a clock edge.
-tran 20n 375u 0 20n
-let vdiff = v(outp)-v(outn)
-meas tran vcode0 avg vdiff from=225u to=375u
-let tz_code0_mohm = vcode0/0.4e-6/1e6
-print tz_code0_mohm
+tran 20n 175u 0 20n
+wrdata span_code0.txt v(outp,outn)
 
 * code 63
 alterparam bits=1
 reset
-tran 20n 375u 0 20n
-let vdiff = v(outp)-v(outn)
-meas tran vcode63 avg vdiff from=225u to=375u
-let tz_code63_mohm = vcode63/0.4e-6/1e6
-print tz_code63_mohm
+tran 20n 175u 0 20n
+wrdata span_code63.txt v(outp,outn)
 .endc
 .end

@@ -19,9 +19,10 @@ set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn)
 
-* The final value is read over the last four periods, about 0.6 ms after the slowest
-* wake-up seen (384 us at ss_cold). A wake-up still running then fails the post script.
-tran 20n 1025u 0 100n
+* The final value is extrapolated from the last three periods, which begin 41 us after
+* the slowest wake-up seen has ended (384 us from the release, at ss_cold). A wake-up
+* that ends within them fails the post script.
+tran 20n 625u 0 100n
 wrdata wake.txt v(outp,outn)
 .endc
 .end

@@ -7,23 +7,36 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from mertia.clock import PERIOD  # noqa: E402
+from mertia.clock import FIRST_RISE, PERIOD  # noqa: E402
 from mertia.steps import settling_time  # noqa: E402
-from mertia.waveform import MeasurementError, period_averages, read_wrdata, settled_value  # noqa: E402
+from mertia.waveform import (MeasurementError, last_periods_start, period_averages,  # noqa: E402
+                             read_wrdata, settled_value)
 
 RELEASE = 50e-6
 TOLERANCE = 0.01
+FINAL_PERIODS = 3
 
 
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     record = read_wrdata(folder / "wake.txt", ["output"])
     time, output = record["time"], record["output"]
-    averages = period_averages(time, output, PERIOD, time[-1] - 4 * PERIOD, 4)
-    final = settled_value(averages)
+
+    # extrapolate the final value
+    start = last_periods_start(time, PERIOD, FIRST_RISE, FINAL_PERIODS)
+    final = settled_value(period_averages(time, output, PERIOD, start, FINAL_PERIODS))
     if final <= 0:
         raise MeasurementError(f"final output {final:.4g} V has the wrong sign for 0.25 uA")
+
+    # time the wake-up
     wake = settling_time(time, output, RELEASE, final, TOLERANCE * final, PERIOD)
+
+    # Refuse a wake-up that ends within the final value's periods, because their
+    # extrapolation then follows more than the filter's own settling.
+    if RELEASE + wake > start:
+        raise MeasurementError(
+            f"the wake-up ends at {(RELEASE + wake) * 1e6:.1f} us, after the final value's "
+            f"periods begin at {start * 1e6:.1f} us, so the record is too short")
     print(f"wake_final_v = {final:.5f}")
     print(f"wake_us = {wake * 1e6:.2f}")
 

@@ -2,9 +2,27 @@
 
 import re
 
-from .waveform import MeasurementError
+from .clock import FIRST_RISE, PERIOD
+from .waveform import MeasurementError, period_averages, settled_value
 
 BITS = 6
+TRIM_PINS = [f"trim{index}" for index in range(BITS - 1, -1, -1)]
+WRAPPER_MODULE = "mertia_trim_cosim"
+
+# Host timing
+RESET_RELEASE = 5e-6
+START_RISE = 10e-6
+EDGE = 5e-9
+
+# Logic output delay
+# With d_cosim's default of 1 ns the outputs' 5 ns edges began 0.5 ns before the end of
+# the CLK edge, and a one-period search stopped there with "timestep too small" at 90 and
+# at 70 ns maximum steps. 20 ns lets the CLK edge end first, far inside the guard time.
+OUTPUT_DELAY = 20e-9
+
+# Two CLK edges release the reset and two more pass START through its synchroniser, so
+# the search begins at the fifth rising edge.
+SEARCH_EDGE = 4
 
 # A bridged pin between these fractions of VDDD is the dac_bridge's unknown level.
 LOW_FRACTION = 0.3
@@ -18,6 +36,64 @@ DONE_LINE = re.compile(r"^trim logic: (\d+) ns done code (\d+)\s*$")
 # Messages of ngspice's d_cosim and of libvvp that leave the run without working logic
 COSIM_FAULT = re.compile(r"mismatched XSPICE/co-simulator|can not be reused|"
                          r"cannot open|Unable to|VVP ERROR", re.IGNORECASE)
+
+
+def done_time(settle_periods):
+    """Time of the rising CLK edge at which the logic raises DONE."""
+    return FIRST_RISE + (SEARCH_EDGE + BITS * (settle_periods + 2)) * PERIOD
+
+
+def host_lines(vddd):
+    """Reset, start, bridges and the compiled logic, driving the macro's pins through 1 kOhm."""
+    logic_outputs = " ".join(f"{pin}_d" for pin in TRIM_PINS) + " search_d strobe_d done_d"
+    analog_outputs = " ".join(f"{pin}_s" for pin in TRIM_PINS) + " search_s strobe_s done_s"
+    lines = [
+        "* host reset and start",
+        "* RST_N is low through the operating point, so the logic's outputs are defined",
+        "* before the first time step.",
+        f"vrstn rst_n_s 0 pwl(0 0 {RESET_RELEASE:.6g} 0 {RESET_RELEASE + EDGE:.6g} {vddd})",
+        f"vstart start_s 0 pwl(0 0 {START_RISE:.6g} 0 {START_RISE + EDGE:.6g} {vddd})",
+        "",
+        "* trim logic",
+        "* The input bridge has one threshold at VDDD/2. With an unknown band between two",
+        "* thresholds a CLK edge passes 0, x and 1, which the logic takes as two rising edges.",
+        "ahost [clk rst_n_s start_s cmp] [clk_d rst_n_d start_d cmp_d] host_bridge",
+        f".model host_bridge adc_bridge in_low={vddd / 2} in_high={vddd / 2}",
+        f"alogic [clk_d rst_n_d start_d cmp_d] [{logic_outputs}] trim_logic",
+        f'.model trim_logic d_cosim simulation="ivlng" sim_args=["{WRAPPER_MODULE}"]',
+        f"+ delay={OUTPUT_DELAY:.3g}",
+        f"adrive [{logic_outputs}] [{analog_outputs}] drive_bridge",
+        f".model drive_bridge dac_bridge out_low=0 out_high={vddd} out_undef={vddd / 2}",
+        f"+ t_rise={EDGE} t_fall={EDGE}",
+        "",
+        "* logic outputs to the macro through 1 kOhm",
+    ]
+    return lines + [f"r{pin} {pin}_s {pin} 1k" for pin in TRIM_PINS + ["search", "strobe"]]
+
+
+def trial_readings(time, output, decisions, settle_periods, current):
+    """Decision and search-mode transimpedance of every trial the logic made.
+
+    `decisions` holds (time in ns, trial code, CMP) as `logic_report` gives them. A trial's
+    code is set at the rising CLK edge `settle_periods` + 2 periods before its decision is
+    read, and the comparator is strobed `settle_periods` periods after that edge, so the
+    reading is extrapolated from the period averages in between.
+    """
+    if settle_periods < 3:
+        raise MeasurementError("a reading needs at least three settle periods")
+    if not current > 0:
+        raise MeasurementError(f"the search current {current:g} A is not positive")
+    readings = {}
+    for decision_ns, trial, comparator in decisions:
+        edges = (decision_ns * 1e-9 - FIRST_RISE) / PERIOD
+        if abs(edges - round(edges)) * PERIOD > 1e-6:
+            raise MeasurementError(f"the decision at {decision_ns} ns is not at a rising CLK edge")
+        start = FIRST_RISE + (round(edges) - settle_periods - 2) * PERIOD
+        if start < FIRST_RISE:
+            raise MeasurementError(f"the trial read at {decision_ns} ns began before the first CLK edge")
+        averages = period_averages(time, output, PERIOD, start, settle_periods)
+        readings[trial] = (bool(comparator), settled_value(averages) / current)
+    return readings
 
 
 def pin_level(value, vddd):

@@ -6,7 +6,7 @@ import re
 
 import numpy as np
 
-from .noise import fold
+from .noise import input_density
 from .spice import printed_values
 from .waveform import MeasurementError
 
@@ -74,25 +74,7 @@ def chopped_noise_spectrum(frequency, demodulator, output, chop_frequency, duty,
     The spectrum behind the band figure of `mertia.noise.chopped_input_noise`, in A/rtHz,
     from the same (onoise, inoise) pairs at the demodulator and at the filter output.
     """
-    frequency = np.asarray(frequency, dtype=float)
-    baseband = np.asarray(baseband, dtype=float)
-    dm_out, dm_in = (np.asarray(column, dtype=float) for column in demodulator)
-    out_out, out_in = (np.asarray(column, dtype=float) for column in output)
-    if not 0 < duty <= 1:
-        raise MeasurementError(f"demodulator duty {duty:g} lies outside (0, 1]")
-    for column in (dm_out, dm_in, out_out, out_in):
-        if column.shape != frequency.shape or np.any(column <= 0) or not np.all(np.isfinite(column)):
-            raise MeasurementError("a noise column is missing, empty or not positive")
-    if baseband.min() < frequency[0]:
-        raise MeasurementError("the baseband starts below the record")
-
-    dm_gain = dm_out / dm_in
-    out_gain = out_out / out_in
-    behind = np.clip(out_out ** 2 - (out_gain / dm_gain * dm_out) ** 2, 0, None)
-    ahead_in = fold(frequency, dm_out ** 2, chop_frequency, baseband) / duty \
-        / np.interp(baseband, frequency, dm_gain) ** 2
-    behind_in = np.interp(baseband, frequency, behind) / np.interp(baseband, frequency, out_gain) ** 2
-    return np.sqrt(ahead_in + behind_in)
+    return np.sqrt(input_density(frequency, demodulator, output, chop_frequency, duty, baseband))
 
 
 def printed_figure(log, name):

@@ -58,31 +58,41 @@ def band_rms_density(frequency, density, low, high):
     return float(np.sqrt(np.trapezoid(values, grid) / (high - low)))
 
 
-def chopped_input_noise(frequency, demodulator, output, chop_frequency, duty, low, high):
-    """Input-referred current noise density of the chopped channel over [low, high].
+def input_density(frequency, demodulator, output, chop_frequency, duty, baseband):
+    """Input-referred current power density (A^2/Hz) of the chopped channel at each baseband point.
 
     `demodulator` and `output` are (onoise, inoise) pairs from .noise of the unchopped
     path, taken at the demodulator's output and at the filter's output. Noise from ahead
-    of the demodulator is folded from the chopping harmonics and raised by 1/duty; the
+    of the demodulator is folded from the chopping harmonics and raised by 1/duty. The
     filter's own noise, behind the demodulator, is taken at baseband.
     """
     frequency = np.asarray(frequency, dtype=float)
+    baseband = np.atleast_1d(np.asarray(baseband, dtype=float))
     dm_out, dm_in = (np.asarray(column, dtype=float) for column in demodulator)
     out_out, out_in = (np.asarray(column, dtype=float) for column in output)
+    if frequency.ndim != 1 or frequency.size < 2:
+        raise MeasurementError("the noise record holds fewer than two frequencies")
     if not 0 < duty <= 1:
         raise MeasurementError(f"demodulator duty {duty:g} lies outside (0, 1]")
     for column in (dm_out, dm_in, out_out, out_in):
         if column.shape != frequency.shape or np.any(column <= 0) or not np.all(np.isfinite(column)):
             raise MeasurementError("a noise column is missing, empty or not positive")
+    if baseband.size == 0 or baseband.min() < frequency[0]:
+        raise MeasurementError("the baseband is empty or starts below the record")
 
     dm_gain = dm_out / dm_in
     out_gain = out_out / out_in
     filter_gain = out_gain / dm_gain
     behind = np.clip(out_out ** 2 - (filter_gain * dm_out) ** 2, 0, None)
 
+    folded = fold(frequency, dm_out ** 2, chop_frequency, baseband)
+    ahead_in = folded / duty / np.interp(baseband, frequency, dm_gain) ** 2
+    behind_in = np.interp(baseband, frequency, behind) / np.interp(baseband, frequency, out_gain) ** 2
+    return ahead_in + behind_in
+
+
+def chopped_input_noise(frequency, demodulator, output, chop_frequency, duty, low, high):
+    """Input-referred current noise density of the chopped channel over [low, high], in A/rtHz."""
     grid = np.geomspace(low, high, 64)
-    folded = fold(frequency, dm_out ** 2, chop_frequency, grid)
-    ahead_in = folded / duty / np.interp(grid, frequency, dm_gain) ** 2
-    behind_in = np.interp(grid, frequency, behind) / np.interp(grid, frequency, out_gain) ** 2
-    density = ahead_in + behind_in
+    density = input_density(frequency, demodulator, output, chop_frequency, duty, grid)
     return float(np.sqrt(np.trapezoid(density, grid) / (high - low)))

@@ -67,6 +67,22 @@ def period_averages(time, value, period, start, count):
         for index in range(count)])
 
 
+def last_periods_start(time, period, first_rise, count):
+    """Start of the last `count` whole periods, counted from `first_rise`, that end within the record.
+
+    A record that stops a rounding error short of a period edge still holds that period.
+    """
+    if count < 1 or period <= 0:
+        raise MeasurementError("need at least one period of positive length")
+    slack = 1e-6 * (time[-1] - time[0])
+    whole = int(np.floor((time[-1] + slack - first_rise) / period))
+    if whole < count:
+        raise MeasurementError(
+            f"the record to {time[-1]:.6g} s holds {max(whole, 0)} whole periods "
+            f"from {first_rise:.6g} s, fewer than {count}")
+    return first_rise + (whole - count) * period
+
+
 def settled_value(averages):
     """Final value of a first-order settling sequence of period averages.
 

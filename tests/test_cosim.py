@@ -1,10 +1,12 @@
-import importlib.util
 import pathlib
 import re
 
+import numpy as np
 import pytest
 
-from mertia.cosim import cosim_faults, logic_report, pin_code, pin_level
+from mertia.clock import PERIOD
+from mertia.cosim import (cosim_faults, done_time, host_lines, logic_report, pin_code, pin_level,
+                          trial_readings)
 from mertia.waveform import MeasurementError
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -117,37 +119,79 @@ def test_bench_settle_default_is_the_logic_default():
     pattern = re.compile(r"parameter int SETTLE_PERIODS = (\d+)")
     rtl = pattern.findall((ROOT / "rtl" / "mertia_trim.sv").read_text())
     wrapper = pattern.findall((ROOT / "benches" / "channel_logic_wrapper.sv").read_text())
-    bench = re.findall(r"^SETTLE_PERIODS = (\d+)$", (ROOT / "benches" / "channel_logic.py").read_text(),
+    bench = re.findall(r"^SETTLE_PERIODS = (\d+)$", (ROOT / "benches" / "channel.py").read_text(),
                        re.MULTILINE)
     assert len(rtl) == len(wrapper) == len(bench) == 1
     assert rtl == wrapper == bench
 
 
-def load_bench():
-    spec = importlib.util.spec_from_file_location("channel_logic", ROOT / "benches" / "channel_logic.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 def test_done_follows_the_logic_timing():
     # DONE of a one-period search rose at the CLK edge at 1125 us in Icarus alone
-    bench = load_bench()
-    assert bench.done_time(1) == pytest.approx(1.125e-3)
-    assert bench.done_time(8) == pytest.approx(3.225e-3)
+    assert done_time(1) == pytest.approx(1.125e-3)
+    assert done_time(8) == pytest.approx(3.225e-3)
 
 
 def test_bridges_follow_vddd():
-    text = load_bench().deck("header.spice", "cells.spice", 1.08, 1.08, 8, "tt", 100e-9, "run.txt")
+    text = "\n".join(host_lines(1.08))
     assert "adc_bridge in_low=0.54 in_high=0.54" in text
     assert "dac_bridge out_low=0 out_high=1.08 out_undef=0.54" in text
     assert "t_rise=5e-09 t_fall=5e-09" in text
-    assert "tran 20n 0.003325 0 1e-07" in text
+    assert "pwl(0 0 5e-06 0 5.005e-06 1.08)" in text
 
 
 def test_logic_outputs_follow_the_clock_edge():
-    text = load_bench().deck("header.spice", "cells.spice", 1.2, 1.2, 8, "tt", 100e-9, "run.txt")
-    assert "+ delay=2e-08" in text
+    assert "+ delay=2e-08" in host_lines(1.2)
+
+
+def test_every_logic_output_reaches_its_pin():
+    lines = host_lines(1.2)
+    for pin in ["trim5", "trim0", "search", "strobe"]:
+        assert f"r{pin} {pin}_s {pin} 1k" in lines
+
+
+def settling_record(segments, stop):
+    """Output that settles from segment to segment with a 64 us time constant.
+
+    Each segment is (start, strobe, final). From 1 us after its strobe to the next start
+    the output sits at 0.5 V, which no correct reading may include.
+    """
+    time = np.arange(0.0, stop, 20e-9)
+    output = np.zeros_like(time)
+    level = 0.0
+    for start, strobe, final in segments:
+        inside = (time >= start) & (time < strobe + 1e-6)
+        output[inside] = final + (level - final) * np.exp(-(time[inside] - start) / 64e-6)
+        output[(time >= strobe + 1e-6) & (time < strobe + 2 * PERIOD)] = 0.5
+        level = final
+    return time, output
+
+
+def test_trial_readings_extrapolate_each_trial():
+    first, second = 225e-6, 725e-6
+    time, output = settling_record([(first, first + 8 * PERIOD, 0.41),
+                                    (second, second + 8 * PERIOD, 0.39)], 1.3e-3)
+    readings = trial_readings(time, output, [(725004, 32, 1), (1225004, 16, 0)], 8, 0.4e-6)
+    assert readings[32][0] is True and readings[16][0] is False
+    assert readings[32][1] == pytest.approx(1.025e6, rel=1e-5)
+    assert readings[16][1] == pytest.approx(0.975e6, rel=1e-5)
+
+
+def test_trial_reading_off_an_edge_fails():
+    time, output = settling_record([(225e-6, 625e-6, 0.41)], 0.8e-3)
+    with pytest.raises(MeasurementError, match="rising CLK edge"):
+        trial_readings(time, output, [(750004, 32, 1)], 8, 0.4e-6)
+
+
+def test_trial_reading_needs_three_periods():
+    time, output = settling_record([(225e-6, 625e-6, 0.41)], 0.8e-3)
+    with pytest.raises(MeasurementError):
+        trial_readings(time, output, [(725004, 32, 1)], 2, 0.4e-6)
+
+
+def test_trial_reading_past_the_record_fails():
+    time, output = settling_record([(225e-6, 625e-6, 0.41)], 0.5e-3)
+    with pytest.raises(MeasurementError):
+        trial_readings(time, output, [(725004, 32, 1)], 8, 0.4e-6)
 
 
 def test_missing_logic_file_fails():

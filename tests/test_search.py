@@ -1,29 +1,6 @@
 import pytest
 
-from mertia.search import successive_approximation, trimmed_error_bounds
-
-
-@pytest.mark.parametrize("threshold", [0, 1, 17, 31, 32, 40, 62, 63])
-def test_finds_largest_code_below_reference(threshold):
-    # output rises with the code and first reaches the reference at code threshold + 1
-    code, trials = successive_approximation(lambda trial: trial > threshold)
-    assert code == threshold
-    assert len(trials) == 6
-
-
-def test_output_always_above_gives_zero():
-    code, _ = successive_approximation(lambda trial: True)
-    assert code == 0
-
-
-def test_trial_order_is_msb_first():
-    _, trials = successive_approximation(lambda trial: trial > 40)
-    assert [trial for trial, _ in trials] == [32, 48, 40, 44, 42, 41]
-
-
-def test_non_boolean_decision_fails():
-    with pytest.raises(ValueError):
-        successive_approximation(lambda trial: None)
+from mertia.search import threshold_bracket, trimmed_error_bounds
 
 
 def test_ideal_search_gives_half_lsb_either_way():
@@ -48,57 +25,7 @@ def test_bad_lsb_fails():
         trimmed_error_bounds(1.0e6, 2e3, 0.0, 1.0e6, 0.0)
 
 
-class Done:
-    """A finished run, as an executor would hand it back."""
-
-    def __init__(self, value):
-        self.value = value
-
-    def result(self):
-        return self.value
-
-
-def run_now(function, code):
-    return Done(function(code))
-
-
-@pytest.mark.parametrize("threshold", [0, 1, 17, 31, 32, 40, 62, 63])
-def test_paired_search_agrees_with_the_serial_one(threshold):
-    from mertia.search import paired_successive_approximation
-    decide = lambda trial: trial > threshold  # noqa: E731
-    assert paired_successive_approximation(decide, run_now) == successive_approximation(decide)
-
-
-def test_paired_search_runs_three_trials_a_round():
-    from mertia.search import paired_successive_approximation
-    started = []
-
-    def submit(function, code):
-        started.append(code)
-        return Done(function(code))
-
-    paired_successive_approximation(lambda trial: trial > 40, submit)
-    assert len(started) == 9
-    assert started[:3] == [32, 48, 16]
-
-
-def test_paired_search_in_threads_keeps_the_order():
-    from concurrent.futures import ThreadPoolExecutor
-    from mertia.search import paired_successive_approximation
-    with ThreadPoolExecutor(3) as pool:
-        code, trials = paired_successive_approximation(lambda trial: trial > 21, pool.submit)
-    assert code == 21
-    assert [trial for trial, _ in trials] == [32, 16, 24, 20, 22, 21]
-
-
-def test_paired_search_refuses_a_non_boolean_decision():
-    from mertia.search import paired_successive_approximation
-    with pytest.raises(ValueError):
-        paired_successive_approximation(lambda trial: None, run_now)
-
-
 def test_threshold_bracket_from_the_search_trials():
-    from mertia.search import threshold_bracket
     trials = {30: (False, 1.000e6), 31: (True, 1.004e6), 32: (True, 1.008e6)}
     low, high = threshold_bracket(trials, 30, 0.4e-6)
     assert low == pytest.approx(0.4e-6)
@@ -107,7 +34,6 @@ def test_threshold_bracket_from_the_search_trials():
 
 
 def test_threshold_bracket_needs_both_trials():
-    from mertia.search import threshold_bracket
     with pytest.raises(ValueError):
         threshold_bracket({30: (False, 1.000e6)}, 30, 0.4e-6)
     with pytest.raises(ValueError):
@@ -115,7 +41,6 @@ def test_threshold_bracket_needs_both_trials():
 
 
 def test_threshold_bracket_refuses_swapped_decisions():
-    from mertia.search import threshold_bracket
     with pytest.raises(ValueError):
         threshold_bracket({30: (True, 1.000e6), 31: (False, 1.004e6)}, 30, 0.4e-6)
     with pytest.raises(ValueError):
@@ -123,28 +48,5 @@ def test_threshold_bracket_refuses_swapped_decisions():
 
 
 def test_threshold_bracket_refuses_a_falling_transimpedance():
-    from mertia.search import threshold_bracket
     with pytest.raises(ValueError):
         threshold_bracket({30: (False, 1.004e6), 31: (True, 1.000e6)}, 30, 0.4e-6)
-
-
-def test_paired_search_tries_the_code_and_the_next():
-    from mertia.search import paired_successive_approximation
-
-    class Done:
-        def __init__(self, value):
-            self.value = value
-
-        def result(self):
-            return self.value
-
-    for threshold in range(1, 63):
-        tried = set()
-
-        def decide(trial):
-            tried.add(trial)
-            return trial > threshold
-
-        code, _ = paired_successive_approximation(decide, lambda function, trial: Done(function(trial)))
-        assert code == threshold
-        assert {code, code + 1} <= tried

@@ -1,0 +1,183 @@
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from mertia.waveform import MeasurementError, last_periods_start
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+PERIOD = 50e-6
+FIRST_RISE = 25e-6
+FILTER_TAU = 64e-6
+
+
+def write_record(path, time, output):
+    rows = "".join(f" {t:.10e} {v:.10e}\n" for t, v in zip(time, output))
+    path.write_text(" time v(outp,outn)\n" + rows)
+
+
+def run_post(script, folder):
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / script)],
+                            env=dict(os.environ, SIGNOFF_DIR=str(folder)),
+                            capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return result.returncode, figures
+
+
+def settling(time, final, start=0.0, tau=FILTER_TAU, initial=0.0):
+    """First-order settling from `initial` to `final`, starting at `start`."""
+    elapsed = np.clip(time - start, 0, None)
+    return final + (initial - final) * np.exp(-elapsed / tau)
+
+
+def edge_triangle(time, peak):
+    """Zero-mean triangle that peaks at every rising CLK edge."""
+    phase = ((time - FIRST_RISE) / PERIOD) % 1.0
+    return peak * (2 * np.abs(2 * phase - 1) - 1)
+
+
+# last whole periods
+
+def test_last_periods_end_at_the_last_whole_period():
+    time = np.linspace(0, 190e-6, 1901)
+    assert last_periods_start(time, PERIOD, FIRST_RISE, 3) == pytest.approx(25e-6)
+    time = np.linspace(0, 225e-6, 2251)
+    assert last_periods_start(time, PERIOD, FIRST_RISE, 3) == pytest.approx(75e-6)
+
+
+def test_last_periods_accept_a_record_a_rounding_error_short():
+    time = np.linspace(0, 175e-6, 1751)
+    time[-1] = 174.9999999e-6
+    assert last_periods_start(time, PERIOD, FIRST_RISE, 3) == pytest.approx(25e-6)
+
+
+def test_too_few_whole_periods_fail():
+    time = np.linspace(0, 170e-6, 1701)
+    with pytest.raises(MeasurementError):
+        last_periods_start(time, PERIOD, FIRST_RISE, 3)
+
+
+# offset
+
+@pytest.mark.parametrize("offset, peak", [(-2.5e-6, 0.2e-3), (4.0e-6, -0.1e-3)])
+def test_offset_reads_the_settled_offset_and_edge_ripple(tmp_path, offset, peak):
+    time = np.linspace(0, 175e-6, 17501)
+    output = settling(time, offset, initial=offset + 30e-6) + edge_triangle(time, peak)
+    write_record(tmp_path / "offset.txt", time, output)
+    code, figures = run_post("offset_post.py", tmp_path)
+    assert code == 0
+    assert figures["ios_pa"] == pytest.approx(offset * 1e6, abs=0.01)
+    assert figures["strobe_ripple_pct"] == pytest.approx(100 * peak / 0.400, abs=1e-4)
+
+
+def test_offset_reads_the_last_three_periods_of_a_longer_record(tmp_path):
+    time = np.linspace(0, 225e-6, 22501)
+    output = np.where(time < 75e-6, 1e-3, -2.5e-6)
+    write_record(tmp_path / "offset.txt", time, output)
+    code, figures = run_post("offset_post.py", tmp_path)
+    assert code == 0
+    assert figures["ios_pa"] == pytest.approx(-2.5, abs=1e-3)
+
+
+@pytest.mark.parametrize("stop", [125e-6, 170e-6])
+def test_offset_record_short_of_three_periods_fails(tmp_path, stop):
+    time = np.linspace(0, stop, 1001)
+    write_record(tmp_path / "offset.txt", time, np.full(time.size, -2.5e-6))
+    code, _ = run_post("offset_post.py", tmp_path)
+    assert code != 0
+
+
+def test_garbled_offset_record_fails(tmp_path):
+    (tmp_path / "offset.txt").write_text((CASES / "wrdata_garbled.txt").read_text())
+    code, _ = run_post("offset_post.py", tmp_path)
+    assert code != 0
+
+
+def test_missing_offset_record_fails(tmp_path):
+    code, _ = run_post("offset_post.py", tmp_path)
+    assert code != 0
+
+
+# wake
+
+def wake_record(path, delay, tau, final=0.25, stop=625e-6):
+    """Output held at zero until `delay` after the release at 50 us, then settling."""
+    time = np.linspace(0, stop, int(round(stop / 50e-9)) + 1)
+    write_record(path / "wake.txt", time, settling(time, final, start=50e-6 + delay, tau=tau))
+
+
+@pytest.mark.parametrize("delay, tau", [(20e-6, 64e-6), (60e-6, 48e-6)])
+def test_wake_time_of_a_delayed_first_order_settling(tmp_path, delay, tau):
+    wake_record(tmp_path, delay, tau)
+    code, figures = run_post("wake_post.py", tmp_path)
+    assert code == 0
+    assert figures["wake_final_v"] == pytest.approx(0.25, abs=2e-5)
+    assert figures["wake_us"] == pytest.approx((delay + tau * np.log(100)) * 1e6, abs=0.2)
+
+
+def test_wake_that_ends_within_the_final_periods_fails(tmp_path):
+    wake_record(tmp_path, 200e-6, 64e-6)
+    code, _ = run_post("wake_post.py", tmp_path)
+    assert code != 0
+
+
+def test_wake_of_the_wrong_sign_fails(tmp_path):
+    wake_record(tmp_path, 20e-6, 64e-6, final=-0.25)
+    code, _ = run_post("wake_post.py", tmp_path)
+    assert code != 0
+
+
+def test_garbled_or_missing_wake_record_fails(tmp_path):
+    code, _ = run_post("wake_post.py", tmp_path)
+    assert code != 0
+    (tmp_path / "wake.txt").write_text((CASES / "wrdata_garbled.txt").read_text())
+    code, _ = run_post("wake_post.py", tmp_path)
+    assert code != 0
+
+
+# span
+
+def span_records(path, low, high, stop=225e-6, ripple=2e-3):
+    """Code 0 and code 63 records settling to `low` and `high` MOhm at 0.4 uA."""
+    time = np.linspace(0, stop, int(round(stop / 20e-9)) + 1)
+    for code, value in ((0, low), (63, high)):
+        output = settling(time, value * 0.4, initial=value * 0.4 * 0.97) + edge_triangle(time, ripple)
+        write_record(path / f"span_code{code}.txt", time, output)
+
+
+@pytest.mark.parametrize("low, high", [(0.8687, 1.1457), (0.9553, 1.0417)])
+def test_span_reads_each_code_in_its_own_record(tmp_path, low, high):
+    span_records(tmp_path, low, high)
+    code, figures = run_post("span_post.py", tmp_path)
+    assert code == 0
+    assert figures["tz_code0_mohm"] == pytest.approx(low, abs=2e-5)
+    assert figures["tz_code63_mohm"] == pytest.approx(high, abs=2e-5)
+
+
+def test_span_of_the_wrong_sign_fails(tmp_path):
+    span_records(tmp_path, -0.8687, 1.1457)
+    code, _ = run_post("span_post.py", tmp_path)
+    assert code != 0
+
+
+def test_span_record_short_of_three_periods_fails(tmp_path):
+    span_records(tmp_path, 0.8687, 1.1457, stop=150e-6)
+    code, _ = run_post("span_post.py", tmp_path)
+    assert code != 0
+
+
+def test_garbled_or_missing_span_record_fails(tmp_path):
+    span_records(tmp_path, 0.8687, 1.1457)
+    (tmp_path / "span_code63.txt").write_text((CASES / "wrdata_garbled.txt").read_text())
+    code, _ = run_post("span_post.py", tmp_path)
+    assert code != 0
+    (tmp_path / "span_code63.txt").unlink()
+    code, _ = run_post("span_post.py", tmp_path)
+    assert code != 0

@@ -81,7 +81,7 @@ The channel bench searched codes 30, 9 and 53 at tt, ss_cold and ff_hot and need
 
 The plot shows the filtered output of the channel bench's two full-scale step runs at tt in the CI run of commit b069249, at the searched code 30. The flat segments are the guard times, in which the filter holds. `doc/curves.py` draws it and the datasheet's other curves from a run's folders, and `make demo` draws the same plot into `build/`.
 
-The datasheet, `doc/datasheet.md`, gives the same table with the pins, operating conditions, the main curves, the model's long records and application notes. What is not met or not built yet stands in `signoff/pending`: the trim logic driving the channel through d_cosim, and two cases of the crossed corners that the design notes describe.
+The datasheet, `doc/datasheet.md`, gives the same table with the pins, operating conditions, the main curves, the model's long records and application notes. What is not met yet stands in `signoff/pending`: two cases of the crossed corners that the design notes describe.
 
 ## Getting started
 
@@ -125,7 +125,7 @@ The offset cancels only when both chopping phases conduct for equal times, so th
 
 The search runs at 0.40 µA against the 0.400 V reference with SEARCH high. It keeps the largest code whose output stays below the reference, strobing the comparator at a rising CLK edge inside the guard time. The comparator holds its decision after STROBE falls until the next strobe. Normal operation adds the half-LSB segment back, so the quantisation error is ±LSB/2.
 
-`rtl/mertia_trim.sv` runs this search on CLK with 8 chopping periods of settling a bit, raises STROBE for one period from a rising edge, reads CMP after STROBE has fallen and then holds the code on TRIM with DONE high. Its bench runs it around the real-number model `model/mertia_model.sv`. The channel bench in CI still runs the same search in Python, two bits a round. `make logic-channel CORNER=tt` runs the logic itself in the transistor channel through d_cosim, outside CI, because its 61 periods take 41 to 54 minutes of one ngspice. It found the Python search's codes (30, 9 and 53) at every corner on commit 401306b.
+`rtl/mertia_trim.sv` runs this search on CLK with 8 chopping periods of settling a bit, raises STROBE for one period from a rising edge, reads CMP after STROBE has fallen and then holds the code on TRIM with DONE high. Its bench runs it around the real-number model `model/mertia_model.sv`. The channel bench runs the logic itself in the transistor channel through d_cosim at every corner, driving the macro's pins through 1 kΩ, and the code that the logic leaves on TRIM sets the transimpedance and step figures. The bench prints each of the logic's decisions as ngspice reaches it, because its run spans 66 chopping periods (3.325 ms) of one ngspice.
 
 | Logic port | Direction | Function |
 |---|---|---|
@@ -143,7 +143,7 @@ The search runs at 0.40 µA against the 0.400 V reference with SEARCH high. It k
 |---|---|
 | `cells/` | One subcircuit a file. `mertia.spice` is the top, `mertia_core.spice` (chopper and OTA) the drawn block |
 | `layout/` | The klayout.db script that draws the core's three leaves |
-| `benches/` | ngspice decks, one for each row, the channel's trim search and the model bench in Python, the logic and flow benches |
+| `benches/` | ngspice decks, one for each row, the channel bench with the trim logic in d_cosim and the model bench in Python, the logic and flow benches |
 | `rtl/`, `model/`, `flow/` | Trim logic, real-number model of the channel, OpenROAD flow settings |
 | `mertia/` | Measurement code: whole-period averaging, settling, trim search, noise folding, step errors, model parameters, logic and flow reports |
 | `tests/` | Unit tests of the measurement code with inputs in `tests/cases/`, planted faults in `tests/faults/`, the stress cases |

@@ -151,7 +151,7 @@ The model's noise is white at the folded estimate of the noise bench, so the rec
 
 Trim the gain once after power-up, with the channel running and settled, which takes 1 ms after PD falls. Drive 0.40 µA into INP and INN and hold REFP − REFN at 0.400 V around VDDA/2, then raise SEARCH. The search keeps the largest code whose output stays below the reference, most significant bit first. For each bit, set the trial code on TRIM, wait 8 chopping periods for the filter, raise STROBE at a rising CLK edge and read CMP after STROBE has fallen. CMP high means the output is above the reference, so the bit is cleared. The rising CLK edge matters because the strobe must fall inside the guard time, while the filter holds and carries no settling ripple. After the last bit, lower SEARCH and hold the code on TRIM. Normal operation adds the half-LSB segment back, so the quantisation error is ±LSB/2, with an LSB of 0.40 to 0.48% of 1.00 MΩ over the corners.
 
-`rtl/mertia_trim.sv` runs this search on CLK. A rising edge on START begins it, it takes 61 chopping periods (3.05 ms at 20 kHz), and it raises DONE once the code is held. A target outside the trim span ends cleanly at code 0 or 63. The logic stays powered from VDDD and keeps its code through power-down of the macro. Run through d_cosim in the transistor channel, it found codes 30, 9 and 53 at tt, ss_cold and ff_hot, the same codes that set the characteristics above.
+`rtl/mertia_trim.sv` runs this search on CLK. A rising edge on START begins it, it takes 61 chopping periods (3.05 ms at 20 kHz), and it raises DONE once the code is held. A target outside the trim span ends cleanly at code 0 or 63. The logic stays powered from VDDD and keeps its code through power-down of the macro. The characteristics above come from the codes that this logic found in the transistor channel through d_cosim at each corner.
 
 | Logic port | Direction | Function |
 |---|---|---|

@@ -135,7 +135,11 @@ The decks that once stopped are kept in `tests/cases/stress/`, and `make stress`
 
 **The channel with the logic stopped at the logic's own output edges.** With d_cosim's default 1 ns delay the logic's 5 ns output ramps began 0.5 ns before the CLK edge ended, and a one-period search stopped there at 90 and 70 ns maximum steps. The logic's outputs now follow CLK by 20 ns, still far inside the guard time. The 100 ns deck also stops at the CLK edge at 225 µs at tt, with START held low as well, which is the clock-edge stop of the whole channel, so the bench reruns a stopped deck with shorter maximum steps as the channel bench does.
 
-**The logic's search in the transistor channel takes 61 chopping periods, about 50 minutes of one ngspice at tt.** The run at tt (`signoff sim` of the bench, with one rerun at 90 ns) found code 30, the code of the Python search, in 2915 s with the machine shared, and each of its six decisions matched the filtered output against 0.400 V. The bench as committed adds a check of the compiled file to the bench of that run and writes its deck through the channel bench's deck writer. On commit 401306b it found codes 30, 9 and 53 at tt, ss_cold and ff_hot, the Python search's codes at every corner, in 2912, 3257 and 2490 s with the three corners side by side (`signoff sim tests/logic_channel.toml channel_logic`). The runs at tt and ss_cold stopped at the CLK edge at 225 µs and ran through at 90 ns, and the run at ff_hot ran through at 100 ns. At that cost per corner it would lengthen CI by more than half, so the channel bench in CI still takes its code from the Python search, and `make logic-channel` runs the logic outside CI.
+**The logic's search in the transistor channel took 41 to 54 minutes a corner.** Outside CI, on commit 401306b, the logic found codes 30, 9 and 53 at tt, ss_cold and ff_hot, the codes of the search that the channel bench then ran in Python, in 2912, 3257 and 2490 s with the three corners side by side. Each of its six decisions at tt matched the filtered output against 0.400 V. At that cost it was kept out of CI.
+
+**ngspice ran the channel with the logic at 1.6 times the time points of the same channel without it.** As soon as a deck holds any XSPICE device, ngspice lowers trtol from 7 to 1 for the whole circuit and says so in its log ("Reducing trtol to 1 for xspice 'A' devices"). An 80 µs channel deck at tt took 2474 time points alone, 3868 with only an adc_bridge on a static node added, and 3868 with only a digital inverter that has no analog port. A 300 µs deck took 9104 time points alone and 14621 with the logic. The bridges and d_cosim hold no integration state, so the deck with the logic now sets `xtrtol=7`, which gives the channel the step control of every other channel run. The 80 µs deck with the logic then took 2488 time points.
+
+**The channel bench now takes its code from the trim logic.** With the search at the step control of the other channel runs, the logic's run replaced the Python search in the channel bench, at every corner in CI. The bench reads each trial's search-mode transimpedance from the logic's own record, extrapolated from the eight period averages before its strobe, and brackets the comparator's threshold from the trials at the code and the next code as before. At tt these readings were 0.40285, 0.39936 and 0.40112 V for codes 32, 30 and 31, where the Python search's trials of the CI run of commit b069249 read 0.40285, 0.39937 and 0.40113 V. A first run of the bench stopped its record one period after DONE rose, one edge before the logic reports DONE, and failed on the missing line. The record now ends two periods after DONE, as the earlier bench had it.
 
 ## Crossed corners
 
@@ -208,3 +212,18 @@ Eight latch and pair sizes were run on the comparator bench at the crossings. Wi
 **signoff refused the clock generator bench.** A deck must take its supply from `{vdd}`, and the bench used `{vddd}` alone. VDDD equals VDDA at every corner, so the bench now feeds the clock generator from `{vdd}`.
 
 **The stress deck of eight wake runs printed no figure.** It counted its runs in a vector of the `const` plot that `destroy all` and each new analysis left out of reach, and measured at the last time point, which lies outside the interval. Each run now prints the output 1 µs before its end under a name of its own.
+
+**Three noise tests could never fail.** `pytest.approx` adds an absolute tolerance of 1e-12, which swallows densities in A/√Hz (about 1e-13) and V²/Hz (about 1e-24), so a density multiplied by the duty instead of divided by it still passed. The tests now compare in fA/√Hz or scaled squares, as the curve tests already did, and each of seven planted slips in `mertia/noise.py` (swapped gains, the duty inverted, the baseband check removed and others) makes them fail.
+
+**The channel bench showed nothing of its trim search for half an hour.** Icarus inside ngspice buffers its `$display` lines until ngspice exits, and the bench read the log only at the end. The logic's wrapper flushes each line, ngspice writes straight into the log, and the bench prints each decision line as it appears.
+
+**The channel's trim logic added about 5 ms of transient a CI run.** Its search in the channel is 3.3 ms long at each corner, against the 1.6 ms of the Python search that it replaced, so the other records were cut again to what their figures need. The cuts were chosen on the records of the CI run of commit b069249 and then run once with `signoff sim` (offset at tt, span and wake at tt, span also at ss_cold and ff_hot). Each reading now extrapolates the last three whole periods of its record with the same first-order settling used elsewhere.
+
+| Run | Before | After | Figure before | Figure after |
+| --- | --- | --- | --- | --- |
+| offset, each of 30 samples at tt | 225 µs | 175 µs | ios_pa 3σ −10.114 to 5.321 pA, strobe_ripple −0.11336 to 0.11206% | −10.138 to 5.336 pA, −0.11336 to 0.11207% |
+| offsetcheck, three runs | 225 µs | 175 µs | known_error and ios_output as before to 0.005 pA on the CI records | not simulated on its own |
+| span, two runs at a 20 ns maximum step | 375 µs, average of the last 150 µs | 175 µs, extrapolated | 0.8687005 and 1.1457485 MΩ at tt | 0.8687045 and 1.1457530 MΩ at tt |
+| wake | 1025 µs | 625 µs | 311.54 µs at tt, 383.88 µs at ss_cold | 311.44 µs at tt, 383.88 µs at ss_cold (CI record cut) |
+
+The span's plain average had still lagged its settled value by 1 to 11 Ω, most at ss_cold, where the filter is slowest, so its new figures are slightly higher. The wake record's last three periods begin 41 µs after the slowest wake-up seen (434 µs after the start at ss_cold), and a wake-up that ends inside them fails the post script.
