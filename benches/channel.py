@@ -86,17 +86,22 @@ class Channel:
         host.append("rstrobe strobe_s strobe 1k")
         return channel_deck(f"MERTIA channel at {self.corner}",
                             self.header, self.netlist, self.vdd, self.vddd, current, host,
-                            [f"tran 20n {stop} 0 {max_step:.3g}", f"wrdata {record_file} {record}"])
+                            ["save outp outn cmp", f"tran 20n {stop} 0 {max_step:.3g}",
+                             f"wrdata {record_file} {record}"])
+
+    def note_run(self, name=None, stopped=0):
+        """Count one run, and the name of a run that stopped before it went through."""
+        with self.lock:
+            self.runs += 1
+            if stopped:
+                self.retried.append(name)
 
     def run(self, name, *args, **kwargs):
         """Run a deck, and run it again with each shorter maximum step while it stops."""
         _, stopped = spice.run_with_shorter_steps(
             lambda max_step: self.deck(*args, max_step, f"{name}.txt", **kwargs), self.folder, name,
             MAX_STEPS)
-        with self.lock:
-            self.runs += 1
-            if stopped:
-                self.retried.append(name)
+        self.note_run(name, stopped)
         return read_wrdata(self.folder / f"{name}.txt", ["output", "cmp"])
 
     def logic_search(self):
@@ -121,10 +126,7 @@ class Channel:
         log, stopped = spice.run_with_shorter_steps(
             lambda max_step: self.logic_deck(stop, max_step), self.folder, "search", MAX_STEPS,
             timeout=SEARCH_LIMIT, echo=DECISION_LINE)
-        with self.lock:
-            self.runs += 1
-            if stopped:
-                self.retried.append("search")
+        self.note_run("search", stopped)
         cosim_faults(log)
 
         # read the logic's decisions and the pins

@@ -16,16 +16,19 @@ ERROR_PATTERN = re.compile(
 def run(deck_text, folder, name, timeout=3600, echo=None):
     """Run one deck in batch mode; raise with the log's tail on any error.
 
-    ngspice writes straight into the log, and every line that matches `echo`, if given,
-    is printed as it appears.
+    ngspice's output goes straight into the log, and every line that matches `echo`, if
+    given, is printed as it appears. Its error stream is kept apart and appended at the
+    end, because ngspice writes its notes there unbuffered, into the middle of printed
+    lines.
     """
     folder = pathlib.Path(folder)
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
+    errors = folder / f"{name}.stderr"
     deck.write_text(deck_text)
-    with log.open("w") as output:
+    with log.open("wb") as output, errors.open("wb") as error_output:
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
-                                   stderr=subprocess.STDOUT)
+                                   stderr=error_output)
         watcher = None
         if echo is not None:
             watcher = threading.Thread(target=echo_lines, args=(log, echo, process), daemon=True)
@@ -39,7 +42,9 @@ def run(deck_text, folder, name, timeout=3600, echo=None):
         finally:
             if watcher is not None:
                 watcher.join()
-    text = log.read_text(errors="replace")
+    text = log.read_text(errors="replace") + errors.read_text(errors="replace")
+    log.write_text(text)
+    errors.unlink()
     if returncode != 0 or ERROR_PATTERN.search(text):
         tail = "\n".join(text.strip().splitlines()[-12:])
         raise MeasurementError(f"{name}: ngspice failed (exit {returncode}):\n{tail}")

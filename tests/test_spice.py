@@ -120,3 +120,16 @@ def test_time_out_fails(tmp_path):
     long_deck = RC_PULSE.format(stop="20m", max_step="1n")
     with pytest.raises(MeasurementError, match="ran past"):
         run(long_deck, tmp_path, "long", timeout=1)
+
+
+def test_notes_do_not_split_printed_lines(tmp_path):
+    from mertia.spice import run
+    # printed lines stay whole, and the error stream ends up in the log
+    deck = DIVIDER.replace("op\nlet vb = v(b)\nprint vb", "\n".join(
+        ["let count = 0", "while count < 40", "op", "echo reading $&count done", "let count = count + 1",
+         "end", "op", "let vb = v(b)", "print vb"]))
+    text = run(deck, tmp_path, "divider")
+    lines = [line for line in text.splitlines() if line.startswith("reading")]
+    assert len(lines) == 40
+    assert all(line.endswith(" done") for line in lines)
+    assert not (tmp_path / "divider.stderr").exists()

@@ -141,6 +141,8 @@ The decks that once stopped are kept in `tests/cases/stress/`, and `make stress`
 
 **The channel bench now takes its code from the trim logic.** With the search at the step control of the other channel runs, the logic's run replaced the Python search in the channel bench, at every corner in CI. The bench reads each trial's search-mode transimpedance from the logic's own record, extrapolated from the eight period averages before its strobe, and brackets the comparator's threshold from the trials at the code and the next code as before. At tt these readings were 0.40285, 0.39936 and 0.40112 V for codes 32, 30 and 31, where the Python search's trials of the CI run of commit b069249 read 0.40285, 0.39937 and 0.40113 V. A first run of the bench stopped its record one period after DONE rose, one edge before the logic reports DONE, and failed on the missing line. The record now ends two periods after DONE, as the earlier bench had it.
 
+**The model bench stopped in the first CI run with the logic in the channel.** It counts its runs through the channel bench's `note_run`, which the rewrite of the run loop had folded into `Channel.run`, so every model run ended with an AttributeError and model_agreement had no value (CI run of commit 009e7ae). `note_run` is back, both benches count through it, and a test holds that interface. The model bench then stopped on its feedback-network table, which lacked the reading at code 58 with the segment shorted: with ngspice's output and error streams going into one log file, the unbuffered notes of an operating point landed in the middle of a buffered printed line. The error stream is now written apart and appended to the log at the end, as before. Every other row of that run passed, and the channel found codes 30, 9 and 53 with tz_error −0.746, −0.866 and 0.788% and step_error 0.023, 0.337 and 0.159%, the figures of the earlier CI runs to within 0.001%.
+
 ## Crossed corners
 
 The locked corners move process, passives, supply and temperature together. The block benches were run once more, outside CI, at the crossings that the specification's ranges also allow, from `tests/crossed.toml`. Each crossing's MOS corner, rppd and cap_cmim corner, supply and temperature are in the table, and VDDD always equals the supply. The comparator bench ran at the nominal draw only. The channel and offset benches were not run, and the slow-and-cold crossing is the locked ss_cold.
