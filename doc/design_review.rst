@@ -9,8 +9,8 @@ deck (L1 to L7), and the plan for the remaining work from the specification, the
 design as built (M1 to M5). The table keeps each failing case, its severity, the fix and the test
 or run that covers it, with its result now.
 
-Unless a row says otherwise, its result comes from the CI run of commit b069249 (`.ci/run` on a
-clean clone, 44 minutes of wall time on 8 cores that one other simulation shared). In that run
+Unless a row says otherwise, its result comes from the CI run of commit 271c5fc (`.ci/run` on a
+clean clone, 38 minutes of wall time on 8 cores that up to two other simulations shared). In that run
 the core's three leaves were simulated from their extracted layout and every other block from
 its schematic, and both configurations ended SIGNOFF PASS.
 
@@ -41,7 +41,7 @@ Findings
      - blocks wake_up, function
      - Guard-time demodulation (F1). The wake bench reads the instantaneous filtered output.
      - wake and channel at every corner
-     - wake_up 311.5, 383.9 and 249.1 µs at tt, ss_cold and ff_hot. function is 0.023, 0.337 and 0.159% FS at tt, ss_cold and ff_hot. Met.
+     - wake_up 311.4, 383.9 and 249.1 µs at tt, ss_cold and ff_hot. function is 0.023, 0.337 and 0.159% FS at tt, ss_cold and ff_hot. Met.
    * - F3
      - The span was centred on 500 kΩ and the settling loss grows with the code, so code 63
        misses 1.02 MΩ at ff_hot while code 0 wastes span at ss_cold.
@@ -82,7 +82,7 @@ Findings
        OTA outputs and virtual grounds at VDDA.
      - wake at every corner from the power-down state; startup releases the OTA from either
        rail
-     - The wake bench starts from the power-down state and meets its row at every corner (311.5, 383.9 and 249.1 µs). The OTA released from either rail and after a supply ramp settles within 8.7 to 10.0 mV of VCM. Met.
+     - The wake bench starts from the power-down state and meets its row at every corner (311.4, 383.9 and 249.1 µs). The OTA released from either rail and after a supply ramp settles within 8.7 to 10.0 mV of VCM. Met.
    * - F8
      - With 250 Ω switches the 31 to 32 step is 1.5 LSB and even-to-odd steps 0.9 LSB.
      - margin on tz_error
@@ -96,7 +96,7 @@ Findings
      - Offset averaged over whole periods from the operating point and extrapolated, trim
        trials started at their own operating point, faults aimed at short benches.
      - CI wall time, recorded in the README
-     - The CI run of commit 2908505 took 67 minutes. Each record was then cut to what its reading needs (design notes), and the CI run of commit b069249 took 44 minutes on 8 cores that one other simulation shared, still over the 30-minute aim. A whole-channel transient costs about 0.4 s of one core per simulated µs, so the channel bench alone needs about 30 CPU-minutes a corner against the plan's 8, and `chgtol=1e-16` accounts for a factor of 1.8 of that. Missed.
+     - The CI run of commit 2908505 took 67 minutes. Each record was then cut to what its reading needs (design notes), and the CI run of commit b069249 took 44 minutes on 8 cores that one other simulation shared, still over the 30-minute aim. A whole-channel transient costs about 0.4 s of one core per simulated µs, so the channel bench alone needs about 30 CPU-minutes a corner against the plan's 8, and `chgtol=1e-16` accounts for a factor of 1.8 of that. The channel bench now runs the trim logic's search, 3.3 ms of transient a corner, and the offset, span and wake records were cut again. The CI run of commit 271c5fc took 38 minutes. Every other bench had finished after 21 minutes of signoff's run, and the channel bench, whose search at tt was rerun once at a 90 ns maximum step, ran alone for 13 more before the planted faults took 2.6 minutes. The logic's search alone costs about 28 minutes of one core at 0.5 s a simulated µs, so no CI run with the logic in the channel can reach 30 minutes at this cost. Missed.
    * - F10
      - The folding weight (2/nπ)² is per sideband; applied once per harmonic it halves the
        folded power.
@@ -221,7 +221,7 @@ Findings
      - `doc/results_table.py` only formats signoff's own `report.json`, `spec/table.md`
        and `spec/values.csv`, and fails on a file, row or status it cannot read.
      - the README table, regenerated from the run it names; tests/test_results_table.py
-     - The README's tables are printed from the CI run of commit b069249.
+     - The README's tables are printed from the CI run of commit 271c5fc.
    * - L7
      - The review cited a `comparator_budget` row that did not exist, a bench was in no
        configuration, and seven decks repeated one stimulus block.
@@ -246,10 +246,11 @@ Findings
        CLK and CMP as unknown.
      - blocks tz_error and function once the logic runs in the channel
      - The bridges into the logic have one threshold at VDDD/2, and those out of it drive
-       0 and VDDD with 5 ns edges. `benches/channel_logic.py` runs the logic's search in the
-       transistor channel through d_cosim, outside CI (`make logic-channel`).
+       0 and VDDD with 5 ns edges. The channel bench runs the logic's search in the
+       transistor channel through d_cosim at every corner, and the code on the TRIM pins
+       sets tz_error and function.
      - the channel with the logic in d_cosim at every corner
-     - The logic found codes 30, 9 and 53 at tt, ss_cold and ff_hot on commit 401306b, the Python search's codes, in 41 to 54 minutes of one ngspice a corner. Not in CI for that time, where the channel bench still takes its code from the Python search. Open, listed in signoff/pending as logic-in-channel.
+     - The logic found codes 30, 9 and 53 at tt, ss_cold and ff_hot, with tz_error −0.746, −0.866 and 0.788% and function 0.023, 0.337 and 0.159% FS. Met.
    * - M3
      - The OTA-offset ripple and the comparator spread would leave tz_error once the
        logic's own search sets the code.

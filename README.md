@@ -21,23 +21,23 @@ Every block is a hand-written SPICE subcircuit on the kit's sg13_lv MOS, rppd, c
 
 ## Results
 
-The tables below are printed by `doc/results_table.py` from signoff's own report of the CI run of commit b069249 (`.ci/run` on a clean clone, 2627 s of wall time on 8 cores that one other simulation shared). Both configurations ended SIGNOFF PASS. The tables hold every row of `signoff/mertia.toml` and `signoff/core.toml`: the specification's locked rows first, then the project's own rows from the design review. In the mertia run the core's three leaves were simulated from their extracted layout and every other block from its schematic. signoff calls a row "met on the schematic" whenever any block in its bench comes from a schematic, and the Netlist column repeats its word. Mismatch rows give the range that signoff printed for their statistic over 30 fixed seeds at tt, and a dash marks a corner at which a row is not simulated.
+The tables below are printed by `doc/results_table.py` from signoff's own report of the CI run of commit 271c5fc (`.ci/run` on a clean clone, 2255 s of wall time on 8 cores, which up to two clock-generator simulations outside CI shared). Both configurations ended SIGNOFF PASS. The tables hold every row of `signoff/mertia.toml` and `signoff/core.toml`: the specification's locked rows first, then the project's own rows from the design review. In the mertia run the core's three leaves were simulated from their extracted layout and every other block from its schematic. signoff calls a row "met on the schematic" whenever any block in its bench comes from a schematic, and the Netlist column repeats its word. Mismatch rows give the range that signoff printed for their statistic over 30 fixed seeds at tt, and a dash marks a corner at which a row is not simulated.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status | Netlist |
 |---|---|---|---|---|---|---|
 | tz_error | -1 to 1 % | -0.746 | -0.8656 | 0.7877 | met on the schematic | schematic |
-| offset (3sigma of 30 samples) | -50 to 50 pA | -10.114 to 5.3212 | – | – | met on the schematic | schematic |
+| offset (3sigma of 30 samples) | -50 to 50 pA | -10.138 to 5.3355 | – | – | met on the schematic | schematic |
 | noise | ≤ 450 fA/rtHz | 239.98 | 214.33 | 274.68 | met on the schematic | schematic |
 | pm_differential | ≥ 55 deg | 112.81 | 127.09 | 111.59 | met on the schematic | schematic |
 | pm_common_mode | ≥ 55 deg | 77.884 | 78.186 | 77.093 | met on the schematic | schematic |
 | active_power | ≤ 120 uW | 47.393 | – | – | met on the schematic | schematic |
 | powerdown_current | ≤ 100 nA | 2.1156 | 0.11416 | 69.466 | met on the schematic | schematic |
-| wake_up | ≤ 1000 us | 311.54 | 383.88 | 249.06 | met on the schematic | schematic |
+| wake_up | ≤ 1000 us | 311.44 | 383.88 | 249.06 | met on the schematic | schematic |
 | inl | ≤ 0.05 %FS | 0.00539 | 0.00467 | 0.00648 | met on the schematic (stretch) | schematic |
 | trim_lsb | ≤ 1 % | 0.44086 | 0.48351 | 0.40247 | met on the schematic | schematic |
 | trim_monotonic | ≥ 0 % | 0.43988 | 0.47987 | 0.39916 | met on the schematic | schematic |
-| trim_span_low | ≤ 0.98 MOhm | 0.8687 | 0.95532 | 0.78922 | met on the schematic | schematic |
-| trim_span_high | ≥ 1.02 MOhm | 1.1457 | 1.2589 | 1.0417 | met on the schematic | schematic |
+| trim_span_low | ≤ 0.98 MOhm | 0.8687 | 0.95533 | 0.78922 | met on the schematic | schematic |
+| trim_span_high | ≥ 1.02 MOhm | 1.1458 | 1.2589 | 1.0417 | met on the schematic | schematic |
 | filter_bandwidth | ≥ 1 kHz | 3.1342 | 2.6169 | 3.8121 | met on the schematic | schematic |
 | comparator_offset (sigma of 30 samples) | ≤ 0.8 mV | 0.28276 | – | – | met on the schematic | schematic |
 | function_typical | ≤ 1 %FS | 0.0233 | – | – | met on the schematic | schematic |
@@ -54,8 +54,8 @@ The tables below are printed by `doc/results_table.py` from signoff's own report
 | ota_restart_ramp | ≤ 20 mV | 9.6898 | 8.7167 | 10.036 | met on the schematic | schematic |
 | ota_restart_low | ≤ 20 mV | 9.6898 | 8.7167 | 10.036 | met on the schematic | schematic |
 | ota_restart_high | ≤ 20 mV | 9.6898 | 8.7167 | 10.036 | met on the schematic | schematic |
-| offset_resolution | ≤ 1 pA | 0.047 | 0.547 | 0.414 | met on the schematic | schematic |
-| offset_output | ≥ 40 pA | 49.894 | 56.519 | 44.501 | met on the schematic | schematic |
+| offset_resolution | ≤ 1 pA | 0.046 | 0.546 | 0.413 | met on the schematic | schematic |
+| offset_output | ≥ 40 pA | 49.893 | 56.519 | 44.501 | met on the schematic | schematic |
 | comparator_common_mode | ≤ 0.25 mV | 0.016 | 0.136 | 0.0305 | met on the schematic | schematic |
 | comparator_offset_budget (sigma of 30 samples) | ≤ 0.5 mV | 0.28276 | – | – | met on the schematic | schematic |
 | strobe_ripple (3sigma of 30 samples) | -0.15 to 0.15 % | -0.11336 to 0.11207 | – | – | met on the schematic | schematic |
@@ -73,13 +73,13 @@ The drawn core, from the same CI run (DRC, LVS, extraction and the planted layou
 | core_pm_differential | ≥ 55 deg | 114.81 | 126.29 | 113.04 | met | extracted layout |
 | core_area | no limit | no value | no value | no value | not measured (stretch) | none |
 
-The channel bench searched codes 30, 9 and 53 at tt, ss_cold and ff_hot and needed no rerun at any corner. The inl row comes from the real-number model, which is linear in the input current, so its figure reflects only the model's own noise and says nothing of the transistors' nonlinearity. The core's leaves measure 216 µm² (chopper), 16198 µm² (amplifier) and 11847 µm² (CMFB), 28261 µm² in all, and the side-by-side core view is 264.3 µm × 126.3 µm.
+In the channel bench the trim logic found codes 30, 9 and 53 at tt, ss_cold and ff_hot. Its search at tt stopped at the clock edge at 225 µs and ran through at a 90 ns maximum step, and no other run needed a rerun. The inl row comes from the real-number model, which is linear in the input current, so its figure reflects only the model's own noise and says nothing of the transistors' nonlinearity. The core's leaves measure 216 µm² (chopper), 16198 µm² (amplifier) and 11847 µm² (CMFB), 28261 µm² in all, and the side-by-side core view is 264.3 µm × 126.3 µm.
 
 ![Drawn core: chopper, amplifier and CMFB leaves](doc/core_layout.png)
 
 ![Filtered output for full-scale steps at tt](doc/curves/steps.png)
 
-The plot shows the filtered output of the channel bench's two full-scale step runs at tt in the CI run of commit b069249, at the searched code 30. The flat segments are the guard times, in which the filter holds. `doc/curves.py` draws it and the datasheet's other curves from a run's folders, and `make demo` draws the same plot into `build/`.
+The plot shows the filtered output of the channel bench's two full-scale step runs at tt in the CI run of commit 271c5fc, at code 30, which the trim logic found. The flat segments are the guard times, in which the filter holds. `doc/curves.py` draws it and the datasheet's other curves from a run's folders, and `make demo` draws the same plot into `build/`.
 
 The datasheet, `doc/datasheet.md`, gives the same table with the pins, operating conditions, the main curves, the model's long records and application notes. What is not met yet stands in `signoff/pending`: two cases of the crossed corners that the design notes describe.
 
@@ -87,7 +87,7 @@ The datasheet, `doc/datasheet.md`, gives the same table with the pins, operating
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, KLayout, Magic and Netgen, Icarus Verilog, Yosys and OpenROAD-flow-scripts under `$FLOW_HOME`, and the `signoff` command. `signoff` is the project's sign-off tool, and only a run whose last line is `SIGNOFF PASS` is signed off. Python packages are installed by the commands themselves, and `.ci/run` installs Icarus Verilog and KLayout from Debian's packages where they are missing.
 
-Run the channel at the typical corner, with its trim search, figures and step-response plot (`build/channel_steps.png`):
+Run the channel at the typical corner, with the trim logic's search, the figures and the step-response plot (`build/channel_steps.png`). It takes about half an hour, most of it the logic's search, and prints each of the logic's decisions as it is made:
 
     make demo
 

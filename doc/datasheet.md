@@ -54,23 +54,23 @@ Every characteristic below was simulated with the sensor as a floating current s
 
 ## Electrical characteristics
 
-The table gives every row of the macro's sign-off as the CI run of commit b069249 judged it, printed by `doc/results_table.py` from signoff's own report. Both the macro and the drawn core ended SIGNOFF PASS in that run. The core's three leaves (input chopper, amplifier and common-mode feedback) were simulated from their extracted layout, and every other block from its schematic with estimated wire loads. signoff calls a row "met on the schematic" whenever any block in its bench comes from a schematic. The inl row and the model_agreement row come from the real-number model, the logic rows from the trim logic in Icarus and the OpenROAD flow, and every other row from transistors. Mismatch rows give the range of their statistic over 30 fixed seeds at tt, and a dash marks a corner at which a row is not simulated.
+The table gives every row of the macro's sign-off as the CI run of commit 271c5fc judged it, printed by `doc/results_table.py` from signoff's own report. Both the macro and the drawn core ended SIGNOFF PASS in that run. The core's three leaves (input chopper, amplifier and common-mode feedback) were simulated from their extracted layout, and every other block from its schematic with estimated wire loads. signoff calls a row "met on the schematic" whenever any block in its bench comes from a schematic. The inl row and the model_agreement row come from the real-number model, the logic rows from the trim logic in Icarus and the OpenROAD flow, and every other row from transistors. Mismatch rows give the range of their statistic over 30 fixed seeds at tt, and a dash marks a corner at which a row is not simulated.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status | Netlist |
 |---|---|---|---|---|---|---|
 | tz_error | -1 to 1 % | -0.746 | -0.8656 | 0.7877 | met on the schematic | schematic |
-| offset (3sigma of 30 samples) | -50 to 50 pA | -10.114 to 5.3212 | – | – | met on the schematic | schematic |
+| offset (3sigma of 30 samples) | -50 to 50 pA | -10.138 to 5.3355 | – | – | met on the schematic | schematic |
 | noise | ≤ 450 fA/rtHz | 239.98 | 214.33 | 274.68 | met on the schematic | schematic |
 | pm_differential | ≥ 55 deg | 112.81 | 127.09 | 111.59 | met on the schematic | schematic |
 | pm_common_mode | ≥ 55 deg | 77.884 | 78.186 | 77.093 | met on the schematic | schematic |
 | active_power | ≤ 120 uW | 47.393 | – | – | met on the schematic | schematic |
 | powerdown_current | ≤ 100 nA | 2.1156 | 0.11416 | 69.466 | met on the schematic | schematic |
-| wake_up | ≤ 1000 us | 311.54 | 383.88 | 249.06 | met on the schematic | schematic |
+| wake_up | ≤ 1000 us | 311.44 | 383.88 | 249.06 | met on the schematic | schematic |
 | inl | ≤ 0.05 %FS | 0.00539 | 0.00467 | 0.00648 | met on the schematic (stretch) | schematic |
 | trim_lsb | ≤ 1 % | 0.44086 | 0.48351 | 0.40247 | met on the schematic | schematic |
 | trim_monotonic | ≥ 0 % | 0.43988 | 0.47987 | 0.39916 | met on the schematic | schematic |
-| trim_span_low | ≤ 0.98 MOhm | 0.8687 | 0.95532 | 0.78922 | met on the schematic | schematic |
-| trim_span_high | ≥ 1.02 MOhm | 1.1457 | 1.2589 | 1.0417 | met on the schematic | schematic |
+| trim_span_low | ≤ 0.98 MOhm | 0.8687 | 0.95533 | 0.78922 | met on the schematic | schematic |
+| trim_span_high | ≥ 1.02 MOhm | 1.1458 | 1.2589 | 1.0417 | met on the schematic | schematic |
 | filter_bandwidth | ≥ 1 kHz | 3.1342 | 2.6169 | 3.8121 | met on the schematic | schematic |
 | comparator_offset (sigma of 30 samples) | ≤ 0.8 mV | 0.28276 | – | – | met on the schematic | schematic |
 | function_typical | ≤ 1 %FS | 0.0233 | – | – | met on the schematic | schematic |
@@ -87,8 +87,8 @@ The table gives every row of the macro's sign-off as the CI run of commit b06924
 | ota_restart_ramp | ≤ 20 mV | 9.6898 | 8.7167 | 10.036 | met on the schematic | schematic |
 | ota_restart_low | ≤ 20 mV | 9.6898 | 8.7167 | 10.036 | met on the schematic | schematic |
 | ota_restart_high | ≤ 20 mV | 9.6898 | 8.7167 | 10.036 | met on the schematic | schematic |
-| offset_resolution | ≤ 1 pA | 0.047 | 0.547 | 0.414 | met on the schematic | schematic |
-| offset_output | ≥ 40 pA | 49.894 | 56.519 | 44.501 | met on the schematic | schematic |
+| offset_resolution | ≤ 1 pA | 0.046 | 0.546 | 0.413 | met on the schematic | schematic |
+| offset_output | ≥ 40 pA | 49.893 | 56.519 | 44.501 | met on the schematic | schematic |
 | comparator_common_mode | ≤ 0.25 mV | 0.016 | 0.136 | 0.0305 | met on the schematic | schematic |
 | comparator_offset_budget (sigma of 30 samples) | ≤ 0.5 mV | 0.28276 | – | – | met on the schematic | schematic |
 | strobe_ripple (3sigma of 30 samples) | -0.15 to 0.15 % | -0.11336 to 0.11207 | – | – | met on the schematic | schematic |
@@ -104,11 +104,11 @@ The table gives every row of the macro's sign-off as the CI run of commit b06924
 | core_pm_differential | ≥ 55 deg | 114.81 | 126.29 | 113.04 | met | extracted layout |
 | core_area | no limit | no value | no value | no value | not measured (stretch) | none |
 
-The noise row is an estimate. ngspice has no periodic noise analysis, so the noise bench runs `.noise` with the chopper held in one phase and folds the noise around the odd harmonics of the chopping clock back to baseband, with the demodulator's duty counted. The channel searched codes 30, 9 and 53 at tt, ss_cold and ff_hot. tz_error is the worst trimmed error over every residue of the search, with the comparator's 3σ offset at its 0.5 mV budget and the amplifier offset's ripple at the strobe at its 0.15% budget added, because one channel run holds no mismatch.
+The noise row is an estimate. ngspice has no periodic noise analysis, so the noise bench runs `.noise` with the chopper held in one phase and folds the noise around the odd harmonics of the chopping clock back to baseband, with the demodulator's duty counted. The trim logic found codes 30, 9 and 53 at tt, ss_cold and ff_hot in the transistor channel. tz_error is the worst trimmed error over every residue of the search, with the comparator's 3σ offset at its 0.5 mV budget and the amplifier offset's ripple at the strobe at its 0.15% budget added, because one channel run holds no mismatch.
 
 ## Typical curves
 
-The curves below are drawn by `doc/curves.py` from the run folders of the CI run of commit b069249, at tt unless a curve says otherwise. The model's records were run on the parameters that the model bench of that CI run wrote at tt.
+The curves below are drawn by `doc/curves.py` from the run folders of the CI run of commit 271c5fc, at tt unless a curve says otherwise. The model's records were run on the parameters that the model bench wrote at tt in the CI run of commit b069249, which are the same to every digit as those of the later run.
 
 ![Full-scale input steps](curves/steps.png)
 
