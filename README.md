@@ -2,7 +2,7 @@
 
 MERTIA is a hard-macro photocurrent front end for an optical sensor chip on IHP SG13G2. It converts a differential photodiode current of ±0.5 µA into a differential voltage at a transimpedance of 1.00 MΩ. The sensor current is chopped at the input, amplified by a transimpedance amplifier whose feedback works in the chopped frame, demodulated at the amplifier output and smoothed by a first-order RC filter. The demodulator opens for a guard time after every chopping edge, so the filter never sees the amplifier settle. A 6-bit gain trim, searched once against a reference with the macro's own comparator, removes the spread of the rppd resistors. The macro powers down below 100 nA and wakes within 1 ms.
 
-Every block is a hand-written SPICE subcircuit on the kit's sg13_lv MOS, rppd, cap_cmim and standard cells, and the clock generator's guard-time one-shots time on the kit's thick-oxide varactor (sg13_hv_svaricap). The core (input chopper, OTA amplifier and common-mode feedback) is drawn by `layout/mertia_core.py` as three leaf cells, and every bench simulates those leaves from their extracted layout. The other blocks are simulated from their schematics with estimated wire loads. The trim search is also written as synthesisable SystemVerilog (`rtl/mertia_trim.sv`), which is placed and routed with the kit's OpenROAD flow.
+Every block is a hand-written SPICE subcircuit on the kit's sg13_lv MOS, rppd, cap_cmim and standard cells. The core (input chopper, OTA amplifier and common-mode feedback) is drawn by `layout/mertia_core.py` as three leaf cells, and every bench simulates those leaves from their extracted layout. The other blocks are simulated from their schematics with estimated wire loads. The trim search is also written as synthesisable SystemVerilog (`rtl/mertia_trim.sv`), which is placed and routed with the kit's OpenROAD flow.
 
 ## Block diagram
 

@@ -160,7 +160,11 @@ The locked corners move process, passives, supply and temperature together. The 
 
 The ten block benches are filter, trimdac, span, loop, startup, clkgen, comparator, powerdown, power and noise. Every other row run there was met. The wake-up at ss_hot_low and ff_hot_wcs was 397 and 414 µs at code 32.
 
-**The guard time leaves its 4 to 6 µs window when MOS and passives move apart.** The one-shot's RC alone spans 5.29 µs at bcs to 7.96 µs at wcs, which fills the whole window. The threshold inverter's trip ratio offsets that spread only while the MOS corner follows the passives, and it also moves with the supply, from 0.518 at 1.08 V to 0.543 at 1.32 V (ss, 85 C). The guard time covers the amplifier's settling, whose Rf·Cf comes from the same rppd and cap_cmim, so 3.7 µs at bcs is still about 6.5 Rf·Cf. A trip point set by an rppd divider would remove the inverter's share of the spread, but the RC spread alone would leave no margin in 4 to 6 µs. Not mended yet.
+**The guard time leaves its 4 to 6 µs window when MOS and passives move apart.** With the rppd and cap_cmim one-shot it is 6.32 µs at ss_hot_high, 6.72 µs at ff_hot_wcs and 3.72 µs at ss_cold_bcs. The RC alone spans 5.29 µs at bcs to 7.96 µs at wcs, because rppd (234 to 286 Ω/sq) and cap_cmim (0.9 to 1.1 of nominal) move together, a ratio of about 1.5 that fills the whole window. rsil (±14%) and rhigh (±25%) move the same way as rppd, and the threshold inverter's trip ratio adds 0.495 to 0.563 of the supply. On scratch decks with an ideal step and a trip at half the supply, over eleven corners, cap_cmim gave a ratio of 1.53, an lv PMOS gate capacitor 1.47 but with gate leakage at ff, 85 C and 1.32 V, and the thick-oxide varactor sg13_hv_svaricap 1.30, because its capacitance follows the MOS corner (oxide 0.96 to 1.04) and not the passives.
+
+**A one-shot on a thick-oxide varactor met the window at every crossing on the clock generator bench, and was withdrawn after its CI run.** Its one-shots charged 3.5 pF of varactors (five of w = 9.74 µm, l = 0.8 µm, Nx = 10 a phase, well at VSS) through 1.95 MΩ of rppd, and a comparator a phase tripped against an rppd divider at half the supply, which removes the inverter's spread. The clock generator bench gave 4.37 to 5.73 µs at the nine crossings and 5.02, 5.34 and 4.69 µs at tt, ss_cold and ff_hot, with chopper_nonoverlap and both demodulator rows met everywhere (`signoff sim` of `tests/crossed.toml` and of `signoff/mertia.toml`, clkgen, on the cell of commit d81a923). The clock generator drew 2.0 µA from VDDD at tt while the macro ran, where it draws 0.3 µA, and 1.85 nA in power-down against 1.82 nA (55.1 against 46.7 nA at ff_hot). The guard time no longer tracked Rf·Cf through cap_cmim, but taken from the feedback time constant of about 0.57 µs at bcs and −20 C and 1.5 times that at wcs and 85 C it stayed above about 6 Rf·Cf at every crossing (an estimate, not simulated). In the CI run of commit d81a923 the wake deck at tt stopped with "timestep too small" at the clock edge at 275 µs, naming VBN, and the channel's search at tt stopped at the edge at 1225 µs with a 100 ns maximum step and ran through at 90 ns. Every other row was met, with tz_error −0.746, −0.829 and 0.787% and function 0.022, 0.329 and 0.158% FS at tt, ss_cold and ff_hot, and the run took 2882 s. The wake deck has no rerun, so the cell was withdrawn and the clock generator is again the one of commit 271c5fc. The cause of the new stops is not known. Finding it, or a wake bench that reruns a stopped deck with a shorter maximum step as the channel bench does, would let the varactor one-shot return.
+
+Four failures came up on the way to that cell. ngspice crawled at 1 ps steps at ff_hot with the varactors tied straight to the timing node and the clock idle, and never ended; about 1 kΩ of rppd in series with each bank (3.5 ns) let the deck run in 2.6 minutes, and the cause was not found. Comparators supplied from the enable opened the demodulator for 160 ns when PD fell with CLK high, because the mirror pulled the output through the tripped state as it powered up; the mirrors were then put on VDDD and only the tails and loads switched, through the divider tap. Thin-oxide gates held at VDDD leaked about 10 nA in power-down at tt until they too took their gates from the tap. The varactor model stopped with "timestep too small" at 85 C with its well biased positive, because its well diode has no temperature coefficient for its junction potential, so the well was kept at VSS.
 
 **The trimdac deck stopped in its first operating point with ss MOS at 85 C.** The deck asked for reltol = 1e-7 together with abstol = 1e-16 A, which Newton's method could not meet there. It now uses abstol = 1e-15 A. At tt, ss_cold and ff_hot it prints the same figures as the CI run of commit 2908505 to every printed digit (lsb_max_pct 0.44086, step_min_pct 0.43988 and search_step_pct 0.22003 at tt), and it runs through at ss_hot_low, ss_hot_high and ss_hot_bcs with every row met (`signoff sim` of commit 951f74e).
 
