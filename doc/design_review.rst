@@ -96,7 +96,7 @@ Findings
      - Offset averaged over whole periods from the operating point and extrapolated, trim
        trials started at their own operating point, faults aimed at short benches.
      - CI wall time, recorded in the README
-     - The CI run of commit 2908505 took 67 minutes. Each record was then cut to what its reading needs (design notes), and the CI run of commit b069249 took 44 minutes on 8 cores that one other simulation shared, still over the 30-minute aim. A whole-channel transient costs about 0.4 s of one core per simulated µs, so the channel bench alone needs about 30 CPU-minutes a corner against the plan's 8, and `chgtol=1e-16` accounts for a factor of 1.8 of that. The channel bench now runs the trim logic's search, 3.3 ms of transient a corner, and the offset, span and wake records were cut again. The CI run of commit 271c5fc took 38 minutes. Every other bench had finished after 21 minutes of signoff's run, and the channel bench, whose search at tt was rerun once at a 90 ns maximum step, ran alone for 13 more before the planted faults took 2.6 minutes. The logic's search alone costs about 28 minutes of one core at 0.5 s a simulated µs, so no CI run with the logic in the channel can reach 30 minutes at this cost. Missed.
+     - The CI run of commit 2908505 took 67 minutes. Each record was then cut to what its reading needs (design notes), and the CI run of commit b069249 took 44 minutes on 8 cores that one other simulation shared, still over the 30-minute aim. A whole-channel transient costs about 0.4 s of one core per simulated µs, so the channel bench alone needs about 30 CPU-minutes a corner against the plan's 8, and `chgtol=1e-16` accounts for a factor of 1.8 of that. The channel bench now runs the trim logic's search, 3.3 ms of transient a corner, and the offset, span and wake records were cut again. The CI run of commit 271c5fc took 38 minutes. Every other bench had finished after 21 minutes of signoff's run, and the channel bench, whose search at tt was rerun once at a 90 ns maximum step, ran alone for 13 more before the planted faults took 2.6 minutes. The CI run of commit bbacdc5, with the same code and the machine to itself, took 32 minutes with the same figures. The logic's search alone costs about 28 minutes of one core at 0.5 s a simulated µs, so no CI run with the logic in the channel can reach 30 minutes at this cost. Missed.
    * - F10
      - The folding weight (2/nπ)² is per sideband; applied once per harmonic it halves the
        folded power.

@@ -234,4 +234,4 @@ Eight latch and pair sizes were run on the comparator bench at the crossings. Wi
 
 The span's plain average had still lagged its settled value by 1 to 11 Ω, most at ss_cold, where the filter is slowest, so its new figures are slightly higher. The wake record's last three periods begin 41 µs after the slowest wake-up seen (434 µs after the start at ss_cold), and a wake-up that ends inside them fails the post script.
 
-With these cuts the CI run of commit 271c5fc took 2255 s (38 minutes) on 8 cores, which up to two clock-generator simulations of a study outside CI shared. Every other bench had finished after 21 minutes of signoff's run, and the channel bench ran alone for 13 more, then the planted faults for 2.6 minutes. The logic's searches took 1592, 1373 and 1401 s at tt, ss_cold and ff_hot, about 0.45 s of one core per simulated µs, and the one at tt first stopped at the clock edge at 225 µs and ran through at a 90 ns maximum step. In the CI run of commit 009e7ae, with the same searches and the same study beside it, they took 2387, 2046 and 2101 s and the whole run 55 minutes, and these runs do not show why. The 30-minute aim is out of reach while the search alone needs about 25 minutes of one core.
+With these cuts the CI run of commit 271c5fc took 2255 s (38 minutes) on 8 cores, which up to two clock-generator simulations of a study outside CI shared. Every other bench had finished after 21 minutes of signoff's run, and the channel bench ran alone for 13 more, then the planted faults for 2.6 minutes. The logic's searches took 1592, 1373 and 1401 s at tt, ss_cold and ff_hot, about 0.45 s of one core per simulated µs, and the one at tt first stopped at the clock edge at 225 µs and ran through at a 90 ns maximum step. In the CI run of commit 009e7ae, with the same searches and the same study beside it, they took 2387, 2046 and 2101 s and the whole run 55 minutes, and these runs do not show why. The CI run of commit bbacdc5, with the same code and nothing else running on the machine, took 1906 s (32 minutes) and gave the same figures to every printed digit. The 30-minute aim is out of reach while the search alone needs about 25 minutes of one core.
