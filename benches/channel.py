@@ -39,8 +39,9 @@ STOP_MARGIN_PERIODS = 2
 WORKERS = 4
 
 # A run that stops with "timestep too small" at a clock edge is run again with the next
-# maximum step.
-MAX_STEPS = (100e-9, 90e-9, 70e-9, 20e-9)
+# maximum step. The step pilot holds the step near 20 ns around the guard-time trips, so
+# the first run strides up to 1 us between them.
+MAX_STEPS = (1e-6, 100e-9, 70e-9, 20e-9)
 
 # ngspice's wall time for the logic's whole search at one corner
 SEARCH_LIMIT = 3 * 3600

@@ -13,12 +13,15 @@ vpd pd_s 0 0
 vhigh high_s 0 {vddd}
 vlow low_s 0 0
 
+* integrator step pilot
+.include $ROOT/benches/step_pilot.inc
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn)
-tran 20n 175u 0 100n
+tran 20n 175u 0 1u
 wrdata offset.txt v(outp,outn)
 .endc
 .end

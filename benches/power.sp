@@ -13,10 +13,13 @@ vpd pd_s 0 0
 vhigh high_s 0 {vddd}
 vlow low_s 0 0
 
+* integrator step pilot
+.include $ROOT/benches/step_pilot.inc
+
 .control
 set num_threads=1
 save i(vdda) i(vddd) v(vdda) v(vddd)
-tran 20n 225u 0 100n
+tran 20n 225u 0 1u
 meas tran ianalog avg i(vdda) from=125u to=225u
 meas tran idigital avg i(vddd) from=125u to=225u
 meas tran vanalog avg v(vdda) from=125u to=225u

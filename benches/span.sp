@@ -14,6 +14,9 @@ vpd pd_s 0 0
 vhigh high_s 0 {vddd*bits}
 vlow low_s 0 {vddd*bits}
 
+* integrator step pilot
+.include $ROOT/benches/step_pilot.inc
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -21,14 +24,13 @@ set wr_vecnames
 save v(outp) v(outn)
 
 * code 0
-* The maximum step is 20 ns: with 100 ns the run at tt stopped at a clock edge.
-tran 20n 175u 0 20n
+tran 20n 175u 0 1u
 wrdata span_code0.txt v(outp,outn)
 
 * code 63
 alterparam bits=1
 reset
-tran 20n 175u 0 20n
+tran 20n 175u 0 1u
 wrdata span_code63.txt v(outp,outn)
 .endc
 .end

@@ -13,6 +13,9 @@ vpd pd_s 0 pwl(0 {vddd} 50u {vddd} 50.005u 0)
 vhigh high_s 0 {vddd}
 vlow low_s 0 0
 
+* integrator step pilot
+.include $ROOT/benches/step_pilot.inc
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -22,7 +25,7 @@ save v(outp) v(outn)
 * The final value is extrapolated from the last three periods, which begin 41 us after
 * the slowest wake-up seen has ended (384 us from the release, at ss_cold). A wake-up
 * that ends within them fails the post script.
-tran 20n 625u 0 100n
+tran 20n 625u 0 1u
 wrdata wake.txt v(outp,outn)
 .endc
 .end

@@ -13,10 +13,13 @@ vpd pd_s 0 0
 vhigh high_s 0 {vddd}
 vlow low_s 0 0
 
+* integrator step pilot
+.include $ROOT/benches/step_pilot.inc
+
 .control
 set num_threads=1
 save v(outp) v(outn)
-tran 20n 540u 0 100n
+tran 20n 540u 0 1u
 meas tran out_v find v(outp) at=539u
 print out_v
 .endc
