@@ -17,7 +17,7 @@ from mertia.cosim import (BITS, DECISION_LINE, TRIM_PINS, WRAPPER_MODULE, cosim_
 from mertia.deck import REFERENCE_VOLTAGE, channel_deck  # noqa: E402
 from mertia.search import threshold_bracket, trimmed_error_bounds  # noqa: E402
 from mertia.steps import step_errors, worst  # noqa: E402
-from mertia.tools import run_tool  # noqa: E402
+from mertia.tools import print_cpu_seconds, run_tool  # noqa: E402
 from mertia.waveform import (MeasurementError, interval_average, peak_to_peak,  # noqa: E402
                              period_averages, read_wrdata, settled_value)
 
@@ -287,3 +287,5 @@ if __name__ == "__main__":
     except MeasurementError as error:
         print(f"channel failed: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        print_cpu_seconds()

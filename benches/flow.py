@@ -12,6 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from mertia.flow import corner_slacks, route_violations, worst_slacks  # noqa: E402
+from mertia.tools import print_cpu_seconds  # noqa: E402
 from mertia.waveform import MeasurementError  # noqa: E402
 
 DESIGN = "mertia_trim"
@@ -87,3 +88,5 @@ if __name__ == "__main__":
     except MeasurementError as error:
         print(f"flow: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        print_cpu_seconds()

@@ -11,7 +11,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from mertia.logic import bench_failures, reset_unknown  # noqa: E402
-from mertia.tools import run_tool  # noqa: E402
+from mertia.tools import print_cpu_seconds, run_tool  # noqa: E402
 from mertia.waveform import MeasurementError  # noqa: E402
 
 RTL = ROOT / "rtl" / "mertia_trim.sv"
@@ -100,3 +100,5 @@ if __name__ == "__main__":
     except MeasurementError as error:
         print(f"logic: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        print_cpu_seconds()

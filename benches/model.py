@@ -20,7 +20,7 @@ from mertia.clock import CHOP_FREQUENCY, FIRST_RISE, PERIOD  # noqa: E402
 from mertia.model import (agreement_pct, endpoint_inl, read_fbnet_table, settled_levels,  # noqa: E402
                           trim_parameters, write_parameter_file)
 from mertia.noise import chopped_input_noise  # noqa: E402
-from mertia.tools import run_tool  # noqa: E402
+from mertia.tools import print_cpu_seconds, run_tool  # noqa: E402
 from mertia.waveform import MeasurementError, read_wrdata  # noqa: E402
 
 CODE = 32
@@ -383,3 +383,5 @@ if __name__ == "__main__":
     except MeasurementError as error:
         print(f"model failed: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        print_cpu_seconds()

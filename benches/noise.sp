@@ -36,5 +36,10 @@ wrdata noise_dm.txt onoise_spectrum inoise_spectrum
 noise v(outp,outn) iin dec 40 10 2.5meg
 setplot noise3
 wrdata noise_out.txt onoise_spectrum inoise_spectrum
+
+* Read the CPU time from /proc with a script, because this ngspice build prints none of its
+* own and its analysis times are wall-clock.
+set cpu_seconds = `sh $ROOT/benches/cpu_seconds.sh`
+echo cpu_s = $cpu_seconds
 .endc
 .end

@@ -25,5 +25,10 @@ let active_uw = -(ianalog*vanalog + idigital*vdigital)*1e6
 let analog_ua = -ianalog*1e6
 let digital_ua = -idigital*1e6
 print active_uw analog_ua digital_ua
+
+* Read the CPU time from /proc with a script, because this ngspice build prints none of its
+* own and its analysis times are wall-clock.
+set cpu_seconds = `sh $ROOT/benches/cpu_seconds.sh`
+echo cpu_s = $cpu_seconds
 .endc
 .end

@@ -22,5 +22,10 @@ meas tran idigital avg i(vddd) from=125u to=225u
 let ipd_na = -ianalog*1e9
 let ipd_digital_na = -idigital*1e9
 print ipd_na ipd_digital_na
+
+* Read the CPU time from /proc with a script, because this ngspice build prints none of its
+* own and its analysis times are wall-clock.
+set cpu_seconds = `sh $ROOT/benches/cpu_seconds.sh`
+echo cpu_s = $cpu_seconds
 .endc
 .end

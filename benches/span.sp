@@ -30,5 +30,10 @@ alterparam bits=1
 reset
 tran 20n 175u 0 20n
 wrdata span_code63.txt v(outp,outn)
+
+* Read the CPU time from /proc with a script, because this ngspice build prints none of its
+* own and its analysis times are wall-clock.
+set cpu_seconds = `sh $ROOT/benches/cpu_seconds.sh`
+echo cpu_s = $cpu_seconds
 .endc
 .end

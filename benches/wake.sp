@@ -24,5 +24,10 @@ save v(outp) v(outn)
 * that ends within them fails the post script.
 tran 20n 625u 0 100n
 wrdata wake.txt v(outp,outn)
+
+* Read the CPU time from /proc with a script, because this ngspice build prints none of its
+* own and its analysis times are wall-clock.
+set cpu_seconds = `sh $ROOT/benches/cpu_seconds.sh`
+echo cpu_s = $cpu_seconds
 .endc
 .end

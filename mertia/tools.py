@@ -1,5 +1,6 @@
 """Running the project's command-line tools from the command benches."""
 
+import resource
 import subprocess
 
 from .waveform import MeasurementError
@@ -21,3 +22,14 @@ def run_tool(command, folder, name, limit=RUN_LIMIT):
         tail = "\n".join(text.strip().splitlines()[-12:])
         raise MeasurementError(f"{name}: failed (exit {result.returncode}):\n{tail}")
     return text
+
+
+def children_cpu_seconds():
+    """User and system CPU seconds of every child process that this one has waited for."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def print_cpu_seconds():
+    """Print the children's CPU time as the bench's cpu_s figure."""
+    print(f"cpu_s = {children_cpu_seconds():.2f}", flush=True)
