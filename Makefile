@@ -4,7 +4,7 @@ CORNER ?= tt
 RUNS := build/signoff
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all setup test layout picture check demo sim stress curves records clean
+.PHONY: all setup test layout picture check cost demo sim stress curves records clean
 
 all: check
 
@@ -31,6 +31,11 @@ check: test layout
 	echo "== signoff/pending"; \
 	cat signoff/pending; \
 	exit $$status
+
+# sum the CPU time of the last sign-off run of each configuration
+COST_RUNS ?= $(RUNS)/mertia $(RUNS)/core
+cost: setup
+	python3 -m mertia.cost $(COST_RUNS)
 
 demo: setup layout
 	bash benches/demo.sh

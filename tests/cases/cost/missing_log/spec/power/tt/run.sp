@@ -1,0 +1,2 @@
+MERTIA active power
+.end

@@ -97,6 +97,8 @@ Run the tests that CI runs (the measurement code's unit tests, the core's layout
 
 `make sim BENCH=loop CORNER=ss_cold` runs one bench at one corner while you work. `make curves CURVE_RUNS=FOLDER` draws the datasheet's curves into `doc/curves/` from a run's `spec` folder, and `make records CORNER=tt` runs the model bench and then the model's long records (a 400 ms noise record, the ripple at the strobe over 400 periods and a 41-point linearity sweep), which take about two minutes of Icarus. `make stress` reruns every deck that once stopped ngspice with "timestep too small" (`tests/stress.toml` and the whole-channel benches that stopped). `make picture` redraws `doc/core_layout.png`. Every simulation runs with Gear integration at reltol = 1e-4, a charge tolerance of 1e-16 C (the design notes explain why) and one ngspice thread.
 
+Every bench prints the CPU time of its own simulations as its `cpu_s` figure. `make cost` reads the last `signoff run` of each configuration in `build/signoff/` and prints the CPU minutes of every bench and corner, of each planted fault and of the three most expensive runs, with the total. It fails when a run has no readable `cpu_s` or when the total is over the ceiling of 200 CPU minutes, and CI runs it after `make check`. `make cost COST_RUNS=build/signoff/core` reads one configuration alone.
+
 ## Ports
 
 | Port | Kind | Function |
@@ -145,7 +147,7 @@ The search runs at 0.40 µA against the 0.400 V reference with SEARCH high. It k
 | `layout/` | The klayout.db script that draws the core's three leaves |
 | `benches/` | ngspice decks, one for each row, the channel bench with the trim logic in d_cosim and the model bench in Python, the logic and flow benches |
 | `rtl/`, `model/`, `flow/` | Trim logic, real-number model of the channel, OpenROAD flow settings |
-| `mertia/` | Measurement code: whole-period averaging, settling, trim search, noise folding, step errors, model parameters, logic and flow reports |
+| `mertia/` | Measurement code: whole-period averaging, settling, trim search, noise folding, step errors, model parameters, logic and flow reports, the CPU time of a run |
 | `tests/` | Unit tests of the measurement code with inputs in `tests/cases/`, planted faults in `tests/faults/`, the stress cases |
 | `signoff/` | `mertia.toml` (every block on transistors), `core.toml` (the drawn core), the locked limits, and `pending` |
 | `doc/` | Datasheet, design review table, design notes, the scripts for the results table and the curves, the curves and the layout picture |
