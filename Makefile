@@ -44,7 +44,6 @@ sim: layout
 	signoff sim signoff/mertia.toml $(BENCH) --corner $(CORNER)
 
 # rerun every deck that once stopped with "timestep too small"
-# The behavioural clock case still stops; the design notes list it as a known miss.
 stress: setup layout
 	@status=0; \
 	signoff sim tests/stress.toml wake_release search_trial --corner ss_cold || status=1; \

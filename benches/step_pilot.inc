@@ -2,12 +2,12 @@
 
 * The guard-time one-shot trips 4 to 6 us after every CLK edge on logic nodes that hold
 * less charge than the default chgtol, so the truncation-error control cannot see the
-* trip coming and a long step across it stops ngspice. A long step that lands on a CLK
-* edge can also leave a state from which no step after the edge converges. A 1.4 MHz tone
-* on a 1 pF capacitor of its own, gated on from 1 us before each edge to 0.5 us after it
-* and again from 2.5 to 7.5 us after it, holds the step near 20 ns there, and the
-* integrator strides up to the deck's maximum step elsewhere. The pilot connects to
-* nothing in the macro.
+* trip coming and a long step across it stops ngspice. A long step into a CLK edge can
+* also leave a state from which no step after the edge converges. A 1.4 MHz tone on a
+* 1 pF capacitor of its own, gated on from 1 us before each edge to 0.5 us after it and
+* again from 2.5 to 7.5 us after it, holds the step near 20 ns there, and the integrator
+* strides up to the deck's maximum step elsewhere. The gates ramp over 0.5 us, so their
+* own breakpoints cut the step no shorter than 50 ns.
 .option chgtol=1e-14
 
 * gates, a half period apart from the first rising edge at 25 us

@@ -47,4 +47,10 @@ def settling_time(time, output, start, final, tolerance, period):
     last_outside = np.nonzero(outside)[0]
     if last_outside.size == 0:
         return 0.0
-    return float(t[last_outside[-1] + 1] - start)
+
+    # interpolate the entry into the band, so the reading does not follow the time step
+    index = last_outside[-1]
+    before, after = output[mask][index], output[mask][index + 1]
+    edge = final + np.sign(before - final) * abs(tolerance)
+    fraction = (before - edge) / (before - after)
+    return float(t[index] + fraction * (t[index + 1] - t[index]) - start)

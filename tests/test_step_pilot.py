@@ -41,6 +41,13 @@ def test_edge_gate_holds_the_step_short_into_every_edge():
     assert delay + rise + width + fall < gate("vpilotguard")[0]
 
 
+def test_gates_ramp_slowly_enough_to_spare_the_step():
+    # a breakpoint cuts the next step to a tenth of the gap to the following one
+    for name in ("vpilotedge", "vpilotguard"):
+        _, rise, fall, _, _ = gate(name)
+        assert min(rise, fall) >= 0.5e-6, name
+
+
 def test_pilot_lowers_chgtol_only_with_its_window():
     text = PILOT.read_text()
     assert ".option chgtol=1e-14" in text

@@ -54,6 +54,23 @@ def test_settling_time_of_exponential():
         100e-6 * np.log(100), rel=1e-3)
 
 
+def test_settling_time_is_interpolated_between_coarse_steps():
+    # 10 us steps, as a long transient step can leave them
+    time = np.arange(0, 1e-3 + 1e-9, 10e-6)
+    output = 0.25 * (1 - np.exp(-time / 100e-6))
+    assert settling_time(time, output, 0.0, 0.25, 0.0025, PERIOD) == pytest.approx(
+        100e-6 * np.log(100), abs=0.5e-6)
+
+
+def test_settling_time_from_above_and_below():
+    time = np.arange(0, 1e-3 + 1e-9, 10e-6)
+    rising = 0.25 * (1 - np.exp(-time / 100e-6))
+    falling = 0.25 * (1 + 3 * np.exp(-time / 100e-6))
+    assert settling_time(time, rising, 0.0, 0.25, 0.0025, PERIOD) == pytest.approx(460.5e-6, abs=0.5e-6)
+    assert settling_time(time, falling, 0.0, 0.25, 0.0025, PERIOD) == pytest.approx(
+        100e-6 * np.log(300), abs=0.5e-6)
+
+
 def test_unsettled_record_fails():
     time = np.linspace(0, 1e-4, 1001)
     output = 0.25 * (1 - np.exp(-time / 100e-6))

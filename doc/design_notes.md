@@ -235,3 +235,28 @@ Eight latch and pair sizes were run on the comparator bench at the crossings. Wi
 The span's plain average had still lagged its settled value by 1 to 11 Ω, most at ss_cold, where the filter is slowest, so its new figures are slightly higher. The wake record's last three periods begin 41 µs after the slowest wake-up seen (434 µs after the start at ss_cold), and a wake-up that ends inside them fails the post script.
 
 With these cuts the CI run of commit 271c5fc took 2255 s (38 minutes) on 8 cores, which up to two clock-generator simulations of a study outside CI shared. Every other bench had finished after 21 minutes of signoff's run, and the channel bench ran alone for 13 more, then the planted faults for 2.6 minutes. The logic's searches took 1592, 1373 and 1401 s at tt, ss_cold and ff_hot, about 0.45 s of one core per simulated µs, and the one at tt first stopped at the clock edge at 225 µs and ran through at a 90 ns maximum step. In the CI run of commit 009e7ae, with the same searches and the same study beside it, they took 2387, 2046 and 2101 s and the whole run 55 minutes, and these runs do not show why. The CI run of commit bbacdc5, with the same code and nothing else running on the machine, took 1906 s (32 minutes) and gave the same figures to every printed digit. The 30-minute aim is out of reach while the search alone needs about 25 minutes of one core.
+
+**A whole-channel transient spent half its time points in the 100 ns after each CLK edge.** The CI run of commit cb86a96 used 256 CPU minutes, about 128 minutes of wall time on two cores against CI's limit of 120. To find where ngspice's time goes, 100 µs of the offset deck at tt (commit cb86a96, four CLK edges) was run with `rusage all` at its end, six variants side by side. Matrix loading took 89% of the transient's time, factoring 5.6%, solving 1.7% and the truncation-error estimate 2.3%, so the cost follows the Newton iterations, each of which evaluates every device. The committed step control took 25.6 time points a simulated µs at 3.0 Newton iterations a point and rejected one point in five. Half of those points fell in the 100 ns after each CLK edge, where `chgtol=1e-16` makes the truncation-error control follow the small logic charges of the clock generator, the switches and the comparator, and 30% were 100 ns steps in the quiet 19 µs between a guard-time trip and the next edge.
+
+| Step control | Accepted points | Rejected points | Newton iterations | CPU s |
+| --- | --- | --- | --- | --- |
+| 100 ns maximum step, `chgtol=1e-16` (before) | 2564 | 680 | 9723 | 20.0 |
+| 1 µs, `chgtol=1e-16` | 1640 | 640 | 7606 | 17.0 |
+| 100 ns, default `chgtol` (1e-14 C) | 1584 | 229 | 5683 | 12.4 |
+| 1 µs, default `chgtol` | 706 | 227 | 3727 | 9.1 |
+| 20 ns, default `chgtol` | 5548 | 222 | 13716 | 28.5 |
+
+`chgtol=1e-16` cost 1.7 times the iterations at a 100 ns maximum step and 2.0 times at 1 µs, and the 100 ns maximum step cost 1.3 times with `chgtol=1e-16` and 1.5 times without it. The blocks' shares below come from their device counts in the expanded netlist and from the cost of one evaluation on a separate deck of 200 instances each (5.5 µs for a PSP MOS and 1.0 µs for an rppd), which add up to 1.5 ms a Newton iteration against the 1.4 ms measured on the offset deck. The core's 379 extracted wire capacitors cost almost nothing.
+
+| Block | MOS | rppd | Share of the load time |
+| --- | --- | --- | --- |
+| core (extracted chopper, amplifier and CMFB) | 95 | 5 | 35% |
+| feedback network | 62 | 22 | 24% |
+| clock generator | 49 | 5 | 18% |
+| comparator | 45 | 3 | 16% |
+| bias | 14 | 3 | 5% |
+| filter | 4 | 8 | 2% |
+
+**Long steps stopped the channel at guard-time trips and at CLK edges.** With `chgtol=1e-16` and a 1 µs maximum step the eight-current wake stress deck at ss_cold stopped at trips 5.0 µs after the edges at 75 and 125 µs. With the default `chgtol`, a 1 µs maximum step and ngspice's KLU solver the overload stress deck at ff_hot stopped at a trip 4.0 µs after the edge at 275 µs. A tone on a capacitor of the bench's own, gated on from 2.5 to 7.5 µs after each edge, where the one-shot trips at every corner and crossing, holds the truncation-error control to about 20 ns steps there, the maximum step that had never stopped a trip. With that gate alone and the default `chgtol` all three trip cases of `make stress` ran through, but the wake deck at ss_cold stopped exactly at the CLK edge at 425 µs after crossing 16 edges, and so it did with a 0.9 µs maximum step. It ran through with `chgtol=1e-16`, with the KLU solver, and with a second gate from 1 µs before each edge to 0.5 µs after it. Breakpoints 50 ns ahead of each edge in place of that second gate let the wake deck through but stopped the behavioural-clock stress deck at the first such breakpoint, in a quiet circuit, where a 1 ns ramp had cut the step to 0.1 ns. `benches/step_pilot.inc` therefore holds a 1.4 MHz tone on 1 pF under both gates, whose 0.5 µs ramps cut no step below 50 ns, and restores the default `chgtol`. Every deck of the chopped channel includes it (offset, offsetcheck, wake, power, powerdown, span, the channel bench's decks and the stress decks) and runs with a 1 µs maximum step, and the channel bench's rerun ladder is now 1 µs, 100, 70 and 20 ns. The other transient benches keep `chgtol=1e-16`. A gate of smooth windows with no breakpoints at all also let the failing wake deck and the behavioural clock through, but took 17% more iterations on the offset deck. On the 100 µs offset deck the pilot takes 1689 points and 6789 Newton iterations where the committed step control took 2564 and 9723, and 13.9 s of CPU against 17.5 s when the two ran side by side.
+
+With the pilot, the wake deck at eight currents and the search trial at ss_cold, the overload at ff_hot and the behavioural clock at tt ran through (`signoff sim tests/stress.toml` on the working tree ahead of this commit), so the behavioural-clock deck, which had stopped at its first falling edge with every earlier setting, is no longer a known miss. `make stress` as a whole, with the channel at ss_cold and 30 offset samples, was not run.
