@@ -4,7 +4,7 @@ CORNER ?= tt
 RUNS := build/signoff
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all setup test layout picture check demo sim stress curves records clean
+.PHONY: all setup test layout picture check demo sim logic-channel stress curves records clean
 
 all: check
 
@@ -37,6 +37,10 @@ demo: setup layout
 
 sim: layout
 	signoff sim signoff/mertia.toml $(BENCH) --corner $(CORNER)
+
+# run the channel with the trim logic's own search at CORNER, outside CI
+logic-channel: layout
+	MERTIA_CHANNEL_SEARCH=logic signoff sim signoff/mertia.toml channel --corner $(CORNER)
 
 # rerun every deck that once stopped with "timestep too small"
 # The behavioural clock case still stops; the design notes list it as a known miss.

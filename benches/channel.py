@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""MERTIA channel: trim search by the trim logic, transimpedance and full-scale steps."""
+"""MERTIA channel: trim search, transimpedance and full-scale steps."""
 
 import os
 import pathlib
@@ -15,7 +15,7 @@ from mertia.clock import FIRST_RISE, PERIOD  # noqa: E402
 from mertia.cosim import (BITS, DECISION_LINE, TRIM_PINS, WRAPPER_MODULE, cosim_faults,  # noqa: E402
                           done_time, host_lines, logic_report, pin_code, pin_level, trial_readings)
 from mertia.deck import REFERENCE_VOLTAGE, channel_deck  # noqa: E402
-from mertia.search import threshold_bracket, trimmed_error_bounds  # noqa: E402
+from mertia.search import successive_approximation, threshold_bracket, trimmed_error_bounds  # noqa: E402
 from mertia.steps import step_errors, worst  # noqa: E402
 from mertia.tools import run_tool  # noqa: E402
 from mertia.waveform import (MeasurementError, interval_average, peak_to_peak,  # noqa: E402
@@ -29,7 +29,20 @@ REFERENCE_CURRENT = 0.40e-6
 FULL_SCALE_CURRENT = 0.5e-6
 DECISION_PERIODS = 3
 THRESHOLD_ROUNDS = 2
-STEP_HOLD = 600e-6
+
+# Full-scale steps
+# The operating point lies close to the chopped steady state, so one period leads in. The
+# hold leaves three whole periods for the settled level's extrapolation, late enough that
+# the filter's first-order settling is all that remains in them.
+FIRST_STEP = FIRST_RISE + PERIOD
+STEP_HOLD = 300e-6
+
+# Trim search by corner
+# At tt the trim logic runs its own search in the channel, because there its interface with
+# the macro is under test. Elsewhere a successive approximation of single decisions finds the
+# code in a third of the logic's transient, and the variable runs the logic at any corner.
+LOGIC_SEARCH_CORNERS = ("tt",)
+SEARCH_VARIABLE = "MERTIA_CHANNEL_SEARCH"
 
 # The trim logic's own default, which a test holds equal to the RTL's
 SETTLE_PERIODS = 8
@@ -52,6 +65,14 @@ LOGIC_RECORD = [f"{pin}_s" for pin in TRIM_PINS] + ["done_s", "cmp", "outp", "ou
 # rows comparator_offset_budget and strobe_ripple hold over 30 samples.
 COMPARATOR_SIGMA_BUDGET = 0.5e-3
 STROBE_RIPPLE_BUDGET = 0.15e-2
+
+
+def logic_search_chosen(corner, environment):
+    """True where the trim logic's own search sets the code, at tt or on request."""
+    choice = environment.get(SEARCH_VARIABLE, "")
+    if choice not in ("", "logic"):
+        raise MeasurementError(f"{SEARCH_VARIABLE} is {choice!r}; it takes only 'logic'")
+    return choice == "logic" or corner in LOGIC_SEARCH_CORNERS
 
 
 class Channel:
@@ -151,6 +172,20 @@ class Channel:
                   f"reference)", flush=True)
         return code, trials
 
+    def approximation_search(self):
+        """Successive approximation over the six bits, one decision at the reference current a bit.
+
+        Returns the code and the decision and search-mode transimpedance of every trial.
+        """
+        trials = {}
+
+        def output_above_reference(trial):
+            trials[trial] = self.decision(f"search_{trial}", trial, REFERENCE_CURRENT)
+            return trials[trial][0]
+
+        code, _ = successive_approximation(output_above_reference, BITS)
+        return code, trials
+
     def logic_deck(self, stop, max_step):
         # ngspice lowers trtol from 7 to 1 for the whole circuit once any XSPICE device is
         # present, which took 1.6 times the time points of the same channel without the
@@ -197,11 +232,13 @@ class Channel:
 
 def main():
     channel = Channel()
-    print(f"channel at {channel.corner}: trim search", flush=True)
+    logic = logic_search_chosen(channel.corner, os.environ)
+    searcher = "the trim logic" if logic else "successive approximation"
+    print(f"channel at {channel.corner}: trim search by {searcher}", flush=True)
     pool = ThreadPoolExecutor(WORKERS)
 
-    # search the code with the trim logic
-    code, trials = channel.logic_search()
+    # search the code
+    code, trials = channel.logic_search() if logic else channel.approximation_search()
     if code in (0, 2 ** BITS - 1):
         raise MeasurementError(f"the search ended at code {code}, so the span does not reach 1.00 MOhm")
 
@@ -209,12 +246,11 @@ def main():
     print("channel: transimpedance at the searched code, full-scale steps", flush=True)
     normal_run = pool.submit(channel.transimpedance, "tz_normal", code, False)
     neighbour_run = pool.submit(channel.transimpedance, "tz_neighbour", code + 1, False)
-    first_step = FIRST_RISE + 2 * PERIOD
-    stop = first_step + STEP_HOLD
+    stop = FIRST_STEP + STEP_HOLD
     step_runs = {}
     for name, before, after in (("step_up", -FULL_SCALE_CURRENT, FULL_SCALE_CURRENT),
                                 ("step_down", FULL_SCALE_CURRENT, -FULL_SCALE_CURRENT)):
-        stimulus = f"iin inn inp pwl(0 {before} {first_step} {before} {first_step + 5e-9} {after})"
+        stimulus = f"iin inn inp pwl(0 {before} {FIRST_STEP} {before} {FIRST_STEP + 5e-9} {after})"
         step_runs[name] = (after, pool.submit(channel.run, name, code, False, stimulus, stop))
 
     # bracket the comparator threshold from the search
@@ -265,10 +301,11 @@ def main():
     errors = []
     for after, run in step_runs.values():
         record = run.result()
-        errors.extend(step_errors(record["time"], record["output"], [(first_step, stop, after)],
+        errors.extend(step_errors(record["time"], record["output"], [(FIRST_STEP, stop, after)],
                                   TARGET, PERIOD, FULL_SCALE_CURRENT * TARGET))
     pool.shutdown()
 
+    print(f"search_logic = {int(logic)}")
     print(f"code = {code}")
     print(f"tz_measured_pct = {100 * (normal_tz / TARGET - 1):.4f}")
     print(f"tz_threshold_pct = {100 * (threshold_tz / TARGET - 1):.4f}")

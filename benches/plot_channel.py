@@ -11,10 +11,8 @@ import matplotlib  # noqa: E402
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from channel import FIRST_STEP  # noqa: E402
 from mertia.waveform import MeasurementError, read_wrdata  # noqa: E402
-
-
-STEP_TIME = 125e-6
 
 
 def main(run_folder, image):
@@ -23,7 +21,7 @@ def main(run_folder, image):
     # draw each step from the moment the input switches
     for name, label in (("step_up", "-0.5 to +0.5 uA"), ("step_down", "+0.5 to -0.5 uA")):
         record = read_wrdata(pathlib.Path(run_folder) / f"{name}.txt", ["output", "cmp"])
-        axis.plot((record["time"] - STEP_TIME) * 1e6, record["output"], linewidth=0.8, label=label)
+        axis.plot((record["time"] - FIRST_STEP) * 1e6, record["output"], linewidth=0.8, label=label)
     axis.set_xlabel("time from the input step (us)")
     axis.set_ylabel("OUTP - OUTN (V)")
     axis.set_title("Filtered output, full-scale input steps")

@@ -1,4 +1,24 @@
-"""Trim search bounds and the comparator threshold bracket."""
+"""Trim search, its bounds and the comparator threshold bracket."""
+
+
+def successive_approximation(output_above_reference, bits=6):
+    """Largest code whose output stays below the reference.
+
+    `output_above_reference(code)` runs one trial and returns the comparator's
+    decision. The transimpedance rises with the code, so a bit is kept when its
+    trial still leaves the output below the reference.
+    """
+    code = 0
+    trials = []
+    for bit in reversed(range(bits)):
+        trial = code | (1 << bit)
+        above = output_above_reference(trial)
+        if above not in (True, False):
+            raise ValueError(f"decision for code {trial} is {above!r}, not a boolean")
+        trials.append((trial, above))
+        if not above:
+            code = trial
+    return code, trials
 
 
 def threshold_bracket(trials, code, reference, margin=0.25):

@@ -2,15 +2,17 @@
 
 import numpy as np
 
-from .waveform import MeasurementError, interval_average
+from .waveform import MeasurementError, period_averages, settled_value
+
+SETTLING_PERIODS = 3
 
 
 def step_errors(time, output, steps, transimpedance, period, full_scale):
-    """Error at the end of each input step, in % of full scale.
+    """Error of the settled level after each input step, in % of full scale.
 
-    `steps` holds (start, stop, current) for each step. The output is averaged over
-    the last whole chopping period before `stop` and compared with current times
-    the ideal transimpedance.
+    `steps` holds (start, stop, current) for each step, with `stop` on a rising clock edge.
+    The settled level is extrapolated from the averages of the last three whole chopping
+    periods before `stop` and compared with current times the ideal transimpedance.
     """
     if not steps:
         raise MeasurementError("no steps given")
@@ -18,9 +20,11 @@ def step_errors(time, output, steps, transimpedance, period, full_scale):
         raise MeasurementError("full scale and period must be positive")
     errors = []
     for start, stop, current in steps:
-        if stop - start < period:
-            raise MeasurementError(f"step from {start:g} s is shorter than a period")
-        reading = interval_average(time, output, stop - period, stop)
+        if stop - start < SETTLING_PERIODS * period * (1 - 1e-9):
+            raise MeasurementError(f"step from {start:g} s holds fewer than {SETTLING_PERIODS} periods")
+        averages = period_averages(time, output, period, stop - SETTLING_PERIODS * period,
+                                   SETTLING_PERIODS)
+        reading = settled_value(averages)
         errors.append(100.0 * (reading - current * transimpedance) / full_scale)
     return np.array(errors)
 
