@@ -55,3 +55,54 @@ def test_logic_deck_keeps_the_channel_step_control(channel):
     assert "set xtrtol=7" in text
     assert text.index("set xtrtol=7") < text.index("tran 20n 0.003375 0 1e-07")
     assert "iin inn inp dc 4e-07" in text
+
+
+def test_logic_searches_at_tt_and_on_request():
+    bench = load_bench()
+    assert bench.logic_search_chosen("tt", {})
+    assert not bench.logic_search_chosen("ss_cold", {})
+    assert not bench.logic_search_chosen("ff_hot", {})
+    assert bench.logic_search_chosen("ss_cold", {bench.SEARCH_VARIABLE: "logic"})
+    assert bench.logic_search_chosen("tt", {bench.SEARCH_VARIABLE: "logic"})
+
+
+@pytest.mark.parametrize("value", ["Logic", "sar", " logic", "1"])
+def test_unknown_search_request_fails(value):
+    bench = load_bench()
+    with pytest.raises(MeasurementError, match=bench.SEARCH_VARIABLE):
+        bench.logic_search_chosen("ss_cold", {bench.SEARCH_VARIABLE: value})
+
+
+def test_logic_channel_target_sets_the_bench_variable():
+    bench = load_bench()
+    recipe = (ROOT / "Makefile").read_text().split("\nlogic-channel:", 1)[1].split("\n\n", 1)[0]
+    assert f"{bench.SEARCH_VARIABLE}=logic signoff sim signoff/mertia.toml channel" in recipe
+    assert "--corner $(CORNER)" in recipe
+
+
+def test_approximation_search_keeps_every_trial(channel):
+    # search-mode transimpedance rises 0.45% a code and first reaches the reference at code 10
+    asked = []
+
+    def decision(name, code, current):
+        asked.append((name, code, current))
+        transimpedance = 0.960e6 * (1 + 0.0045 * code)
+        return transimpedance * current > 0.400, transimpedance
+
+    channel.decision = decision
+    code, trials = channel.approximation_search()
+    assert code == 9
+    assert [name for name, _, _ in asked] == ["search_32", "search_16", "search_8", "search_12",
+                                              "search_10", "search_9"]
+    assert {current for _, _, current in asked} == {0.4e-6}
+    assert trials[9] == (False, pytest.approx(0.960e6 * 1.0405))
+    assert trials[10][0] is True
+    load_bench().threshold_bracket(trials, code, 0.4e-6)
+
+
+def test_steps_end_on_a_rising_edge_with_three_periods_to_read():
+    bench = load_bench()
+    periods_to_step = (bench.FIRST_STEP - bench.FIRST_RISE) / bench.PERIOD
+    periods_held = bench.STEP_HOLD / bench.PERIOD
+    assert periods_to_step == pytest.approx(round(periods_to_step)) and periods_to_step >= 1
+    assert periods_held == pytest.approx(round(periods_held)) and periods_held >= 3

@@ -1,6 +1,44 @@
 import pytest
 
-from mertia.search import threshold_bracket, trimmed_error_bounds
+from mertia.search import successive_approximation, threshold_bracket, trimmed_error_bounds
+
+
+@pytest.mark.parametrize("threshold", [0, 1, 17, 31, 32, 40, 62, 63])
+def test_finds_largest_code_below_reference(threshold):
+    # output rises with the code and first reaches the reference at code threshold + 1
+    code, trials = successive_approximation(lambda trial: trial > threshold)
+    assert code == threshold
+    assert len(trials) == 6
+
+
+def test_output_always_above_gives_zero():
+    code, _ = successive_approximation(lambda trial: True)
+    assert code == 0
+
+
+def test_trial_order_is_msb_first():
+    _, trials = successive_approximation(lambda trial: trial > 40)
+    assert [trial for trial, _ in trials] == [32, 48, 40, 44, 42, 41]
+    assert [above for _, above in trials] == [False, True, False, True, True, True]
+
+
+def test_non_boolean_decision_fails():
+    with pytest.raises(ValueError):
+        successive_approximation(lambda trial: None)
+
+
+def test_search_tries_the_code_and_the_next():
+    # the threshold bracket needs both trials for every code the bench accepts
+    for threshold in range(1, 63):
+        tried = set()
+
+        def decide(trial):
+            tried.add(trial)
+            return trial > threshold
+
+        code, _ = successive_approximation(decide)
+        assert code == threshold
+        assert {code, code + 1} <= tried
 
 
 def test_ideal_search_gives_half_lsb_either_way():

@@ -2,9 +2,10 @@ import numpy as np
 import pytest
 
 from mertia.steps import settling_time, step_errors, worst
-from mertia.waveform import MeasurementError
+from mertia.waveform import MeasurementError, interval_average
 
 PERIOD = 50e-6
+TAU = 64e-6
 
 
 def ideal_record(gain_error=0.0, offset=0.0):
@@ -30,6 +31,43 @@ def test_offset_keeps_its_sign():
     time, output = ideal_record(offset=-2.5e-3)
     errors = step_errors(time, output, [(1e-3, 2e-3, 0.5e-6)], 1e6, PERIOD, 0.5)
     assert errors[0] == pytest.approx(-0.5, rel=1e-6)
+
+
+def settling_step(before, after, step=75e-6, hold=300e-6, ripple=2e-3):
+    """A first-order step of the filtered output with chopping ripple, stopped after `hold`."""
+    time = np.linspace(0, step + hold, int(round((step + hold) / 50e-9)) + 1)
+    settling = np.where(time < step, before, after + (before - after) * np.exp(-(time - step) / TAU))
+    return time, settling + ripple * np.sin(2 * np.pi * (time - step) / PERIOD)
+
+
+def test_step_reads_the_extrapolated_level():
+    # about 2.8% of full scale still lies in the last period's average
+    time, output = settling_step(-0.5, 0.505)
+    errors = step_errors(time, output, [(75e-6, 375e-6, 0.5e-6)], 1e6, PERIOD, 0.5)
+    assert errors[0] == pytest.approx(1.0, abs=1e-4)
+    last_period = interval_average(time, output, 325e-6, 375e-6)
+    assert 100 * (last_period - 0.5) / 0.5 == pytest.approx(1.0 - 2.8, abs=0.1)
+
+
+def test_falling_and_rising_steps_read_opposite_gain_errors():
+    rising = settling_step(-0.5025, 0.5025)
+    falling = settling_step(0.5025, -0.5025)
+    up = step_errors(*rising, [(75e-6, 375e-6, 0.5e-6)], 1e6, PERIOD, 0.5)
+    down = step_errors(*falling, [(75e-6, 375e-6, -0.5e-6)], 1e6, PERIOD, 0.5)
+    assert up[0] == pytest.approx(0.5, abs=1e-4)
+    assert down[0] == pytest.approx(-0.5, abs=1e-4)
+
+
+def test_step_shorter_than_three_periods_fails():
+    time, output = settling_step(-0.5, 0.5, hold=125e-6)
+    with pytest.raises(MeasurementError, match="fewer than 3 periods"):
+        step_errors(time, output, [(75e-6, 200e-6, 0.5e-6)], 1e6, PERIOD, 0.5)
+
+
+def test_record_cut_before_three_periods_fails():
+    time, output = settling_step(-0.5, 0.5, hold=125e-6)
+    with pytest.raises(MeasurementError, match="outside the record"):
+        step_errors(time, output, [(75e-6, 375e-6, 0.5e-6)], 1e6, PERIOD, 0.5)
 
 
 def test_worst_picks_largest_magnitude_in_either_order():
