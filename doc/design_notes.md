@@ -143,6 +143,14 @@ The decks that once stopped are kept in `tests/cases/stress/`, and `make stress`
 
 **The model bench stopped in the first CI run with the logic in the channel.** It counts its runs through the channel bench's `note_run`, which the rewrite of the run loop had folded into `Channel.run`, so every model run ended with an AttributeError and model_agreement had no value (CI run of commit 009e7ae). `note_run` is back, both benches count through it, and a test holds that interface. The model bench then stopped on its feedback-network table, which lacked the reading at code 58 with the segment shorted: with ngspice's output and error streams going into one log file, the unbuffered notes of an operating point landed in the middle of a buffered printed line. The error stream is now written apart and appended to the log at the end, as before. Every other row of that run passed, and the channel found codes 30, 9 and 53 with tz_error −0.746, −0.866 and 0.788% and step_error 0.023, 0.337 and 0.159%, the figures of the earlier CI runs to within 0.001%.
 
+**The logic's search at ss_cold and ff_hot now runs outside CI.** The channel bench keeps the logic's search at tt only (section Benches). You run it at another corner with `make logic-channel CORNER=ss_cold`, which sets `MERTIA_CHANNEL_SEARCH=logic` for the bench. signoff passes its own environment on to a bench's command, and a run with the variable set to a word the bench does not take stopped at once with the bench's own message, so the variable reaches the bench. The target's recorded result is the CI run of commit 271c5fc, in which the channel bench ran the logic at every corner. The target itself has not been run since.
+
+| Corner | Code the logic found | tz_error | step_error, 600 µs hold |
+| --- | --- | --- | --- |
+| tt | 30 | −0.7460% | 0.0233% FS |
+| ss_cold | 9 | −0.8656% | 0.3369% FS |
+| ff_hot | 53 | 0.7877% | 0.1588% FS |
+
 ## Crossed corners
 
 The locked corners move process, passives, supply and temperature together. The block benches were run once more, outside CI, at the crossings that the specification's ranges also allow, from `tests/crossed.toml`. Each crossing's MOS corner, rppd and cap_cmim corner, supply and temperature are in the table, and VDDD always equals the supply. The comparator bench ran at the nominal draw only. The channel and offset benches were not run, and the slow-and-cold crossing is the locked ss_cold.
@@ -235,3 +243,38 @@ Eight latch and pair sizes were run on the comparator bench at the crossings. Wi
 The span's plain average had still lagged its settled value by 1 to 11 Ω, most at ss_cold, where the filter is slowest, so its new figures are slightly higher. The wake record's last three periods begin 41 µs after the slowest wake-up seen (434 µs after the start at ss_cold), and a wake-up that ends inside them fails the post script.
 
 With these cuts the CI run of commit 271c5fc took 2255 s (38 minutes) on 8 cores, which up to two clock-generator simulations of a study outside CI shared. Every other bench had finished after 21 minutes of signoff's run, and the channel bench ran alone for 13 more, then the planted faults for 2.6 minutes. The logic's searches took 1592, 1373 and 1401 s at tt, ss_cold and ff_hot, about 0.45 s of one core per simulated µs, and the one at tt first stopped at the clock edge at 225 µs and ran through at a 90 ns maximum step. In the CI run of commit 009e7ae, with the same searches and the same study beside it, they took 2387, 2046 and 2101 s and the whole run 55 minutes, and these runs do not show why. The CI run of commit bbacdc5, with the same code and nothing else running on the machine, took 1906 s (32 minutes) and gave the same figures to every printed digit. The 30-minute aim is out of reach while the search alone needs about 25 minutes of one core.
+
+**The channel bench ran the logic's 3.3 ms search at every corner and held each full-scale step for 600 µs.** The channel at tt tests the logic's interface with the macro, so the logic keeps its own search there and only there. At ss_cold and ff_hot the code comes from the comparator and strobe through a successive approximation of six single decisions at 0.40 µA, one after another, each a 181 µs run from the operating point at its trial code, as in the first channel bench (`successive_approximation` in `mertia/search.py`). The search tries the kept code and the next one for any result from 1 to 62, so the threshold bracket, its bisection and both 3σ terms of tz_error work on its trials as on the logic's. The bench prints `search_logic = 1` where the logic searched and `0` elsewhere.
+
+The full-scale steps now begin one period after the first CLK edge and hold 300 µs. The step error reads the settled level extrapolated from the last three whole periods with `settled_value`, where it took the last period's average. A step record shorter than three periods fails.
+
+| Runs of the channel bench at one corner | Before | After |
+| --- | --- | --- |
+| trim search at tt | the logic, 3325 µs | the logic, 3325 µs |
+| trim search at ss_cold and ff_hot | the logic, 3325 µs | six decisions of 181 µs |
+| full-scale steps | two runs of 725 µs | two runs of 375 µs |
+| transimpedance pair and threshold bisection | 2 × 225 µs and 6 or 7 × 181 µs | the same |
+| whole bench at tt, without reruns | 6311 µs | 5611 µs |
+| whole bench at ss_cold or ff_hot, without reruns | 6311 µs | 3372 µs |
+
+The table compares the figures with the CI run of commit 271c5fc. The runs after the change are `signoff sim` of commit b69c331, one corner at a time, each held to two cores of a machine that other simulations shared.
+
+| Figure | tt before | tt after | ss_cold before | ss_cold after | ff_hot before | ff_hot after |
+| --- | --- | --- | --- | --- | --- | --- |
+| search_logic | | 1 | | 0 | | 0 |
+| code | 30 | 30 | 9 | 9 | 53 | 53 |
+| tz_error_pct | −0.7460 | −0.7460 | −0.8656 | −0.8656 | 0.7877 | 0.7877 |
+| step_error_pct | 0.0233 | 0.0628 | 0.3369 | 0.1469 | 0.1588 | 0.1639 |
+| tz_measured_pct | | 0.0646 | | −0.1412 | | 0.1528 |
+| lsb_pct | | 0.4403 | | 0.4815 | | 0.4020 |
+| segment_pct | | 0.2230 | | 0.2405 | | 0.2124 |
+| runs, retried_runs | | 11, 1 | | 16, 0 | | 16, 0 |
+| wall time of the search | 1592 s | 1001 s | 1373 s | 265 s | 1401 s | 235 s |
+| wall time of the bench | | 21.8 min | | 9.2 min | | 8.6 min |
+| user CPU time of the bench | | 1565 s | | 801 s | | 778 s |
+
+A blank cell is a figure that the bench did not print then, or that the records kept here do not give for that run. The search's wall times before are the CI run's, on a machine that was shared differently, so they show the size of the change and no more. The search at tt after includes a first attempt that stopped at the clock edge at 225 µs, and the rerun at a 90 ns maximum step went through, as in the CI run. The logic's trials at codes 32, 30 and 31 read 0.40285, 0.39936 and 0.40112 V at tt, the readings that the section Trim logic and flow gives for the earlier runs.
+
+The step error moved because the old reading still carried the filter's settling. The period averages after a step approach their settled level by a ratio of 0.473, 0.544 and 0.396 a period at tt, ss_cold and ff_hot (time constants of 67, 82 and 54 µs). The last period of a 600 µs hold therefore still lay 196, 952 and 26 µV short of the settled level, 0.039, 0.190 and 0.005% of full scale. Less that lag, the new step runs give 0.0237, 0.3373 and 0.1588%, within 0.0004% of the CI run's figures. The step errors now show the channel's gain error at full scale. At ss_cold the two steps read −0.147 and +0.145%, and tz_measured is −0.141% at 0.40 µA. Extrapolations from the three periods that end 250 µs and 300 µs after the step agree within 0.0006% of full scale at tt, 0.0012% at ss_cold and 0.0003% at ff_hot, so a longer hold would move the figure by about that much.
+
+The channel's transient over the three corners falls from 18.9 to 12.4 ms. In CI the corners run side by side, so the wall time stays set by the logic's search at tt, and the saving shows on a machine with fewer cores than runs.
