@@ -52,7 +52,7 @@ STOP_MARGIN_PERIODS = 2
 WORKERS = 4
 
 # A run that stops with "timestep too small" at a clock edge is run again with the next
-# maximum step. The step pilot holds the step near 20 ns around the guard-time trips, so
+# maximum step. The step pilot holds the step near 20 ns around CLK edges and guard-time trips, so
 # the first run strides up to 1 us between them.
 MAX_STEPS = (1e-6, 100e-9, 70e-9, 20e-9)
 
