@@ -52,9 +52,15 @@ STOP_MARGIN_PERIODS = 2
 WORKERS = 4
 
 # A run that stops with "timestep too small" at a clock edge is run again with the next
-# maximum step. The step pilot holds the step near 20 ns around CLK edges and guard-time trips, so
-# the first run strides up to 1 us between them.
+# maximum step. The step pilot holds the step near 20 ns around CLK edges and guard-time
+# trips, so the first run strides up to 1 us between them.
 MAX_STEPS = (1e-6, 100e-9, 70e-9, 20e-9)
+
+# The comparator's latch regenerates on nodes that hold less charge than the pilot's
+# chgtol, and with the pilot the logic's search misread code 24 at tt, whose strobe comes
+# through a bridge that sets no breakpoint. A deck that strobes the comparator therefore
+# runs without the pilot, at the configuration's chgtol of 1e-16 and 100 ns steps.
+STROBED_MAX_STEPS = (100e-9, 90e-9, 70e-9, 20e-9)
 
 # ngspice's wall time for the logic's whole search at one corner
 SEARCH_LIMIT = 3 * 3600
@@ -106,10 +112,10 @@ class Channel:
         else:
             host.append(f"vstrobe strobe_s 0 pulse(0 {self.vddd} {strobe} 5n 5n 2u 1)")
         host.append("rstrobe strobe_s strobe 1k")
-        return channel_deck(f"MERTIA channel at {self.corner}",
-                            self.header, self.netlist, self.vdd, self.vddd, current, host,
-                            ["save outp outn cmp", f"tran 20n {stop} 0 {max_step:.3g}",
-                             f"wrdata {record_file} {record}"])
+        analysis = ["save outp outn cmp", f"tran 20n {stop} 0 {max_step:.3g}",
+                    f"wrdata {record_file} {record}"]
+        return channel_deck(f"MERTIA channel at {self.corner}", self.header, self.netlist, self.vdd,
+                            self.vddd, current, host, analysis, pilot=strobe is None)
 
     def note_run(self, name=None, stopped=0):
         """Count one run, and the name of a run that stopped before it went through."""
@@ -120,9 +126,10 @@ class Channel:
 
     def run(self, name, *args, **kwargs):
         """Run a deck, and run it again with each shorter maximum step while it stops."""
+        steps = MAX_STEPS if kwargs.get("strobe") is None else STROBED_MAX_STEPS
         _, stopped = spice.run_with_shorter_steps(
             lambda max_step: self.deck(*args, max_step, f"{name}.txt", **kwargs), self.folder, name,
-            MAX_STEPS)
+            steps)
         self.note_run(name, stopped)
         return read_wrdata(self.folder / f"{name}.txt", ["output", "cmp"])
 
@@ -146,7 +153,7 @@ class Channel:
         stop = done_time(SETTLE_PERIODS) + STOP_MARGIN_PERIODS * PERIOD
         print(f"  search: the trim logic in ngspice to {stop * 1e3:.3f} ms", flush=True)
         log, stopped = spice.run_with_shorter_steps(
-            lambda max_step: self.logic_deck(stop, max_step), self.folder, "search", MAX_STEPS,
+            lambda max_step: self.logic_deck(stop, max_step), self.folder, "search", STROBED_MAX_STEPS,
             timeout=SEARCH_LIMIT, echo=DECISION_LINE)
         self.note_run("search", stopped)
         cosim_faults(log)
@@ -199,7 +206,7 @@ class Channel:
         ]
         return channel_deck(f"MERTIA channel with the trim logic at {self.corner}", self.header,
                             self.netlist, self.vdd, self.vddd, self.dc(REFERENCE_CURRENT),
-                            host_lines(self.vddd), analysis)
+                            host_lines(self.vddd), analysis, pilot=False)
 
     @staticmethod
     def dc(value):

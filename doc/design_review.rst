@@ -247,9 +247,12 @@ Findings
      - blocks tz_error and function once the logic runs in the channel
      - The bridges into the logic have one threshold at VDDD/2, and those out of it drive
        0 and VDDD with 5 ns edges. The channel bench runs the logic's search in the
-       transistor channel through d_cosim at every corner, and the code on the TRIM pins
-       sets tz_error and function.
-     - the channel with the logic in d_cosim at every corner
+       transistor channel through d_cosim at tt, and the code on the TRIM pins sets
+       tz_error and function. At ss_cold and ff_hot the same comparator and strobe find
+       the code by a successive approximation of single decisions, and
+       `make logic-channel` runs the logic there.
+     - the channel with the logic in d_cosim at tt, `make logic-channel` at ss_cold and
+       ff_hot outside CI
      - The logic found codes 30, 9 and 53 at tt, ss_cold and ff_hot, with tz_error −0.746, −0.866 and 0.788% and function 0.023, 0.337 and 0.159% FS. Met.
    * - M3
      - The OTA-offset ripple and the comparator spread would leave tz_error once the

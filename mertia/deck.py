@@ -9,11 +9,12 @@ TOP_INCLUDES = ["mertia_ota.spice", "mertia_core.spice", "mertia.spice"]
 REFERENCE_VOLTAGE = 0.400
 
 
-def channel_deck(title, header, netlist, vdd, vddd, sensor, host, analysis):
+def channel_deck(title, header, netlist, vdd, vddd, sensor, host, analysis, pilot=True):
     """The top cell with the benches' sensor, clock, reference and loads.
 
     `sensor` is the current source between INN and INP, `host` the lines that drive TRIM,
     SEARCH and STROBE, and `analysis` the control lines after the common settings.
+    `pilot` includes the integrator step pilot.
     """
     lines = [f"* {title}", f".include {header}", f".include {netlist}"]
     lines += [f".include {ROOT / 'cells' / name}" for name in TOP_INCLUDES]
@@ -51,9 +52,7 @@ def channel_deck(title, header, netlist, vdd, vddd, sensor, host, analysis):
         "* operating point is started from the state that SEARCH low leaves behind.",
         ".nodeset v(cmp)=0 v(xdut.xcmp.cmpb)=1",
         "",
-        "* integrator step pilot",
-        f".include {ROOT / 'benches' / 'step_pilot.inc'}",
-        "",
+        *(["* integrator step pilot", f".include {ROOT / 'benches' / 'step_pilot.inc'}", ""] if pilot else []),
         ".control",
         "set num_threads=1",
         "set wr_singlescale",

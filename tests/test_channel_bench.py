@@ -106,3 +106,27 @@ def test_steps_end_on_a_rising_edge_with_three_periods_to_read():
     periods_held = bench.STEP_HOLD / bench.PERIOD
     assert periods_to_step == pytest.approx(round(periods_to_step)) and periods_to_step >= 1
     assert periods_held == pytest.approx(round(periods_held)) and periods_held >= 3
+
+
+def test_only_decks_without_a_strobe_take_the_step_pilot(channel):
+    strobed = channel.deck(30, True, channel.dc(0.4e-6), 200e-6, 100e-9, "d.txt", strobe=176e-6)
+    normal = channel.deck(30, False, channel.dc(0.4e-6), 200e-6, 1e-6, "t.txt")
+    logic = channel.logic_deck(3.325e-3, 100e-9)
+    assert "step_pilot.inc" in normal
+    assert "step_pilot.inc" not in strobed and "step_pilot.inc" not in logic
+
+
+def test_strobed_runs_keep_the_short_step_ladder(channel, monkeypatch):
+    names = channel.run.__func__.__globals__
+    ladders = []
+
+    def record_ladder(write_deck, folder, name, steps, **kwargs):
+        ladders.append(steps)
+        return "", 0
+
+    monkeypatch.setattr(names["spice"], "run_with_shorter_steps", record_ladder)
+    monkeypatch.setitem(names, "read_wrdata", lambda path, columns: {})
+    channel.run("decision", 30, True, channel.dc(0.4e-6), 200e-6, strobe=176e-6)
+    channel.run("tz", 30, False, channel.dc(0.4e-6), 200e-6)
+    assert ladders[0][0] == 100e-9
+    assert ladders[1][0] == 1e-6

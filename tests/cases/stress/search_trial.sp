@@ -48,13 +48,10 @@ cloadn outn 0 1p
 * cleared result latch
 .nodeset v(cmp)=0 v(xdut.xcmp.cmpb)=1
 
-* integrator step pilot
-.include $ROOT/benches/step_pilot.inc
-
 .control
 set num_threads=1
 save v(outp) v(outn) v(cmp)
-tran 20n 281u 0 1u
+tran 20n 281u 0 100n
 meas tran cmp_v find v(cmp) at=280u
 print cmp_v
 .endc

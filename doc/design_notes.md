@@ -300,6 +300,9 @@ The channel's transient over the three corners falls from 18.9 to 12.4 ms. In CI
 | bias | 14 | 3 | 5% |
 | filter | 4 | 8 | 2% |
 
-**Long steps stopped the channel at guard-time trips and at CLK edges.** With `chgtol=1e-16` and a 1 µs maximum step the eight-current wake stress deck at ss_cold stopped at trips 5.0 µs after the edges at 75 and 125 µs. With the default `chgtol`, a 1 µs maximum step and ngspice's KLU solver the overload stress deck at ff_hot stopped at a trip 4.0 µs after the edge at 275 µs. A tone on a capacitor of the bench's own, gated on from 2.5 to 7.5 µs after each edge, where the one-shot trips at every corner and crossing, holds the truncation-error control to about 20 ns steps there, the maximum step that had never stopped a trip. With that gate alone and the default `chgtol` all three trip cases of `make stress` ran through, but the wake deck at ss_cold stopped exactly at the CLK edge at 425 µs after crossing 16 edges, and so it did with a 0.9 µs maximum step. It ran through with `chgtol=1e-16`, with the KLU solver, and with a second gate from 1 µs before each edge to 0.5 µs after it. Breakpoints 50 ns ahead of each edge in place of that second gate let the wake deck through but stopped the behavioural-clock stress deck at the first such breakpoint, in a quiet circuit, where a 1 ns ramp had cut the step to 0.1 ns. `benches/step_pilot.inc` therefore holds a 1.4 MHz tone on 1 pF under both gates, whose 0.5 µs ramps cut no step below 50 ns, and restores the default `chgtol`. Every deck of the chopped channel includes it (offset, offsetcheck, wake, power, powerdown, span, the channel bench's decks and the stress decks) and runs with a 1 µs maximum step, and the channel bench's rerun ladder is now 1 µs, 100, 70 and 20 ns. The other transient benches keep `chgtol=1e-16`. A gate of smooth windows with no breakpoints at all also let the failing wake deck and the behavioural clock through, but took 17% more iterations on the offset deck. On the 100 µs offset deck the pilot takes 1689 points and 6789 Newton iterations where the committed step control took 2564 and 9723, and 13.9 s of CPU against 17.5 s when the two ran side by side.
+**Long steps stopped the channel at guard-time trips and at CLK edges.** With `chgtol=1e-16` and a 1 µs maximum step the eight-current wake stress deck at ss_cold stopped at trips 5.0 µs after the edges at 75 and 125 µs. With the default `chgtol`, a 1 µs maximum step and ngspice's KLU solver the overload stress deck at ff_hot stopped at a trip 4.0 µs after the edge at 275 µs. A tone on a capacitor of the bench's own, gated on from 2.5 to 7.5 µs after each edge, where the one-shot trips at every corner and crossing, holds the truncation-error control to about 20 ns steps there, the maximum step that had never stopped a trip. With that gate alone and the default `chgtol` all three trip cases of `make stress` ran through, but the wake deck at ss_cold stopped exactly at the CLK edge at 425 µs after crossing 16 edges, and so it did with a 0.9 µs maximum step. It ran through with `chgtol=1e-16`, with the KLU solver, and with a second gate from 1 µs before each edge to 0.5 µs after it. Breakpoints 50 ns ahead of each edge in place of that second gate let the wake deck through but stopped the behavioural-clock stress deck at the first such breakpoint, in a quiet circuit, where a 1 ns ramp had cut the step to 0.1 ns. `benches/step_pilot.inc` therefore holds a 1.4 MHz tone on 1 pF under both gates, whose 0.5 µs ramps cut no step below 50 ns, and restores the default `chgtol`. Every deck of the chopped channel that does not strobe the comparator includes it (offset, offsetcheck, wake, power, powerdown, span, the channel bench's transimpedance and step runs, the model bench's transistor run and three of the stress decks) and runs with a 1 µs maximum step, and the channel bench's rerun ladder for those runs is now 1 µs, 100, 70 and 20 ns. The other transient benches keep `chgtol=1e-16`. A gate of smooth windows with no breakpoints at all also let the failing wake deck and the behavioural clock through, but took 17% more iterations on the offset deck. On the 100 µs offset deck the pilot takes 1689 points and 6789 Newton iterations where the committed step control took 2564 and 9723, and 13.9 s of CPU against 17.5 s when the two ran side by side.
 
-With the pilot, the wake deck at eight currents and the search trial at ss_cold, the overload at ff_hot and the behavioural clock at tt ran through (`signoff sim tests/stress.toml` on the working tree ahead of this commit), so the behavioural-clock deck, which had stopped at its first falling edge with every earlier setting, is no longer a known miss. `make stress` as a whole, with the channel at ss_cold and 30 offset samples, was not run.
+With the pilot, the wake deck at eight currents and the search trial at ss_cold, the overload at ff_hot and the behavioural clock at tt ran through (`signoff sim tests/stress.toml` on the working tree ahead of commit 59ec83c), so the behavioural-clock deck, which had stopped at its first falling edge with every earlier setting, is no longer a known miss. `make stress` as a whole, with the channel at ss_cold and 30 offset samples, was not run.
+
+**With the step pilot the logic's search in the channel read code 24 as above the reference at tt.** Its first two trials were right, and the third read the output at code 24, about 2.6% below 0.400 V, as above. The comparator's StrongARM latch regenerates within nanoseconds on nodes that hold far less charge than the default `chgtol`, and the logic's STROBE comes through a dac_bridge that sets no breakpoint, so with the pilot the step over the strobe's edge was about 20 ns and the latch's decision followed the integration error. The channel bench's own decisions, whose strobe is a pulse source with breakpoints at its edges, gave the codes and thresholds of the earlier runs at ss_cold and ff_hot (tz_error −0.8658 and 0.7878% against −0.8656 and 0.7877%). With `chgtol=1e-16` restored in the logic's deck the search read codes 24 and 28 as below, as before, but the pilot's 20 ns steps then cost more than the committed 100 ns maximum step, and the channel at ff_hot took 997 s of CPU against 778 s without the pilot. Every deck that strobes the comparator, the logic's search and the channel bench's decisions and threshold bisection, therefore runs as before, without the pilot, at `chgtol=1e-16` and a 100 ns maximum step with the ladder of 90, 70 and 20 ns, and so does the search-trial stress deck.
+
