@@ -95,8 +95,9 @@ Findings
      - margin
      - Offset averaged over whole periods from the operating point and extrapolated, trim
        trials started at their own operating point, faults aimed at short benches.
-     - CI wall time, recorded in the README
-     - The CI run of commit 2908505 took 67 minutes. Each record was then cut to what its reading needs (design notes), and the CI run of commit b069249 took 44 minutes on 8 cores that one other simulation shared, still over the 30-minute aim. A whole-channel transient costs about 0.4 s of one core per simulated µs, so the channel bench alone needs about 30 CPU-minutes a corner against the plan's 8, and `chgtol=1e-16` accounts for a factor of 1.8 of that. The channel bench now runs the trim logic's search, 3.3 ms of transient a corner, and the offset, span and wake records were cut again. The CI run of commit 271c5fc took 38 minutes. Every other bench had finished after 21 minutes of signoff's run, and the channel bench, whose search at tt was rerun once at a 90 ns maximum step, ran alone for 13 more before the planted faults took 2.6 minutes. The CI run of commit bbacdc5, with the same code and the machine to itself, took 32 minutes with the same figures. The logic's search alone costs about 28 minutes of one core at 0.5 s a simulated µs, so no CI run with the logic in the channel can reach 30 minutes at this cost. Missed.
+     - CI wall time on two and on six cores and `make cost` against 200 CPU minutes,
+       recorded in the README
+     - The CI run of commit 2908505 took 67 minutes. Each record was then cut to what its reading needs (design notes), and the CI run of commit b069249 took 44 minutes on 8 cores that one other simulation shared, still over the 30-minute aim. A whole-channel transient costs about 0.4 s of one core per simulated µs, so the channel bench alone needs about 30 CPU-minutes a corner against the plan's 8, and `chgtol=1e-16` accounts for a factor of 1.8 of that. The channel bench now runs the trim logic's search, 3.3 ms of transient a corner, and the offset, span and wake records were cut again. The CI run of commit 271c5fc took 38 minutes. Every other bench had finished after 21 minutes of signoff's run, and the channel bench, whose search at tt was rerun once at a 90 ns maximum step, ran alone for 13 more before the planted faults took 2.6 minutes. The CI run of commit bbacdc5, with the same code and the machine to itself, took 32 minutes with the same figures. The logic's search alone costs about 28 minutes of one core at 0.5 s a simulated µs, so no CI run with the logic in the channel can reach 30 minutes at this cost. The CI run of commit cb86a96 used 256 CPU minutes, too many for a two-core machine. The step pilot, the successive approximation at ss_cold and ff_hot and the shorter step runs (design notes) brought the CI run of commit 0fa9a0d to 105.7 CPU minutes by `make cost`, and it took 56 minutes pinned to two cores and 24 minutes on six. The 30-minute aim is met on six cores and missed on two, where the run stays within 100 minutes.
    * - F10
      - The folding weight (2/nπ)² is per sideband; applied once per harmonic it halves the
        folded power.
@@ -172,11 +173,14 @@ Findings
      - The cause is the simulator's step control, not the circuit (design notes). The
        truncation-error control ignores charge below `chgtol`, so it strode 100 ns steps
        across the guard-time trip, and Newton's method then failed at every smaller step.
-       `chgtol=1e-16` is in the options of every configuration. A channel run that still
-       stops at a clock edge is run once more with a 20 ns maximum step and counted in
-       `retried_runs`. Every deck that once stopped is a case that `make stress` runs.
+       `chgtol=1e-16` is in the options of every configuration. The decks of the chopped
+       channel that do not strobe the comparator include a step pilot that restores the
+       default `chgtol` and holds the step near 20 ns into every CLK edge and across every
+       trip. A channel run that still stops at a clock edge is run again with shorter
+       maximum steps and counted in `retried_runs`. Every deck that once stopped is a case
+       that `make stress` runs.
      - CI at every corner and all 30 offset samples; `make stress`
-     - In the CI run of commit b069249 every deck ran through at every corner, all 30 offset samples included, and the channel needed no rerun at any corner (retried_runs 0). Without `chgtol` the channel, wake, offset (30 samples) and model benches at tt also ran through and gave the same figures (design notes). `make stress`: the wake deck at eight currents (ss_cold), the search trial (ss_cold) and the overload (ff_hot) ran through on commit c661769, and the behavioural clock (tt) stops, a listed miss.
+     - In the CI run of commit b069249 every deck ran through at every corner, all 30 offset samples included, and the channel needed no rerun at any corner (retried_runs 0). Without `chgtol` the channel, wake, offset (30 samples) and model benches at tt also ran through and gave the same figures (design notes). `make stress`: the wake deck at eight currents (ss_cold), the search trial (ss_cold) and the overload (ff_hot) ran through on commit c661769, and the behavioural clock (tt) stopped. With the step pilot all four ran through, the behavioural clock included, and in the CI run of commit 0fa9a0d every deck ran through at every corner, with one rerun of the logic's search at tt (design notes).
    * - L2
      - The powerdown and span benches' operating points converged only through ngspice's
        transient fallback, so a node may float.
@@ -253,7 +257,7 @@ Findings
        `make logic-channel` runs the logic there.
      - the channel with the logic in d_cosim at tt, `make logic-channel` at ss_cold and
        ff_hot outside CI
-     - The logic found codes 30, 9 and 53 at tt, ss_cold and ff_hot, with tz_error −0.746, −0.866 and 0.788% and function 0.023, 0.337 and 0.159% FS. Met.
+     - The logic found codes 30, 9 and 53 at tt, ss_cold and ff_hot, with tz_error −0.746, −0.866 and 0.788% and function 0.023, 0.337 and 0.159% FS. In the CI run of commit 0fa9a0d the logic found code 30 at tt and the approximation 9 and 53 at the other corners, with tz_error −0.7461, −0.8658 and 0.7878% and function 0.063, 0.147 and 0.164% FS, which now reads the settled level. Met.
    * - M3
      - The OTA-offset ripple and the comparator spread would leave tz_error once the
        logic's own search sets the code.

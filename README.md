@@ -21,18 +21,18 @@ Every block is a hand-written SPICE subcircuit on the kit's sg13_lv MOS, rppd, c
 
 ## Results
 
-The tables below are printed by `doc/results_table.py` from signoff's own report of the CI run of commit 271c5fc (`.ci/run` on a clean clone, 2255 s of wall time on 8 cores, which up to two clock-generator simulations outside CI shared). Both configurations ended SIGNOFF PASS. The tables hold every row of `signoff/mertia.toml` and `signoff/core.toml`: the specification's locked rows first, then the project's own rows from the design review. In the mertia run the core's three leaves were simulated from their extracted layout and every other block from its schematic. signoff calls a row "met on the schematic" whenever any block in its bench comes from a schematic, and the Netlist column repeats its word. Mismatch rows give the range that signoff printed for their statistic over 30 fixed seeds at tt, and a dash marks a corner at which a row is not simulated.
+The tables below are printed by `doc/results_table.py` from signoff's own report of the CI run of commit 0fa9a0d (`taskset -c 0,1 .ci/run` on a clean clone with an empty HOME and nothing beside it, 3332 s of wall time on two cores). Both configurations ended SIGNOFF PASS. The tables hold every row of `signoff/mertia.toml` and `signoff/core.toml`: the specification's locked rows first, then the project's own rows from the design review. In the mertia run the core's three leaves were simulated from their extracted layout and every other block from its schematic. signoff calls a row "met on the schematic" whenever any block in its bench comes from a schematic, and the Netlist column repeats its word. Mismatch rows give the range that signoff printed for their statistic over 30 fixed seeds at tt, and a dash marks a corner at which a row is not simulated.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status | Netlist |
 |---|---|---|---|---|---|---|
-| tz_error | -1 to 1 % | -0.746 | -0.8656 | 0.7877 | met on the schematic | schematic |
-| offset (3sigma of 30 samples) | -50 to 50 pA | -10.138 to 5.3355 | – | – | met on the schematic | schematic |
+| tz_error | -1 to 1 % | -0.7461 | -0.8658 | 0.7878 | met on the schematic | schematic |
+| offset (3sigma of 30 samples) | -50 to 50 pA | -10.142 to 5.3421 | – | – | met on the schematic | schematic |
 | noise | ≤ 450 fA/rtHz | 239.98 | 214.33 | 274.68 | met on the schematic | schematic |
 | pm_differential | ≥ 55 deg | 112.81 | 127.09 | 111.59 | met on the schematic | schematic |
 | pm_common_mode | ≥ 55 deg | 77.884 | 78.186 | 77.093 | met on the schematic | schematic |
 | active_power | ≤ 120 uW | 47.393 | – | – | met on the schematic | schematic |
-| powerdown_current | ≤ 100 nA | 2.1156 | 0.11416 | 69.466 | met on the schematic | schematic |
-| wake_up | ≤ 1000 us | 311.44 | 383.88 | 249.06 | met on the schematic | schematic |
+| powerdown_current | ≤ 100 nA | 2.1156 | 0.11413 | 69.466 | met on the schematic | schematic |
+| wake_up | ≤ 1000 us | 311.35 | 383.81 | 248.97 | met on the schematic | schematic |
 | inl | ≤ 0.05 %FS | 0.00539 | 0.00467 | 0.00648 | met on the schematic (stretch) | schematic |
 | trim_lsb | ≤ 1 % | 0.44086 | 0.48351 | 0.40247 | met on the schematic | schematic |
 | trim_monotonic | ≥ 0 % | 0.43988 | 0.47987 | 0.39916 | met on the schematic | schematic |
@@ -40,11 +40,11 @@ The tables below are printed by `doc/results_table.py` from signoff's own report
 | trim_span_high | ≥ 1.02 MOhm | 1.1458 | 1.2589 | 1.0417 | met on the schematic | schematic |
 | filter_bandwidth | ≥ 1 kHz | 3.1342 | 2.6169 | 3.8121 | met on the schematic | schematic |
 | comparator_offset (sigma of 30 samples) | ≤ 0.8 mV | 0.28276 | – | – | met on the schematic | schematic |
-| function_typical | ≤ 1 %FS | 0.0233 | – | – | met on the schematic | schematic |
-| function | ≤ 1 %FS | 0.0233 | 0.3369 | 0.1588 | met on the schematic | schematic |
+| function_typical | ≤ 1 %FS | 0.0627 | – | – | met on the schematic | schematic |
+| function | ≤ 1 %FS | 0.0627 | 0.1471 | 0.164 | met on the schematic | schematic |
 | bias_startup | ≤ 100 us | 0.27712 | 0.32094 | 0.71524 | met on the schematic | schematic |
 | bias_supply_ramp | 0.95 to 1.05 | 1 | 1 | 1 | met on the schematic | schematic |
-| model_agreement | -1 to 1 % | 0.1006 | -0.0141 | 0.1848 | met on the schematic | schematic |
+| model_agreement | -1 to 1 % | 0.1006 | -0.0139 | 0.1847 | met on the schematic | schematic |
 | logic_bench | ≤ 0 | 0 | – | – | met | configured netlist |
 | logic_reset | ≤ 0 | 0 | – | – | met | configured netlist |
 | logic_setup_slack | ≥ 0 ns | 998.92 | – | – | met | configured netlist |
@@ -54,11 +54,11 @@ The tables below are printed by `doc/results_table.py` from signoff's own report
 | ota_restart_ramp | ≤ 20 mV | 9.6898 | 8.7167 | 10.036 | met on the schematic | schematic |
 | ota_restart_low | ≤ 20 mV | 9.6898 | 8.7167 | 10.036 | met on the schematic | schematic |
 | ota_restart_high | ≤ 20 mV | 9.6898 | 8.7167 | 10.036 | met on the schematic | schematic |
-| offset_resolution | ≤ 1 pA | 0.046 | 0.546 | 0.413 | met on the schematic | schematic |
-| offset_output | ≥ 40 pA | 49.893 | 56.519 | 44.501 | met on the schematic | schematic |
+| offset_resolution | ≤ 1 pA | 0.051 | 0.544 | 0.416 | met on the schematic | schematic |
+| offset_output | ≥ 40 pA | 49.888 | 56.514 | 44.488 | met on the schematic | schematic |
 | comparator_common_mode | ≤ 0.25 mV | 0.016 | 0.136 | 0.0305 | met on the schematic | schematic |
 | comparator_offset_budget (sigma of 30 samples) | ≤ 0.5 mV | 0.28276 | – | – | met on the schematic | schematic |
-| strobe_ripple (3sigma of 30 samples) | -0.15 to 0.15 % | -0.11336 to 0.11207 | – | – | met on the schematic | schematic |
+| strobe_ripple (3sigma of 30 samples) | -0.15 to 0.15 % | -0.11337 to 0.11207 | – | – | met on the schematic | schematic |
 | guard_time_rise | 4 to 6 us | 4.9455 | 5.4643 | 4.5641 | met on the schematic | schematic |
 | guard_time_fall | 4 to 6 us | 4.9458 | 5.465 | 4.5643 | met on the schematic | schematic |
 | chopper_nonoverlap | ≥ 1 ns | 5.37 | 7.17 | 4.46 | met on the schematic | schematic |
@@ -73,7 +73,9 @@ The drawn core, from the same CI run (DRC, LVS, extraction and the planted layou
 | core_pm_differential | ≥ 55 deg | 114.81 | 126.29 | 113.04 | met | extracted layout |
 | core_area | no limit | no value | no value | no value | not measured (stretch) | none |
 
-In the channel bench the trim logic found codes 30, 9 and 53 at tt, ss_cold and ff_hot. Its search at tt stopped at the clock edge at 225 µs and ran through at a 90 ns maximum step, and no other run needed a rerun. The inl row comes from the real-number model, which is linear in the input current, so its figure reflects only the model's own noise and says nothing of the transistors' nonlinearity. The core's leaves measure 216 µm² (chopper), 16198 µm² (amplifier) and 11847 µm² (CMFB), 28261 µm² in all, and the side-by-side core view is 264.3 µm × 126.3 µm.
+The same commit's `.ci/run` on a second clean clone, pinned to the other six cores with a copy of the shared folder beside it, took 1434 s and gave the same figures. On two cores `make cost` summed 105.7 CPU minutes for the simulations, against its ceiling of 200, and the whole `.ci/run` used 107 CPU minutes. The channel bench took 53 of them, 26.4 at tt, where the trim logic searches.
+
+In the channel bench the trim logic found code 30 at tt, and the successive approximation found codes 9 and 53 at ss_cold and ff_hot, the codes that the logic found there in the CI run of commit 271c5fc. The logic's search at tt stopped at the clock edge at 225 µs and ran through at a 90 ns maximum step, and no other run needed a rerun. The inl row comes from the real-number model, which is linear in the input current, so its figure reflects only the model's own noise and says nothing of the transistors' nonlinearity. The core's leaves measure 216 µm² (chopper), 16198 µm² (amplifier) and 11847 µm² (CMFB), 28261 µm² in all, and the side-by-side core view is 264.3 µm × 126.3 µm.
 
 ![Drawn core: chopper, amplifier and CMFB leaves](doc/core_layout.png)
 
@@ -87,13 +89,15 @@ The datasheet, `doc/datasheet.md`, gives the same table with the pins, operating
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, KLayout, Magic and Netgen, Icarus Verilog, Yosys and OpenROAD-flow-scripts under `$FLOW_HOME`, and the `signoff` command. `signoff` is the project's sign-off tool, and only a run whose last line is `SIGNOFF PASS` is signed off. Python packages are installed by the commands themselves, and `.ci/run` installs Icarus Verilog and KLayout from Debian's packages where they are missing.
 
-Run the channel at the typical corner, with the trim logic's search, the figures and the step-response plot (`build/channel_steps.png`). It takes about half an hour, most of it the logic's search, and prints each of the logic's decisions as it is made:
+Run the channel at the typical corner, with the trim logic's search, the figures and the step-response plot (`build/channel_steps.png`). It takes about 20 minutes, most of it the logic's search, and prints each of the logic's decisions as it is made:
 
     make demo
 
 Run the tests that CI runs (the measurement code's unit tests, the core's layout, then `signoff run` on each configuration, then the pending list):
 
     make check
+
+`make check` takes about 56 minutes on two cores and about 24 minutes on six or more, where the channel bench's search at tt sets the pace. signoff runs as many benches side by side as the process may use cores (`taskset` narrows them).
 
 `make sim BENCH=loop CORNER=ss_cold` runs one bench at one corner while you work. `make curves CURVE_RUNS=FOLDER` draws the datasheet's curves into `doc/curves/` from a run's `spec` folder, and `make records CORNER=tt` runs the model bench and then the model's long records (a 400 ms noise record, the ripple at the strobe over 400 periods and a 41-point linearity sweep), which take about two minutes of Icarus. `make stress` reruns every deck that once stopped ngspice with "timestep too small" (`tests/stress.toml` and the whole-channel benches that stopped). `make picture` redraws `doc/core_layout.png`. Every simulation runs with Gear integration at reltol = 1e-4 and one ngspice thread. The decks of the chopped channel that do not strobe the comparator include `benches/step_pilot.inc`, which lets the integrator take steps of up to 1 µs between CLK edges and guard-time trips and holds it to about 20 ns around them. Every other transient, the trim search and the comparator's decisions among them, uses a charge tolerance of 1e-16 C and at most 100 ns steps (the design notes explain both).
 

@@ -306,3 +306,19 @@ With the pilot, the wake deck at eight currents and the search trial at ss_cold,
 
 **With the step pilot the logic's search in the channel read code 24 as above the reference at tt.** Its first two trials were right, and the third read the output at code 24, about 2.6% below 0.400 V, as above. The comparator's StrongARM latch regenerates within nanoseconds on nodes that hold far less charge than the default `chgtol`, and the logic's STROBE comes through a dac_bridge that sets no breakpoint, so with the pilot the step over the strobe's edge was about 20 ns and the latch's decision followed the integration error. The channel bench's own decisions, whose strobe is a pulse source with breakpoints at its edges, gave the codes and thresholds of the earlier runs at ss_cold and ff_hot (tz_error −0.8658 and 0.7878% against −0.8656 and 0.7877%). With `chgtol=1e-16` restored in the logic's deck the search read codes 24 and 28 as below, as before, but the pilot's 20 ns steps then cost more than the committed 100 ns maximum step, and the channel at ff_hot took 997 s of CPU against 778 s without the pilot. Every deck that strobes the comparator, the logic's search and the channel bench's decisions and threshold bisection, therefore runs as before, without the pilot, at `chgtol=1e-16` and a 100 ns maximum step with the ladder of 90, 70 and 20 ns, and so does the search-trial stress deck.
 
+
+**The CI run came to 106 CPU minutes and 56 minutes on two cores.** The CI run of commit 0fa9a0d ran `.ci/run` on two clean clones with an empty HOME side by side, one pinned to cores 0 and 1 (`taskset -c 0,1`) with nothing beside it and one pinned to the other six cores with a copy of the shared folder beside it. Both ended with mertia and core SIGNOFF PASS, every planted fault caught and the same figures in every row. On two cores the run took 3332 s (56 minutes), `make cost` summed 105.7 CPU minutes for the simulations against the ceiling of 200, and the whole `.ci/run` used 107 CPU minutes, tests, layout and sign-off included. On six cores it took 1434 s (24 minutes), with 104.4 and 106 CPU minutes. Of the two-core run's 105.7 CPU minutes the channel took 53.3 (26.4 at tt, where the logic's search ran and ran once more at 90 ns after its stop at the edge at 225 µs, and 12.9 and 14.0 at ss_cold and ff_hot), the 30 offset samples 15.6, the 30 comparator samples 7.6, the wake decks 4.3 and the planted faults 3.6. The logic's search at tt, with its rerun, remains the longest chain of runs, so more cores than six shorten the run little.
+
+The table compares every figure at tt that moved with the CI run of commit 271c5fc, which ran the same circuit. The AC, noise and operating-point rows, the clock generator, the comparator, start-up, the model's inl and the logic and flow rows gave the same figures to every printed digit.
+
+| Figure at tt | CI run of 271c5fc | CI run of 0fa9a0d | Why it moved |
+| --- | --- | --- | --- |
+| tz_error, % | −0.7460 | −0.7461 | the transimpedance runs with the pilot read tz_measured 0.0645 and the segment 0.2229% against 0.0646 and 0.2230% without it (`signoff sim` of commit b69c331) |
+| function and function_typical, %FS | 0.0233 | 0.0627 | the step error now reads the settled level, where the last period of the 600 µs hold still lagged it by 0.039% of full scale (above) |
+| offset, 3σ of 30 samples, pA | −10.138 to 5.3355 | −10.142 to 5.3421 | step control, at most 0.007 pA |
+| strobe_ripple, 3σ of 30 samples, % | −0.11336 to 0.11207 | −0.11337 to 0.11207 | step control |
+| offset_resolution, pA | 0.046 | 0.051 | step control; the error on the known 5 pA read 0.042 to 0.051 pA over four versions of the pilot, against its 1 pA limit |
+| offset_output, pA | 49.893 | 49.888 | step control |
+| wake_up, µs | 311.44 | 311.35 | the entry into the 1% band is now interpolated between time points, where the first point inside it was taken; with 100 ns steps that point lay up to 0.1 µs late, and with the pilot's 1 µs steps it would lie up to 1 µs late |
+| trim_span_low and trim_span_high, MΩ | 0.8687 and 1.1458 | 0.8687 and 1.1458 | the same to the printed digit, 0.8687042 and 1.1457539 against 0.8687045 and 1.1457530 |
+| model_agreement, % | 0.1006 | 0.1006 | the same at tt, −0.0139 and 0.1847 at ss_cold and ff_hot against −0.0141 and 0.1848 |
