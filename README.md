@@ -73,7 +73,7 @@ The drawn core, from the same CI run (DRC, LVS, extraction and the planted layou
 | core_pm_differential | ≥ 55 deg | 114.81 | 126.29 | 113.04 | met | extracted layout |
 | core_area | no limit | no value | no value | no value | not measured (stretch) | none |
 
-The same commit's `.ci/run` on a second clean clone, pinned to the other six cores with a copy of the shared folder beside it, took 1434 s and gave the same figures. On two cores `make cost` summed 105.7 CPU minutes for the simulations, against its ceiling of 200, and the whole `.ci/run` used 107 CPU minutes. The channel bench took 53 of them, 26.4 at tt, where the trim logic searches.
+The same commit's `.ci/run` on a second clean clone at the same time, pinned to the other six cores with a copy of the shared folder beside it, took 1434 s and gave the same figures. On two cores `make cost` summed 105.7 CPU minutes for the simulations, against its ceiling of 200, and the whole `.ci/run` used 107 CPU minutes. The channel bench took 53 of them, 26.4 at tt, where the trim logic searches.
 
 In the channel bench the trim logic found code 30 at tt, and the successive approximation found codes 9 and 53 at ss_cold and ff_hot, the codes that the logic found there in the CI run of commit 271c5fc. The logic's search at tt stopped at the clock edge at 225 µs and ran through at a 90 ns maximum step, and no other run needed a rerun. The inl row comes from the real-number model, which is linear in the input current, so its figure reflects only the model's own noise and says nothing of the transistors' nonlinearity. The core's leaves measure 216 µm² (chopper), 16198 µm² (amplifier) and 11847 µm² (CMFB), 28261 µm² in all, and the side-by-side core view is 264.3 µm × 126.3 µm.
 

@@ -54,18 +54,18 @@ Every characteristic below was simulated with the sensor as a floating current s
 
 ## Electrical characteristics
 
-The table gives every row of the macro's sign-off as the CI run of commit 271c5fc judged it, printed by `doc/results_table.py` from signoff's own report. Both the macro and the drawn core ended SIGNOFF PASS in that run. The core's three leaves (input chopper, amplifier and common-mode feedback) were simulated from their extracted layout, and every other block from its schematic with estimated wire loads. signoff calls a row "met on the schematic" whenever any block in its bench comes from a schematic. The inl row and the model_agreement row come from the real-number model, the logic rows from the trim logic in Icarus and the OpenROAD flow, and every other row from transistors. Mismatch rows give the range of their statistic over 30 fixed seeds at tt, and a dash marks a corner at which a row is not simulated.
+The table gives every row of the macro's sign-off as the CI run of commit 0fa9a0d judged it, printed by `doc/results_table.py` from signoff's own report. Both the macro and the drawn core ended SIGNOFF PASS in that run. The core's three leaves (input chopper, amplifier and common-mode feedback) were simulated from their extracted layout, and every other block from its schematic with estimated wire loads. signoff calls a row "met on the schematic" whenever any block in its bench comes from a schematic. The inl row and the model_agreement row come from the real-number model, the logic rows from the trim logic in Icarus and the OpenROAD flow, and every other row from transistors. Mismatch rows give the range of their statistic over 30 fixed seeds at tt, and a dash marks a corner at which a row is not simulated.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status | Netlist |
 |---|---|---|---|---|---|---|
-| tz_error | -1 to 1 % | -0.746 | -0.8656 | 0.7877 | met on the schematic | schematic |
-| offset (3sigma of 30 samples) | -50 to 50 pA | -10.138 to 5.3355 | – | – | met on the schematic | schematic |
+| tz_error | -1 to 1 % | -0.7461 | -0.8658 | 0.7878 | met on the schematic | schematic |
+| offset (3sigma of 30 samples) | -50 to 50 pA | -10.142 to 5.3421 | – | – | met on the schematic | schematic |
 | noise | ≤ 450 fA/rtHz | 239.98 | 214.33 | 274.68 | met on the schematic | schematic |
 | pm_differential | ≥ 55 deg | 112.81 | 127.09 | 111.59 | met on the schematic | schematic |
 | pm_common_mode | ≥ 55 deg | 77.884 | 78.186 | 77.093 | met on the schematic | schematic |
 | active_power | ≤ 120 uW | 47.393 | – | – | met on the schematic | schematic |
-| powerdown_current | ≤ 100 nA | 2.1156 | 0.11416 | 69.466 | met on the schematic | schematic |
-| wake_up | ≤ 1000 us | 311.44 | 383.88 | 249.06 | met on the schematic | schematic |
+| powerdown_current | ≤ 100 nA | 2.1156 | 0.11413 | 69.466 | met on the schematic | schematic |
+| wake_up | ≤ 1000 us | 311.35 | 383.81 | 248.97 | met on the schematic | schematic |
 | inl | ≤ 0.05 %FS | 0.00539 | 0.00467 | 0.00648 | met on the schematic (stretch) | schematic |
 | trim_lsb | ≤ 1 % | 0.44086 | 0.48351 | 0.40247 | met on the schematic | schematic |
 | trim_monotonic | ≥ 0 % | 0.43988 | 0.47987 | 0.39916 | met on the schematic | schematic |
@@ -73,11 +73,11 @@ The table gives every row of the macro's sign-off as the CI run of commit 271c5f
 | trim_span_high | ≥ 1.02 MOhm | 1.1458 | 1.2589 | 1.0417 | met on the schematic | schematic |
 | filter_bandwidth | ≥ 1 kHz | 3.1342 | 2.6169 | 3.8121 | met on the schematic | schematic |
 | comparator_offset (sigma of 30 samples) | ≤ 0.8 mV | 0.28276 | – | – | met on the schematic | schematic |
-| function_typical | ≤ 1 %FS | 0.0233 | – | – | met on the schematic | schematic |
-| function | ≤ 1 %FS | 0.0233 | 0.3369 | 0.1588 | met on the schematic | schematic |
+| function_typical | ≤ 1 %FS | 0.0627 | – | – | met on the schematic | schematic |
+| function | ≤ 1 %FS | 0.0627 | 0.1471 | 0.164 | met on the schematic | schematic |
 | bias_startup | ≤ 100 us | 0.27712 | 0.32094 | 0.71524 | met on the schematic | schematic |
 | bias_supply_ramp | 0.95 to 1.05 | 1 | 1 | 1 | met on the schematic | schematic |
-| model_agreement | -1 to 1 % | 0.1006 | -0.0141 | 0.1848 | met on the schematic | schematic |
+| model_agreement | -1 to 1 % | 0.1006 | -0.0139 | 0.1847 | met on the schematic | schematic |
 | logic_bench | ≤ 0 | 0 | – | – | met | configured netlist |
 | logic_reset | ≤ 0 | 0 | – | – | met | configured netlist |
 | logic_setup_slack | ≥ 0 ns | 998.92 | – | – | met | configured netlist |
@@ -87,11 +87,11 @@ The table gives every row of the macro's sign-off as the CI run of commit 271c5f
 | ota_restart_ramp | ≤ 20 mV | 9.6898 | 8.7167 | 10.036 | met on the schematic | schematic |
 | ota_restart_low | ≤ 20 mV | 9.6898 | 8.7167 | 10.036 | met on the schematic | schematic |
 | ota_restart_high | ≤ 20 mV | 9.6898 | 8.7167 | 10.036 | met on the schematic | schematic |
-| offset_resolution | ≤ 1 pA | 0.046 | 0.546 | 0.413 | met on the schematic | schematic |
-| offset_output | ≥ 40 pA | 49.893 | 56.519 | 44.501 | met on the schematic | schematic |
+| offset_resolution | ≤ 1 pA | 0.051 | 0.544 | 0.416 | met on the schematic | schematic |
+| offset_output | ≥ 40 pA | 49.888 | 56.514 | 44.488 | met on the schematic | schematic |
 | comparator_common_mode | ≤ 0.25 mV | 0.016 | 0.136 | 0.0305 | met on the schematic | schematic |
 | comparator_offset_budget (sigma of 30 samples) | ≤ 0.5 mV | 0.28276 | – | – | met on the schematic | schematic |
-| strobe_ripple (3sigma of 30 samples) | -0.15 to 0.15 % | -0.11336 to 0.11207 | – | – | met on the schematic | schematic |
+| strobe_ripple (3sigma of 30 samples) | -0.15 to 0.15 % | -0.11337 to 0.11207 | – | – | met on the schematic | schematic |
 | guard_time_rise | 4 to 6 us | 4.9455 | 5.4643 | 4.5641 | met on the schematic | schematic |
 | guard_time_fall | 4 to 6 us | 4.9458 | 5.465 | 4.5643 | met on the schematic | schematic |
 | chopper_nonoverlap | ≥ 1 ns | 5.37 | 7.17 | 4.46 | met on the schematic | schematic |
@@ -151,7 +151,7 @@ The model's noise is white at the folded estimate of the noise bench, so the rec
 
 Trim the gain once after power-up, with the channel running and settled, which takes 1 ms after PD falls. Drive 0.40 µA into INP and INN and hold REFP − REFN at 0.400 V around VDDA/2, then raise SEARCH. The search keeps the largest code whose output stays below the reference, most significant bit first. For each bit, set the trial code on TRIM, wait 8 chopping periods for the filter, raise STROBE at a rising CLK edge and read CMP after STROBE has fallen. CMP high means the output is above the reference, so the bit is cleared. The rising CLK edge matters because the strobe must fall inside the guard time, while the filter holds and carries no settling ripple. After the last bit, lower SEARCH and hold the code on TRIM. Normal operation adds the half-LSB segment back, so the quantisation error is ±LSB/2, with an LSB of 0.40 to 0.48% of 1.00 MΩ over the corners.
 
-`rtl/mertia_trim.sv` runs this search on CLK. A rising edge on START begins it, it takes 61 chopping periods (3.05 ms at 20 kHz), and it raises DONE once the code is held. A target outside the trim span ends cleanly at code 0 or 63. The logic stays powered from VDDD and keeps its code through power-down of the macro. The characteristics above come from the codes that this logic found in the transistor channel through d_cosim at each corner.
+`rtl/mertia_trim.sv` runs this search on CLK. A rising edge on START begins it, it takes 61 chopping periods (3.05 ms at 20 kHz), and it raises DONE once the code is held. A target outside the trim span ends cleanly at code 0 or 63. The logic stays powered from VDDD and keeps its code through power-down of the macro. The characteristics above come from the code that this logic found in the transistor channel through d_cosim at tt, and at ss_cold and ff_hot from a successive approximation with the same comparator and strobe, which found the codes that this logic found there in the CI run of commit 271c5fc.
 
 | Logic port | Direction | Function |
 |---|---|---|
