@@ -97,8 +97,7 @@ print tg_rise_us tg_fall_us nonoverlap_ns duty_error_pct idd_active_ua idd_pd_na
 print tg_rise_slow_us tg_fall_slow_us
 print open_rise_ns open_fall_ns gap_1to2 gap_2to1 conduct1 conduct2 demod1_pd_max demod2_pd_max phase1_pd_min phase2_pd_max
 
-* Read the CPU time from /proc with a script, because this ngspice build prints none of its
-* own and its analysis times are wall-clock.
+* print this run's CPU time
 set cpu_seconds = `sh $ROOT/benches/cpu_seconds.sh`
 echo cpu_s = $cpu_seconds
 .endc

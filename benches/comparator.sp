@@ -118,8 +118,7 @@ else
   print vos_mv vos_cm_plus_mv vos_cm_minus_mv vos_cm_shift_mv
 end
 
-* Read the CPU time from /proc with a script, because this ngspice build prints none of its
-* own and its analysis times are wall-clock.
+* print this run's CPU time
 set cpu_seconds = `sh $ROOT/benches/cpu_seconds.sh`
 echo cpu_s = $cpu_seconds
 .endc

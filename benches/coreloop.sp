@@ -61,8 +61,7 @@ meas ac t_dm_dc_db find gdm at=10
 let ugf_dm_mhz = fu_dm/1e6
 print pm_dm_deg ugf_dm_mhz t_dm_dc_db
 
-* Read the CPU time from /proc with a script, because this ngspice build prints none of its
-* own and its analysis times are wall-clock.
+* print this run's CPU time
 set cpu_seconds = `sh $ROOT/benches/cpu_seconds.sh`
 echo cpu_s = $cpu_seconds
 .endc

@@ -1,6 +1,9 @@
 #!/bin/sh
 # CPU seconds of the calling ngspice
 
+# The decks call this through a backquote because this ngspice build prints no CPU
+# time of its own, and its analysis times are wall-clock.
+
 # find the nearest ngspice above this shell
 pid=$PPID
 while [ "$pid" -gt 1 ]; do

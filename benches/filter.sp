@@ -30,8 +30,7 @@ let f3db_khz = f3db / 1e3
 let tau_us = 1e6 / (2 * pi * f3db)
 print f3db_khz tau_us gain_dc
 
-* Read the CPU time from /proc with a script, because this ngspice build prints none of its
-* own and its analysis times are wall-clock.
+* print this run's CPU time
 set cpu_seconds = `sh $ROOT/benches/cpu_seconds.sh`
 echo cpu_s = $cpu_seconds
 .endc

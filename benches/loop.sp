@@ -157,8 +157,7 @@ let ugf_cm_outputs_mhz = fu_co0/1e6
 print pm_dm_deg pm_cm_deg inner_margin_db
 print ugf_dm_code0_mhz ugf_dm_code63_mhz ugf_cm_code0_mhz ugf_cm_code63_mhz ugf_cm_outputs_mhz
 
-* Read the CPU time from /proc with a script, because this ngspice build prints none of its
-* own and its analysis times are wall-clock.
+* print this run's CPU time
 set cpu_seconds = `sh $ROOT/benches/cpu_seconds.sh`
 echo cpu_s = $cpu_seconds
 .endc

@@ -37,8 +37,7 @@ noise v(outp,outn) iin dec 40 10 2.5meg
 setplot noise3
 wrdata noise_out.txt onoise_spectrum inoise_spectrum
 
-* Read the CPU time from /proc with a script, because this ngspice build prints none of its
-* own and its analysis times are wall-clock.
+* print this run's CPU time
 set cpu_seconds = `sh $ROOT/benches/cpu_seconds.sh`
 echo cpu_s = $cpu_seconds
 .endc

@@ -36,8 +36,7 @@ reset
 tran 20n 175u 0 1u
 wrdata offset_output.txt v(outp,outn)
 
-* Read the CPU time from /proc with a script, because this ngspice build prints none of its
-* own and its analysis times are wall-clock.
+* print this run's CPU time
 set cpu_seconds = `sh $ROOT/benches/cpu_seconds.sh`
 echo cpu_s = $cpu_seconds
 .endc

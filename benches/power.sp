@@ -29,8 +29,7 @@ let analog_ua = -ianalog*1e6
 let digital_ua = -idigital*1e6
 print active_uw analog_ua digital_ua
 
-* Read the CPU time from /proc with a script, because this ngspice build prints none of its
-* own and its analysis times are wall-clock.
+* print this run's CPU time
 set cpu_seconds = `sh $ROOT/benches/cpu_seconds.sh`
 echo cpu_s = $cpu_seconds
 .endc

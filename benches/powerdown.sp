@@ -26,8 +26,7 @@ let ipd_na = -ianalog*1e9
 let ipd_digital_na = -idigital*1e9
 print ipd_na ipd_digital_na
 
-* Read the CPU time from /proc with a script, because this ngspice build prints none of its
-* own and its analysis times are wall-clock.
+* print this run's CPU time
 set cpu_seconds = `sh $ROOT/benches/cpu_seconds.sh`
 echo cpu_s = $cpu_seconds
 .endc

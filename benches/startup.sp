@@ -85,8 +85,7 @@ print start_us ramp_ratio bias_ua
 print ota_cm_ramp_mv ota_cm_low_mv ota_cm_high_mv ota_cm_release_mv
 print ota_dm_ramp_mv ota_dm_low_mv ota_dm_high_mv
 
-* Read the CPU time from /proc with a script, because this ngspice build prints none of its
-* own and its analysis times are wall-clock.
+* print this run's CPU time
 set cpu_seconds = `sh $ROOT/benches/cpu_seconds.sh`
 echo cpu_s = $cpu_seconds
 .endc

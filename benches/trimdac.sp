@@ -132,8 +132,7 @@ let search_step_pct = 2 * (rhalf[0] - rhalf[1]) / 1e6 * 100
 
 print lsb_max_pct step_min_pct r_code0_kohm r_code63_kohm search_step_pct side_mismatch_ohm
 
-* Read the CPU time from /proc with a script, because this ngspice build prints none of its
-* own and its analysis times are wall-clock.
+* print this run's CPU time
 set cpu_seconds = `sh $ROOT/benches/cpu_seconds.sh`
 echo cpu_s = $cpu_seconds
 .endc

@@ -88,16 +88,14 @@ def test_most_expensive_runs_with_falling_values(capsys):
     assert expensive_runs(output) == ["falling/spec/alpha/tt", "falling/spec/beta/tt", "falling/spec/gamma/tt"]
 
 
-def test_total_at_the_ceiling_passes(capsys):
-    status, output = report(capsys, "ceiling")
-    assert status == 0
-    assert "total 200.00 CPU min over 2 runs" in output
-
-
-def test_total_over_the_ceiling_fails(capsys):
-    status, output = report(capsys, "over")
-    assert status == 1
-    assert "error: the total of 201.00 CPU min is over the ceiling of 200 CPU min" in output
+@pytest.mark.parametrize("tree, expected_status, line", [
+    ("ceiling", 0, "total 200.00 CPU min over 2 runs"),
+    ("over", 1, "error: the total of 201.00 CPU min is over the ceiling of 200 CPU min"),
+])
+def test_total_against_the_ceiling(capsys, tree, expected_status, line):
+    status, output = report(capsys, tree)
+    assert status == expected_status
+    assert line in output
 
 
 # unreadable runs
