@@ -98,7 +98,8 @@ print tg_rise_slow_us tg_fall_slow_us
 print open_rise_ns open_fall_ns gap_1to2 gap_2to1 conduct1 conduct2 demod1_pd_max demod2_pd_max phase1_pd_min phase2_pd_max
 
 * print this run's CPU time
-set cpu_seconds = `sh $ROOT/benches/cpu_seconds.sh`
+setcs cpu_script = $ROOT/benches/cpu_seconds.sh
+set cpu_seconds = `sh $cpu_script`
 echo cpu_s = $cpu_seconds
 .endc
 .end

@@ -62,7 +62,8 @@ let ugf_dm_mhz = fu_dm/1e6
 print pm_dm_deg ugf_dm_mhz t_dm_dc_db
 
 * print this run's CPU time
-set cpu_seconds = `sh $ROOT/benches/cpu_seconds.sh`
+setcs cpu_script = $ROOT/benches/cpu_seconds.sh
+set cpu_seconds = `sh $cpu_script`
 echo cpu_s = $cpu_seconds
 .endc
 .end

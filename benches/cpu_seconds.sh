@@ -2,7 +2,8 @@
 # CPU seconds of the calling ngspice
 
 # The decks call this through a backquote because this ngspice build prints no CPU
-# time of its own, and its analysis times are wall-clock.
+# time of its own, and its analysis times are wall-clock. They name it through a
+# setcs variable, because ngspice lowercases the rest of a control line.
 
 # find the nearest ngspice above this shell
 pid=$PPID

@@ -31,7 +31,8 @@ let tau_us = 1e6 / (2 * pi * f3db)
 print f3db_khz tau_us gain_dc
 
 * print this run's CPU time
-set cpu_seconds = `sh $ROOT/benches/cpu_seconds.sh`
+setcs cpu_script = $ROOT/benches/cpu_seconds.sh
+set cpu_seconds = `sh $cpu_script`
 echo cpu_s = $cpu_seconds
 .endc
 .end

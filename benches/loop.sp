@@ -158,7 +158,8 @@ print pm_dm_deg pm_cm_deg inner_margin_db
 print ugf_dm_code0_mhz ugf_dm_code63_mhz ugf_cm_code0_mhz ugf_cm_code63_mhz ugf_cm_outputs_mhz
 
 * print this run's CPU time
-set cpu_seconds = `sh $ROOT/benches/cpu_seconds.sh`
+setcs cpu_script = $ROOT/benches/cpu_seconds.sh
+set cpu_seconds = `sh $cpu_script`
 echo cpu_s = $cpu_seconds
 .endc
 .end

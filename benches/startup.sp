@@ -86,7 +86,8 @@ print ota_cm_ramp_mv ota_cm_low_mv ota_cm_high_mv ota_cm_release_mv
 print ota_dm_ramp_mv ota_dm_low_mv ota_dm_high_mv
 
 * print this run's CPU time
-set cpu_seconds = `sh $ROOT/benches/cpu_seconds.sh`
+setcs cpu_script = $ROOT/benches/cpu_seconds.sh
+set cpu_seconds = `sh $cpu_script`
 echo cpu_s = $cpu_seconds
 .endc
 .end

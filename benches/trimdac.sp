@@ -133,7 +133,8 @@ let search_step_pct = 2 * (rhalf[0] - rhalf[1]) / 1e6 * 100
 print lsb_max_pct step_min_pct r_code0_kohm r_code63_kohm search_step_pct side_mismatch_ohm
 
 * print this run's CPU time
-set cpu_seconds = `sh $ROOT/benches/cpu_seconds.sh`
+setcs cpu_script = $ROOT/benches/cpu_seconds.sh
+set cpu_seconds = `sh $cpu_script`
 echo cpu_s = $cpu_seconds
 .endc
 .end

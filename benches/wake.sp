@@ -29,7 +29,8 @@ tran 20n 625u 0 1u
 wrdata wake.txt v(outp,outn)
 
 * print this run's CPU time
-set cpu_seconds = `sh $ROOT/benches/cpu_seconds.sh`
+setcs cpu_script = $ROOT/benches/cpu_seconds.sh
+set cpu_seconds = `sh $cpu_script`
 echo cpu_s = $cpu_seconds
 .endc
 .end

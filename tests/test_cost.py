@@ -184,6 +184,11 @@ def test_cpu_script_reads_the_process_named_ngspice(tmp_path):
 
 def test_cpu_script_in_a_deck_matches_the_children_time(tmp_path):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
+
+    # copy the script under a folder with capitals, which a clone's path may have
+    script = tmp_path / "Clone" / "cpu_seconds.sh"
+    script.parent.mkdir()
+    shutil.copy(SCRIPT, script)
     deck = tmp_path / "cpu.sp"
     deck.write_text("\n".join([
         "cpu seconds of a short transient",
@@ -192,7 +197,8 @@ def test_cpu_script_in_a_deck_matches_the_children_time(tmp_path):
         "c1 b 0 1n",
         ".control",
         "tran 1n 100u",
-        f"set cpu_seconds = `sh {SCRIPT}`",
+        f"setcs cpu_script = {script}",
+        "set cpu_seconds = `sh $cpu_script`",
         "echo cpu_s = $cpu_seconds",
         ".endc",
         ".end",
@@ -246,7 +252,8 @@ def test_deck_prints_its_cpu_time_after_its_last_analysis(deck):
     lines = [line.strip() for line in (ROOT / deck).read_text().splitlines()]
     control = [line for line in lines[lines.index(".control"):lines.index(".endc")]
                if line and not line.startswith("*")]
-    assert control[-2:] == ["set cpu_seconds = `sh $ROOT/benches/cpu_seconds.sh`", "echo cpu_s = $cpu_seconds"]
+    assert control[-3:] == ["setcs cpu_script = $ROOT/benches/cpu_seconds.sh", "set cpu_seconds = `sh $cpu_script`",
+                            "echo cpu_s = $cpu_seconds"]
 
 
 @pytest.mark.parametrize("bench", command_benches())
