@@ -322,3 +322,5 @@ The table compares every figure at tt that moved with the CI run of commit 271c5
 | wake_up, µs | 311.44 | 311.35 | the entry into the 1% band is now interpolated between time points, where the first point inside it was taken; with 100 ns steps that point lay up to 0.1 µs late, and with the pilot's 1 µs steps it would lie up to 1 µs late |
 | trim_span_low and trim_span_high, MΩ | 0.8687 and 1.1458 | 0.8687 and 1.1458 | the same to the printed digit, 0.8687042 and 1.1457539 against 0.8687045 and 1.1457530 |
 | model_agreement, % | 0.1006 | 0.1006 | the same at tt, −0.0139 and 0.1847 at ss_cold and ff_hot against −0.0141 and 0.1848 |
+
+**Every deck's CPU-time line came out empty in a clone whose path had capitals.** ngspice lowercases a control line outside a `setcs` value, so the backquoted call of `$ROOT/benches/cpu_seconds.sh` named a folder that did not exist, and the first clean-clone `.ci/run` after commit fd13255 failed in its unit tests before any sign-off. The decks now put the script's path into a `setcs` variable and call the script through it, and the unit test runs the script from a folder with capitals.
