@@ -3,7 +3,7 @@
 * supplies and the channel
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
-xdut vdda vddd 0 inp inn outp outn clk pd trim5 trim4 trim3 trim2 trim1 trim0
+xdut vdda vddd 0 inp inn outp outn clk pd range trim5 trim4 trim3 trim2 trim1 trim0
 + search strobe cmp refp refn mertia
 
 * sensor capacitance and leakage
@@ -11,13 +11,14 @@ csensor inp inn 5p
 rsensor inp inn 1g
 
 * host pins through 1 kOhm
-* The deck drives clk_s and pd_s, and sets the trim code on high_s (TRIM5) and low_s (TRIM4 to TRIM0).
+* The deck drives clk_s, pd_s and range_s, and sets the trim code on high_s (TRIM5) and low_s (TRIM4 to TRIM0).
 rclk clk_s clk 1k
 rpd pd_s pd 1k
 vsearch search_s 0 0
 rsearch search_s search 1k
 vstrobe strobe_s 0 0
 rstrobe strobe_s strobe 1k
+rrange range_s range 1k
 rtrim5 high_s trim5 1k
 rtrim4 low_s trim4 1k
 rtrim3 low_s trim3 1k

@@ -7,13 +7,13 @@ rclk clksrc clk 1k
 vpd pdsrc 0 pwl(0 0 210u 0 210.005u {vdd})
 rpd pdsrc pd 1k
 
-xclk vddd 0 clk pd ph1 ph1b ph2 ph2b dph1 dph1b dph2 dph2b mertia_clkgen
+xclk vddd 0 clk pd 0 ph1 ph1b ph2 ph2b dph1 dph1b dph2 dph2b mertia_clkgen
 
 * second copy on a host clock with 1 us edges
 vdddslow vdddslow 0 {vdd}
 vclkslow clkslowsrc 0 pulse(0 {vdd} 10u 1u 1u 24u 50u)
 rclkslow clkslowsrc clkslow 1k
-xclkslow vdddslow 0 clkslow 0 sph1 sph1b sph2 sph2b sdph1 sdph1b sdph2 sdph2b mertia_clkgen
+xclkslow vdddslow 0 clkslow 0 0 sph1 sph1b sph2 sph2b sdph1 sdph1b sdph2 sdph2b mertia_clkgen
 csl1 sdph1 0 100f
 csl2 sdph2 0 100f
 

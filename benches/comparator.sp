@@ -11,7 +11,8 @@ cvbn vbn 0 1p ; bias line decoupling
 vdmp dmp 0 {vdd/2 + 0.2}
 vdmn dmn 0 {vdd/2 - 0.2}
 vpd pd 0 0
-xfilter dmp dmn outp outn pd 0 mertia_filter
+vddd vddd 0 {vddd} ; the filter's range select supply, low range
+xfilter dmp dmn outp outn pd 0 vddd 0 mertia_filter
 cop outp 0 1p
 con outn 0 1p
 

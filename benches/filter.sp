@@ -11,7 +11,10 @@ Vdmn dmn vcm dc 0 ac -0.5
 Vpd pds 0 0
 Rpd pds pd 1k
 
-Xdut dmp dmn outp outn pd 0 mertia_filter
+* range select supply, low range
+Vddd vddd 0 {vddd}
+
+Xdut dmp dmn outp outn pd 0 vddd 0 mertia_filter
 
 * pin loads and comparator input stand-in
 Cloadp outp 0 1p

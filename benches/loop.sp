@@ -25,8 +25,8 @@ xbias vdda 0 pd vbn vbp vcmref mertia_bias
 xchop inp inn vgp vgn ph1 ph1b ph2 ph2b vdda 0 mertia_chopper
 xamp vgp vgn oap oan cmca vcmref vbn vbp pd vdda 0 mertia_ota_amp
 xcmfb otap otan vcmref cmcf vbn vbp pd vdda 0 mertia_ota_cmfb
-xfb vgp vgn otap otan dmp dmn trim trim trim trim trim trim search dph1 dph1b dph2 dph2b vddd 0 mertia_fbnet
-xfilt dmp dmn outp outn pd 0 mertia_filter
+xfb vgp vgn otap otan dmp dmn trim trim trim trim trim trim search 0 dph1 dph1b dph2 dph2b vddd 0 mertia_fbnet
+xfilt dmp dmn outp outn pd 0 vddd 0 mertia_filter
 * wire loads of the core's parents
 xwgp vgp 0 cparasitic c=50f
 xwgn vgn 0 cparasitic c=50f

@@ -67,7 +67,7 @@ Vdph2b dph2b 0 {{vddd}}
 Vsearch searchs 0 0
 Rsearch searchs search 1k
 
-Xdut vgp vgn otap otan dmp dmn t5 t4 t3 t2 t1 t0 search dph1 dph1b dph2 dph2b vddd 0 mertia_fbnet
+Xdut vgp vgn otap otan dmp dmn t5 t4 t3 t2 t1 t0 search 0 dph1 dph1b dph2 dph2b vddd 0 mertia_fbnet
 
 .control
 set num_threads=1
@@ -143,7 +143,8 @@ Vdmp dmp vcm dc 0 ac 0.5
 Vdmn dmn vcm dc 0 ac -0.5
 Vpd pds 0 0
 Rpd pds pd 1k
-Xdut dmp dmn outp outn pd 0 mertia_filter
+Vddd vddd 0 {vddd}
+Xdut dmp dmn outp outn pd 0 vddd 0 mertia_filter
 Cloadp outp 0 1p
 Cloadn outn 0 1p
 Ccmpp outp 0 0.5p
@@ -171,7 +172,7 @@ vclk clksrc 0 pulse(0 {vddd} 10u 5n 5n 24.995u 50u)
 rclk clksrc clk 1k
 vpd pdsrc 0 0
 rpd pdsrc pd 1k
-xclk vddd 0 clk pd ph1 ph1b ph2 ph2b dph1 dph1b dph2 dph2b mertia_clkgen
+xclk vddd 0 clk pd 0 ph1 ph1b ph2 ph2b dph1 dph1b dph2 dph2b mertia_clkgen
 cl1 ph1 0 100f
 cl2 ph1b 0 100f
 cl3 ph2 0 100f
@@ -207,7 +208,7 @@ def noise_deck(channel):
     return head(channel, "input noise", TOP_INCLUDES) + f"""
 vdda vdda 0 {{vdd}}
 vddd vddd 0 {{vddd}}
-xdut vdda vddd 0 inp inn outp outn clk pd trim5 trim4 trim3 trim2 trim1 trim0
+xdut vdda vddd 0 inp inn outp outn clk pd 0 trim5 trim4 trim3 trim2 trim1 trim0
 + search strobe cmp refp refn mertia
 
 * sensor as the noise input

@@ -4,6 +4,9 @@ MERTIA input noise, chopper held in phase 1
 .include $ROOT/cells/mertia.spice
 .include $ROOT/benches/channel_stimulus.inc
 
+* range: 0 selects 1.00 MOhm, 1 selects 10.0 MOhm
+.param range=0
+
 * sensor as the noise input
 iin inn inp dc 0 ac 1
 
@@ -12,13 +15,14 @@ vclk clk_s 0 {vddd}
 
 * controls, code 32
 vpd pd_s 0 0
+vrange range_s 0 {range*vddd}
 vhigh high_s 0 {vddd}
 vlow low_s 0 0
 
 * second clock generator, running, for the guard time
 vgclk gclk_s 0 pulse(0 {vddd} 5u 5n 5n 24.995u 50u)
 rgclk gclk_s gclk 1k
-xguard vddd 0 gclk 0 gph1 gph1b gph2 gph2b gdph1 gdph1b gdph2 gdph2b mertia_clkgen
+xguard vddd 0 gclk 0 0 gph1 gph1b gph2 gph2b gdph1 gdph1b gdph2 gdph2b mertia_clkgen
 
 .control
 set num_threads=1

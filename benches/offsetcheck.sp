@@ -4,6 +4,9 @@ MERTIA offset bench resolution
 .include $ROOT/cells/mertia.spice
 .include $ROOT/benches/channel_stimulus.inc
 
+* range: 0 selects 1.00 MOhm, 1 selects 10.0 MOhm
+.param range=0
+
 .param iknown=0 ioutput=0
 
 * sensor with a known current, and a known current into one filter output
@@ -13,6 +16,7 @@ ioutp 0 outp dc {ioutput}
 * host clock and controls, code 32
 vclk clk_s 0 pulse(0 {vddd} 25u 5n 5n 24.995u 50u)
 vpd pd_s 0 0
+vrange range_s 0 {range*vddd}
 vhigh high_s 0 {vddd}
 vlow low_s 0 0
 

@@ -5,12 +5,16 @@ MERTIA trim span at codes 0 and 63
 .param bits=0
 .include $ROOT/benches/channel_stimulus.inc
 
+* range: 0 selects 1.00 MOhm, 1 selects 10.0 MOhm
+.param range=0
+
 * sensor at 0.40 uA
 iin inn inp dc 0.4u
 
 * host clock and controls, code 0, or 63 with bits=1
 vclk clk_s 0 pulse(0 {vddd} 25u 5n 5n 24.995u 50u)
 vpd pd_s 0 0
+vrange range_s 0 {range*vddd}
 vhigh high_s 0 {vddd*bits}
 vlow low_s 0 {vddd*bits}
 

@@ -18,8 +18,8 @@ csen inp inn 5p
 rsen inp inn 1g
 xbias vdda 0 pd vbn vbp vcm mertia_bias
 xcore inp inn vgp vgn otap otan vcm vbn vbp ph1 ph1b ph2 ph2b pd vdda 0 mertia_core
-xfb vgp vgn otap otan dmp dmn trim trim trim trim trim trim trim dph1 dph1b dph2 dph2b vddd 0 mertia_fbnet
-xfilt dmp dmn outp outn pd 0 mertia_filter
+xfb vgp vgn otap otan dmp dmn trim trim trim trim trim trim trim 0 dph1 dph1b dph2 dph2b vddd 0 mertia_fbnet
+xfilt dmp dmn outp outn pd 0 vddd 0 mertia_filter
 cop outp 0 1p
 con outn 0 1p
 .ends channel

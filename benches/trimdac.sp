@@ -35,7 +35,7 @@ Rt1 t1s t1 1k
 Rt0 t0s t0 1k
 Rsearch searchs search 1k
 
-Xdut vgp vgn otap otan dmp dmn t5 t4 t3 t2 t1 t0 search dph1 dph1b dph2 dph2b vddd 0 mertia_fbnet
+Xdut vgp vgn otap otan dmp dmn t5 t4 t3 t2 t1 t0 search 0 dph1 dph1b dph2 dph2b vddd 0 mertia_fbnet
 
 .control
 set num_threads=1

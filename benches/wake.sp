@@ -4,12 +4,16 @@ MERTIA wake-up from power-down
 .include $ROOT/cells/mertia.spice
 .include $ROOT/benches/channel_stimulus.inc
 
+* range: 0 selects 1.00 MOhm, 1 selects 10.0 MOhm
+.param range=0
+
 * sensor at 0.25 uA
 iin inn inp dc 0.25u
 
 * host clock and controls, code 32
 vclk clk_s 0 pulse(0 {vddd} 25u 5n 5n 24.995u 50u)
 vpd pd_s 0 pwl(0 {vddd} 50u {vddd} 50.005u 0)
+vrange range_s 0 {range*vddd}
 vhigh high_s 0 {vddd}
 vlow low_s 0 0
 

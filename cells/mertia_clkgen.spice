@@ -1,5 +1,5 @@
 * MERTIA clock generator
-.subckt mertia_clkgen VDDD VSS CLK PD PH1 PH1B PH2 PH2B DPH1 DPH1B DPH2 DPH2B
+.subckt mertia_clkgen VDDD VSS CLK PD RANGE PH1 PH1B PH2 PH2B DPH1 DPH1B DPH2 DPH2B
 
 * input buffer
 xclkb clkb CLK VDDD VSS sg13g2_inv_1 ; minimum load on the 1 kOhm host line

@@ -1,6 +1,6 @@
 * MERTIA feedback network and demodulator
 
-.subckt mertia_fbnet VGP VGN OTAP OTAN DMP DMN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH DPH1 DPH1B DPH2 DPH2B VDDD VSS
+.subckt mertia_fbnet VGP VGN OTAP OTAN DMP DMN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEARCH RANGE DPH1 DPH1B DPH2 DPH2B VDDD VSS
 
 * trim drivers
 * Each bit drives a bypass switch (low bit) and a matched series switch in its segment (high bit).

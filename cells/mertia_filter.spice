@@ -1,6 +1,6 @@
 * MERTIA output filter
 
-.subckt mertia_filter DMP DMN OUTP OUTN PD VSS
+.subckt mertia_filter DMP DMN OUTP OUTN PD RANGE VDDD VSS
 
 * series legs
 XRP1 DMP p1 VSS rppd w=0.5u l=492.03u b=0 ; quarter of the 1M leg, narrow for less substrate capacitance

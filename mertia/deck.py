@@ -9,19 +9,19 @@ TOP_INCLUDES = ["mertia_ota.spice", "mertia_core.spice", "mertia.spice"]
 REFERENCE_VOLTAGE = 0.400
 
 
-def channel_deck(title, header, netlist, vdd, vddd, sensor, host, analysis, pilot=True):
+def channel_deck(title, header, netlist, vdd, vddd, sensor, host, analysis, pilot=True, high_range=False):
     """The top cell with the benches' sensor, clock, reference and loads.
 
     `sensor` is the current source between INN and INP, `host` the lines that drive TRIM,
     SEARCH and STROBE, and `analysis` the control lines after the common settings.
-    `pilot` includes the integrator step pilot.
+    `pilot` includes the integrator step pilot, and `high_range` selects 10.0 MOhm.
     """
     lines = [f"* {title}", f".include {header}", f".include {netlist}"]
     lines += [f".include {ROOT / 'cells' / name}" for name in TOP_INCLUDES]
     lines += [
         f"vdda vdda 0 {vdd}",
         f"vddd vddd 0 {vddd}",
-        "xdut vdda vddd 0 inp inn outp outn clk pd trim5 trim4 trim3 trim2 trim1 trim0",
+        "xdut vdda vddd 0 inp inn outp outn clk pd range trim5 trim4 trim3 trim2 trim1 trim0",
         "+ search strobe cmp refp refn mertia",
         "",
         "* sensor",
@@ -29,11 +29,13 @@ def channel_deck(title, header, netlist, vdd, vddd, sensor, host, analysis, pilo
         "csensor inp inn 5p",
         "rsensor inp inn 1g",
         "",
-        "* host clock and power-down through 1 kOhm",
+        "* host clock, power-down and range through 1 kOhm",
         f"vclk clk_s 0 pulse(0 {vddd} {FIRST_RISE} 5n 5n {PERIOD / 2 - 5e-9} {PERIOD})",
         "rclk clk_s clk 1k",
         "vpd pd_s 0 0",
         "rpd pd_s pd 1k",
+        f"vrange range_s 0 {vddd if high_range else 0}",
+        "rrange range_s range 1k",
         "",
         *host,
         "",

@@ -11,6 +11,7 @@ iin inn inp dc 0.4u
 * The clock comes through a behavioural source, which sets no breakpoints.
 bclk clk_s 0 v = {vddd} * (0.5 + 0.5 * tanh(4e8 * 5e-9 * sin(2 * 3.14159265 * 20e3 * (time - 25e-6)) / (2 * 3.14159265 * 20e3 * 5e-9)))
 vpd pd_s 0 0
+vrange range_s 0 0
 vhigh high_s 0 {vddd}
 vlow low_s 0 0
 

@@ -5,7 +5,7 @@ Search trial at code 18
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
-xdut vdda vddd 0 inp inn outp outn clk pd trim5 trim4 trim3 trim2 trim1 trim0
+xdut vdda vddd 0 inp inn outp outn clk pd range trim5 trim4 trim3 trim2 trim1 trim0
 + search strobe cmp refp refn mertia
 
 * sensor
@@ -18,6 +18,8 @@ vclk clk_s 0 pulse(0 {vddd} 25u 5n 5n 24.995u 50u)
 rclk clk_s clk 1k
 vpd pd_s 0 0
 rpd pd_s pd 1k
+vrange range_s 0 0
+rrange range_s range 1k
 vsearch search_s 0 {vddd}
 rsearch search_s search 1k
 vtrim5 trim5_s 0 0
