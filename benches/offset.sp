@@ -20,12 +20,15 @@ vlow low_s 0 0
 * integrator step pilot
 .include $ROOT/benches/step_pilot.inc
 
+* three chopping periods, each read a CLK period after the last
+.tran 20n {175u+50u*range} 0 1u
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn)
-tran 20n 175u 0 1u
+run
 wrdata offset.txt v(outp,outn)
 
 * print this run's CPU time

@@ -7,8 +7,8 @@ MERTIA wake-up from power-down
 * range: 0 selects 1.00 MOhm, 1 selects 10.0 MOhm
 .param range=0
 
-* sensor at 0.25 uA
-iin inn inp dc 0.25u
+* sensor at 0.25 uA, or 0.025 uA in the high range
+iin inn inp dc {0.25u/(1+9*range)}
 
 * host clock and controls, code 32
 vclk clk_s 0 pulse(0 {vddd} 25u 5n 5n 24.995u 50u)
@@ -26,9 +26,10 @@ set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn)
 
-* The final value is extrapolated from the last three periods, which begin 41 us after
-* the slowest wake-up seen has ended (384 us from the release, at ss_cold). A wake-up
-* that ends within them fails the post script.
+* The final value is extrapolated from the last three chopping periods, which begin 41 us
+* after the slowest wake-up seen has ended (384 us from the release, at ss_cold). In the
+* high range they are read a CLK period apart and begin at 425 us. A wake-up that ends
+* within them fails the post script.
 tran 20n 625u 0 1u
 wrdata wake.txt v(outp,outn)
 

@@ -7,10 +7,9 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from mertia.clock import FIRST_RISE, PERIOD  # noqa: E402
+from mertia.clock import FIRST_RISE, PERIOD, chopping_period, range_selected  # noqa: E402
 from mertia.steps import settling_time  # noqa: E402
-from mertia.waveform import (MeasurementError, last_periods_start, period_averages,  # noqa: E402
-                             read_wrdata, settled_value)
+from mertia.waveform import MeasurementError, last_windows, read_wrdata, settled_value  # noqa: E402
 
 RELEASE = 50e-6
 TOLERANCE = 0.01
@@ -19,17 +18,21 @@ FINAL_PERIODS = 3
 
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        period = chopping_period(range_selected(os.environ))
+    except ValueError as error:
+        raise MeasurementError(str(error)) from None
     record = read_wrdata(folder / "wake.txt", ["output"])
     time, output = record["time"], record["output"]
 
     # extrapolate the final value
-    start = last_periods_start(time, PERIOD, FIRST_RISE, FINAL_PERIODS)
-    final = settled_value(period_averages(time, output, PERIOD, start, FINAL_PERIODS))
+    averages, start = last_windows(time, output, period, PERIOD, FIRST_RISE, FINAL_PERIODS)
+    final = settled_value(averages)
     if final <= 0:
-        raise MeasurementError(f"final output {final:.4g} V has the wrong sign for 0.25 uA")
+        raise MeasurementError(f"final output {final:.4g} V has the wrong sign for the sensor current")
 
     # time the wake-up
-    wake = settling_time(time, output, RELEASE, final, TOLERANCE * final, PERIOD)
+    wake = settling_time(time, output, RELEASE, final, TOLERANCE * final, period)
 
     # Refuse a wake-up that ends within the final value's periods, because their
     # extrapolation then follows more than the filter's own settling.

@@ -5,3 +5,19 @@ PERIOD = 1 / CHOP_FREQUENCY
 
 # The bench clock starts low and first rises here, so whole periods begin on rising edges.
 FIRST_RISE = 25e-6
+
+# The high range chops at CLK/2, toggled on each rising CLK edge.
+HIGH_RANGE_CHOP_FREQUENCY = CHOP_FREQUENCY / 2
+
+
+def chopping_period(high_range):
+    """Chopping period of the selected range."""
+    return PERIOD * (2 if high_range else 1)
+
+
+def range_selected(environment):
+    """True where the run selects the high range through the range parameter."""
+    value = environment.get("SIGNOFF_RANGE", "0")
+    if value not in ("0", "1"):
+        raise ValueError(f"SIGNOFF_RANGE is {value!r}; it takes 0 or 1")
+    return value == "1"

@@ -58,3 +58,34 @@ def settling_time(time, output, start, final, tolerance, period):
     edge = final + np.sign(before - final) * abs(tolerance)
     fraction = (before - edge) / (before - after)
     return float(t[index] + fraction * (t[index + 1] - t[index]) - start)
+
+
+def guard_residues(time, amplifier, demodulator, windows=2):
+    """Residue of the amplifier's settling where each guard time ends, as fractions.
+
+    `demodulator` is high while a demodulator phase passes and low while the guard holds
+    the filter. For each of the last `windows` whole passing intervals, the amplifier
+    output at its start is compared with the output at its end, which the amplifier has
+    settled to long before. Returns the residues and the guard times in seconds.
+    """
+    level = (np.max(demodulator) + np.min(demodulator)) / 2
+    high = demodulator > level
+    opens = np.nonzero(high[:-1] & ~high[1:])[0] + 1
+    passes = np.nonzero(~high[:-1] & high[1:])[0] + 1
+    intervals = []
+    for start in passes:
+        after_open = opens[opens < start]
+        following = opens[opens > start]
+        if after_open.size and following.size:
+            intervals.append((after_open[-1], start, following[0]))
+    if len(intervals) < windows:
+        raise MeasurementError(f"the record holds {len(intervals)} whole guard and pass intervals, "
+                               f"fewer than {windows}")
+    residues, guards = [], []
+    for opened, start, stop in intervals[-windows:]:
+        final = amplifier[stop - 1]
+        if final == 0:
+            raise MeasurementError("the amplifier output is zero at the end of a pass interval")
+        residues.append((amplifier[start] - final) / final)
+        guards.append(time[start] - time[opened])
+    return np.array(residues), np.array(guards)

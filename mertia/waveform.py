@@ -58,12 +58,17 @@ def interval_average(time, value, start, stop):
     return float(np.trapezoid(samples, grid) / (stop - start))
 
 
-def period_averages(time, value, period, start, count):
-    """Averages over `count` whole periods, the first beginning at `start`."""
-    if count < 1 or period <= 0:
+def period_averages(time, value, period, start, count, stride=None):
+    """Averages over `count` whole periods, the first beginning at `start`.
+
+    With `stride` the windows, each a whole period long, begin `stride` apart, so a
+    chopping period of two clock periods can be read every clock period.
+    """
+    stride = period if stride is None else stride
+    if count < 1 or period <= 0 or stride <= 0:
         raise MeasurementError("need at least one period of positive length")
     return np.array([
-        interval_average(time, value, start + index * period, start + (index + 1) * period)
+        interval_average(time, value, start + index * stride, start + index * stride + period)
         for index in range(count)])
 
 
@@ -132,18 +137,33 @@ def crossing_time(time, value, level, after, rising=True):
     return float(t[index] + fraction * (t[index + 1] - t[index]))
 
 
-def edge_deviation(time, value, period, start, count):
+def last_windows(time, value, window, stride, first_rise, count):
+    """Averages over the last `count` windows, each a whole period long and `stride` apart.
+
+    The windows end within the record on clock edges counted from `first_rise`.
+    """
+    if window <= 0 or stride <= 0:
+        raise MeasurementError("need windows of positive length")
+    strides = round(window / stride)
+    if abs(strides * stride - window) > 1e-9 * window:
+        raise MeasurementError(f"window {window:g} s is not a whole number of strides {stride:g} s")
+    start = last_periods_start(time, stride, first_rise, strides + count - 1)
+    return period_averages(time, value, window, start, count, stride), start
+
+
+def edge_deviation(time, value, period, start, count, stride=None):
     """Settled value at the end of each period less that period's average.
 
     This is what a strobe at the period's closing edge sees beyond the whole-period
     reading, such as the demodulated amplifier offset's ripple on the filter. The
     ripple grows while the filter settles, so the last three periods are extrapolated
-    like the period averages.
+    like the period averages. With `stride` the periods begin `stride` apart.
     """
+    stride = period if stride is None else stride
     if count < 3:
         raise MeasurementError("need three periods to extrapolate the edge deviation")
-    averages = period_averages(time, value, period, start, count)
-    edges = start + period * np.arange(1, count + 1)
+    averages = period_averages(time, value, period, start, count, stride)
+    edges = start + period + stride * np.arange(count)
     if edges[-1] > time[-1] + 1e-6 * (time[-1] - time[0]):
         raise MeasurementError("the last edge lies outside the record")
     at_edges = np.interp(edges, time, value)

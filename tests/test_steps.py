@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from mertia.steps import settling_time, step_errors, worst
+from mertia.steps import guard_residues, settling_time, step_errors, worst
 from mertia.waveform import MeasurementError, interval_average
 
 PERIOD = 50e-6
@@ -114,3 +114,43 @@ def test_unsettled_record_fails():
     output = 0.25 * (1 - np.exp(-time / 100e-6))
     with pytest.raises(MeasurementError):
         settling_time(time, output, 0.0, 0.25, 0.0025, PERIOD)
+
+
+def guarded_record(taus=(3e-6, 3e-6), guard=25e-6, level=0.2):
+    """Amplifier output that flips sign and settles after each chopping edge, with the demodulator's gate."""
+    time = np.linspace(0, 225e-6, 225001)
+    amplifier = np.zeros_like(time)
+    demodulator = np.where(((time - 25e-6) % 50e-6) < guard, 0.0, 1.2)
+    demodulator[time < 25e-6] = 1.2
+    for index, edge in enumerate((25e-6, 75e-6, 125e-6, 175e-6)):
+        tau = taus[min(index, len(taus) - 1)] if index < 2 else taus[index - 2]
+        sign = 1 if index % 2 == 0 else -1
+        after = time >= edge
+        amplifier[after] = sign * level * (1 - 2 * np.exp(-(time[after] - edge) / tau))
+    return time, amplifier, demodulator
+
+
+def test_guard_residue_of_a_known_settling():
+    time, amplifier, demodulator = guarded_record()
+    residues, guards = guard_residues(time, amplifier, demodulator)
+    assert residues == pytest.approx([-2 * np.exp(-25 / 3)] * 2, rel=1e-2)
+    assert guards == pytest.approx([25e-6, 25e-6], abs=5e-9)
+
+
+def test_guard_residue_worst_in_either_window():
+    for taus in ((3e-6, 5e-6), (5e-6, 3e-6)):
+        residues, _ = guard_residues(*guarded_record(taus=taus))
+        assert abs(worst(residues)) == pytest.approx(2 * np.exp(-25 / 5), rel=1e-2)
+
+
+def test_short_guard_leaves_a_larger_residue():
+    residues, guards = guard_residues(*guarded_record(guard=10e-6))
+    assert guards[0] == pytest.approx(10e-6, abs=5e-9)
+    assert abs(residues[0]) == pytest.approx(2 * np.exp(-10 / 3), rel=1e-2)
+
+
+def test_guard_record_without_whole_intervals_fails():
+    time, amplifier, demodulator = guarded_record()
+    keep = time < 100e-6
+    with pytest.raises(MeasurementError):
+        guard_residues(time[keep], amplifier[keep], demodulator[keep])

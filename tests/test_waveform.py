@@ -3,8 +3,8 @@ import pathlib
 import numpy as np
 import pytest
 
-from mertia.waveform import (MeasurementError, crossing_time, interval_average, peak_to_peak,
-                             period_averages, read_wrdata, settled_value)
+from mertia.waveform import (MeasurementError, crossing_time, edge_deviation, interval_average,
+                             last_windows, peak_to_peak, period_averages, read_wrdata, settled_value)
 
 CASES = pathlib.Path(__file__).parent / "cases"
 
@@ -133,3 +133,43 @@ def test_edge_deviation_needs_three_periods():
     time, value = ramp_ripple(1e-3)
     with pytest.raises(MeasurementError):
         edge_deviation(time, value, 50e-6, 100e-6, 2)
+
+
+def chopped_high_range(final=0.2, start_error=0.05, tau=60e-6, ripple=1e-3, stop=225e-6):
+    """Filtered output of the high range: a settling level with a ripple of the 100 us chopping period."""
+    time = np.linspace(0, stop, int(round(stop / 10e-9)) + 1)
+    level = final + start_error * np.exp(-time / tau)
+    chopping = np.where(((time - 25e-6) // 50e-6) % 2 == 0, ripple, -ripple)
+    return time, level + chopping
+
+
+def test_sliding_windows_cancel_the_chopping_ripple_and_extrapolate():
+    time, output = chopped_high_range()
+    averages, start = last_windows(time, output, 100e-6, 50e-6, 25e-6, 3)
+    assert start == pytest.approx(25e-6)
+    assert settled_value(averages) == pytest.approx(0.2, abs=2e-5)
+
+
+def test_clock_period_windows_leave_the_ripple_in():
+    time, output = chopped_high_range(start_error=0.0)
+    averages, _ = last_windows(time, output, 50e-6, 50e-6, 25e-6, 3)
+    assert abs(averages[-1] - 0.2) == pytest.approx(1e-3, rel=0.05)
+
+
+def test_sliding_windows_need_a_long_enough_record():
+    time, output = chopped_high_range(stop=175e-6)
+    with pytest.raises(MeasurementError):
+        last_windows(time, output, 100e-6, 50e-6, 25e-6, 3)
+
+
+def test_window_must_be_whole_strides():
+    time, output = chopped_high_range()
+    with pytest.raises(MeasurementError):
+        last_windows(time, output, 75e-6, 50e-6, 25e-6, 3)
+
+
+def test_strided_edge_deviation_reads_each_window_end():
+    time = np.linspace(0, 225e-6, 22501)
+    output = 2 + np.cos(2 * np.pi * (time - 25e-6) / 100e-6)
+    deviation = edge_deviation(time, output, 100e-6, 25e-6, 3, 50e-6)
+    assert abs(deviation) == pytest.approx(1.0, rel=1e-3)
