@@ -11,7 +11,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from mertia import spice  # noqa: E402
-from mertia.clock import FIRST_RISE, PERIOD  # noqa: E402
+from mertia.clock import FIRST_RISE, PERIOD, chopping_period, range_selected  # noqa: E402
 from mertia.cosim import (BITS, DECISION_LINE, TRIM_PINS, WRAPPER_MODULE, cosim_faults,  # noqa: E402
                           done_time, host_lines, logic_report, pin_code, pin_level, trial_readings)
 from mertia.deck import REFERENCE_VOLTAGE, channel_deck  # noqa: E402
@@ -24,11 +24,16 @@ from mertia.waveform import (MeasurementError, interval_average, peak_to_peak,  
 RTL = ROOT / "rtl" / "mertia_trim.sv"
 WRAPPER = ROOT / "benches" / "channel_logic_wrapper.sv"
 
-TARGET = 1.00e6
-REFERENCE_CURRENT = 0.40e-6
-FULL_SCALE_CURRENT = 0.5e-6
-DECISION_PERIODS = 3
+# Ranges
+# The high range reads ten times the transimpedance at a tenth of the current, so the
+# output and the 0.400 V reference are those of the low range.
+TARGET = {False: 1.00e6, True: 10.0e6}
+REFERENCE_CURRENT = {False: 0.40e-6, True: 0.040e-6}
+FULL_SCALE_CURRENT = {False: 0.5e-6, True: 0.05e-6}
 THRESHOLD_ROUNDS = 2
+
+# A decision reads three whole chopping periods, a CLK period apart, before its strobe.
+READ_WINDOWS = 3
 
 # Full-scale steps
 # The operating point lies close to the chopped steady state, so one period leads in. The
@@ -95,6 +100,14 @@ class Channel:
         except KeyError as missing:
             raise MeasurementError(f"environment variable {missing} is not set") from None
         self.corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+        try:
+            self.high_range = range_selected(os.environ)
+        except ValueError as error:
+            raise MeasurementError(str(error)) from None
+        self.chop_period = chopping_period(self.high_range)
+        self.target = TARGET[self.high_range]
+        self.reference_current = REFERENCE_CURRENT[self.high_range]
+        self.full_scale_current = FULL_SCALE_CURRENT[self.high_range]
         self.runs = 0
         self.retried = []
         self.lock = threading.Lock()
@@ -115,7 +128,8 @@ class Channel:
         analysis = ["save outp outn cmp", f"tran 20n {stop} 0 {max_step:.3g}",
                     f"wrdata {record_file} {record}"]
         return channel_deck(f"MERTIA channel at {self.corner}", self.header, self.netlist, self.vdd,
-                            self.vddd, current, host, analysis, pilot=strobe is None)
+                            self.vddd, current, host, analysis, pilot=strobe is None,
+                            high_range=self.high_range)
 
     def note_run(self, name=None, stopped=0):
         """Count one run, and the name of a run that stopped before it went through."""
@@ -172,11 +186,11 @@ class Channel:
 
         # read each trial's output before its strobe
         trials = trial_readings(record["time"], record["outp"] - record["outn"], decisions,
-                                SETTLE_PERIODS, REFERENCE_CURRENT)
+                                SETTLE_PERIODS, self.reference_current, self.chop_period)
         for decision_ns, trial, comparator in decisions:
             verdict = "above" if comparator else "below"
             print(f"  search: {decision_ns / 1e3:.1f} us, code {trial}, output "
-                  f"{trials[trial][1] * REFERENCE_CURRENT:.5f} V, CMP {comparator} ({verdict} the "
+                  f"{trials[trial][1] * self.reference_current:.5f} V, CMP {comparator} ({verdict} the "
                   f"reference)", flush=True)
         return code, trials
 
@@ -188,7 +202,7 @@ class Channel:
         trials = {}
 
         def output_above_reference(trial):
-            trials[trial] = self.decision(f"search_{trial}", trial, REFERENCE_CURRENT)
+            trials[trial] = self.decision(f"search_{trial}", trial, self.reference_current)
             return trials[trial][0]
 
         code, _ = successive_approximation(output_above_reference, BITS)
@@ -205,12 +219,22 @@ class Channel:
             "wrdata search.txt " + " ".join(f"v({name})" for name in LOGIC_RECORD),
         ]
         return channel_deck(f"MERTIA channel with the trim logic at {self.corner}", self.header,
-                            self.netlist, self.vdd, self.vddd, self.dc(REFERENCE_CURRENT),
-                            host_lines(self.vddd), analysis, pilot=False)
+                            self.netlist, self.vdd, self.vddd, self.dc(self.reference_current),
+                            host_lines(self.vddd), analysis, pilot=False, high_range=self.high_range)
 
     @staticmethod
     def dc(value):
         return f"iin inn inp dc {value}"
+
+    def windows(self):
+        """CLK periods that the read windows span, from the first rising edge."""
+        return round(self.chop_period / PERIOD) + READ_WINDOWS - 1
+
+    def readings(self, record, start):
+        """Settled output from the read windows that begin at `start`."""
+        averages = period_averages(record["time"], record["output"], self.chop_period, start,
+                                   READ_WINDOWS, PERIOD)
+        return settled_value(averages)
 
     def decision(self, name, code, current):
         """Comparator decision in search mode, strobed at a rising CLK edge inside the guard time.
@@ -219,23 +243,21 @@ class Channel:
         close to the chopped steady state. After three periods the output is within about
         20 uV (0.005%) of its settled value, and every decision at a code shares that lag.
         """
-        strobe = FIRST_RISE + DECISION_PERIODS * PERIOD + 1e-6
+        strobe = FIRST_RISE + self.windows() * PERIOD + 1e-6
         record = self.run(name, code, True, self.dc(current), strobe + 5e-6, strobe=strobe)
         level = interval_average(record["time"], record["cmp"], strobe + 3e-6, strobe + 4e-6)
-        averages = period_averages(record["time"], record["output"], PERIOD, FIRST_RISE, DECISION_PERIODS)
-        reading = settled_value(averages)
+        reading = self.readings(record, FIRST_RISE)
         print(f"  {name}: code {code}, {current * 1e6:.5f} uA, output {reading:.5f} V, "
               f"CMP {level:.3f} V", flush=True)
         return level > self.vddd / 2, reading / current
 
     def transimpedance(self, name, code, search):
-        """Settled transimpedance at the reference current, with the ripple of the last period."""
-        record = self.run(name, code, search, self.dc(REFERENCE_CURRENT), FIRST_RISE + 4 * PERIOD)
-        averages = period_averages(record["time"], record["output"], PERIOD, FIRST_RISE, 4)
-        reading = settled_value(averages)
-        ripple = peak_to_peak(record["time"], record["output"], FIRST_RISE + 3 * PERIOD,
-                              FIRST_RISE + 4 * PERIOD)
-        return reading / REFERENCE_CURRENT, ripple
+        """Settled transimpedance at the reference current, with the ripple of the last chopping period."""
+        stop = FIRST_RISE + 4 * PERIOD
+        record = self.run(name, code, search, self.dc(self.reference_current), stop)
+        reading = self.readings(record, stop - (self.windows() * PERIOD))
+        ripple = peak_to_peak(record["time"], record["output"], stop - self.chop_period, stop)
+        return reading / self.reference_current, ripple
 
 
 def main():
@@ -248,7 +270,8 @@ def main():
     # search the code
     code, trials = channel.logic_search() if logic else channel.approximation_search()
     if code in (0, 2 ** BITS - 1):
-        raise MeasurementError(f"the search ended at code {code}, so the span does not reach 1.00 MOhm")
+        raise MeasurementError(f"the search ended at code {code}, so the span does not reach "
+                               f"{channel.target / 1e6:.2f} MOhm")
 
     # transimpedance at the code and its neighbour, with the steps alongside
     print("channel: transimpedance at the searched code, full-scale steps", flush=True)
@@ -256,8 +279,8 @@ def main():
     neighbour_run = pool.submit(channel.transimpedance, "tz_neighbour", code + 1, False)
     stop = FIRST_STEP + STEP_HOLD
     step_runs = {}
-    for name, before, after in (("step_up", -FULL_SCALE_CURRENT, FULL_SCALE_CURRENT),
-                                ("step_down", FULL_SCALE_CURRENT, -FULL_SCALE_CURRENT)):
+    full_scale = channel.full_scale_current
+    for name, before, after in (("step_up", -full_scale, full_scale), ("step_down", full_scale, -full_scale)):
         stimulus = f"iin inn inp pwl(0 {before} {FIRST_STEP} {before} {FIRST_STEP + 5e-9} {after})"
         step_runs[name] = (after, pool.submit(channel.run, name, code, False, stimulus, stop))
 
@@ -265,7 +288,7 @@ def main():
     # The upper end is confirmed by a decision if no round of the bisection does.
     print("channel: comparator threshold", flush=True)
     try:
-        low, high = threshold_bracket(trials, code, REFERENCE_CURRENT)
+        low, high = threshold_bracket(trials, code, channel.reference_current)
     except ValueError as error:
         raise MeasurementError(str(error)) from None
     high_confirmed = False
@@ -299,10 +322,10 @@ def main():
     lsb = neighbour_tz - normal_tz
     if lsb <= 0:
         raise MeasurementError(f"the step from code {code} to {code + 1} is not positive")
-    threshold_tz = search_tz * threshold_current / REFERENCE_CURRENT
+    threshold_tz = search_tz * threshold_current / channel.reference_current
     segment = normal_tz - search_tz
     bounds = [100 * bound for bound in trimmed_error_bounds(
-        threshold_tz, segment, lsb, TARGET,
+        threshold_tz, segment, lsb, channel.target,
         3 * COMPARATOR_SIGMA_BUDGET / REFERENCE_VOLTAGE + STROBE_RIPPLE_BUDGET)]
 
     # full-scale step errors
@@ -310,17 +333,18 @@ def main():
     for after, run in step_runs.values():
         record = run.result()
         errors.extend(step_errors(record["time"], record["output"], [(FIRST_STEP, stop, after)],
-                                  TARGET, PERIOD, FULL_SCALE_CURRENT * TARGET))
+                                  channel.target, channel.chop_period, full_scale * channel.target,
+                                  PERIOD))
     pool.shutdown()
 
     print(f"search_logic = {int(logic)}")
     print(f"code = {code}")
-    print(f"tz_measured_pct = {100 * (normal_tz / TARGET - 1):.4f}")
-    print(f"tz_threshold_pct = {100 * (threshold_tz / TARGET - 1):.4f}")
-    print(f"lsb_pct = {100 * lsb / TARGET:.4f}")
-    print(f"segment_pct = {100 * segment / TARGET:.4f}")
+    print(f"tz_measured_pct = {100 * (normal_tz / channel.target - 1):.4f}")
+    print(f"tz_threshold_pct = {100 * (threshold_tz / channel.target - 1):.4f}")
+    print(f"lsb_pct = {100 * lsb / channel.target:.4f}")
+    print(f"segment_pct = {100 * segment / channel.target:.4f}")
     print(f"tz_error_pct = {worst(bounds):.4f}")
-    print(f"ripple_pct = {100 * ripple / (normal_tz * REFERENCE_CURRENT):.4f}")
+    print(f"ripple_pct = {100 * ripple / (normal_tz * channel.reference_current):.4f}")
     print(f"step_error_pct = {abs(worst(errors)):.4f}")
     print(f"runs = {channel.runs}")
     print(f"retried_runs = {len(channel.retried)}")

@@ -71,13 +71,14 @@ def host_lines(vddd):
     return lines + [f"r{pin} {pin}_s {pin} 1k" for pin in TRIM_PINS + ["search", "strobe"]]
 
 
-def trial_readings(time, output, decisions, settle_periods, current):
+def trial_readings(time, output, decisions, settle_periods, current, chop_period=PERIOD):
     """Decision and search-mode transimpedance of every trial the logic made.
 
     `decisions` holds (time in ns, trial code, CMP) as `logic_report` gives them. A trial's
     code is set at the rising CLK edge `settle_periods` + 2 periods before its decision is
     read, and the comparator is strobed `settle_periods` periods after that edge, so the
-    reading is extrapolated from the period averages in between.
+    reading is extrapolated from the period averages in between. The averages span whole
+    chopping periods of `chop_period` and begin a CLK period apart.
     """
     if settle_periods < 3:
         raise MeasurementError("a reading needs at least three settle periods")
@@ -91,7 +92,8 @@ def trial_readings(time, output, decisions, settle_periods, current):
         start = FIRST_RISE + (round(edges) - settle_periods - 2) * PERIOD
         if start < FIRST_RISE:
             raise MeasurementError(f"the trial read at {decision_ns} ns began before the first CLK edge")
-        averages = period_averages(time, output, PERIOD, start, settle_periods)
+        windows = settle_periods - round(chop_period / PERIOD) + 1
+        averages = period_averages(time, output, chop_period, start, windows, PERIOD)
         readings[trial] = (bool(comparator), settled_value(averages) / current)
     return readings
 

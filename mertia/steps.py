@@ -7,23 +7,25 @@ from .waveform import MeasurementError, period_averages, settled_value
 SETTLING_PERIODS = 3
 
 
-def step_errors(time, output, steps, transimpedance, period, full_scale):
+def step_errors(time, output, steps, transimpedance, period, full_scale, stride=None):
     """Error of the settled level after each input step, in % of full scale.
 
     `steps` holds (start, stop, current) for each step, with `stop` on a rising clock edge.
     The settled level is extrapolated from the averages of the last three whole chopping
-    periods before `stop` and compared with current times the ideal transimpedance.
+    periods before `stop`, which begin `stride` apart, and compared with current times the
+    ideal transimpedance.
     """
+    stride = period if stride is None else stride
     if not steps:
         raise MeasurementError("no steps given")
-    if full_scale <= 0 or period <= 0:
-        raise MeasurementError("full scale and period must be positive")
+    if full_scale <= 0 or period <= 0 or stride <= 0:
+        raise MeasurementError("full scale, period and stride must be positive")
+    span = period + (SETTLING_PERIODS - 1) * stride
     errors = []
     for start, stop, current in steps:
-        if stop - start < SETTLING_PERIODS * period * (1 - 1e-9):
+        if stop - start < span * (1 - 1e-9):
             raise MeasurementError(f"step from {start:g} s holds fewer than {SETTLING_PERIODS} periods")
-        averages = period_averages(time, output, period, stop - SETTLING_PERIODS * period,
-                                   SETTLING_PERIODS)
+        averages = period_averages(time, output, period, stop - span, SETTLING_PERIODS, stride)
         reading = settled_value(averages)
         errors.append(100.0 * (reading - current * transimpedance) / full_scale)
     return np.array(errors)

@@ -20,9 +20,12 @@ def write_record(path, time, output):
     path.write_text(" time v(outp,outn)\n" + rows)
 
 
-def run_post(script, folder):
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / script)],
-                            env=dict(os.environ, SIGNOFF_DIR=str(folder)),
+def run_post(script, folder, high_range=None):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    environment.pop("SIGNOFF_RANGE", None)
+    if high_range is not None:
+        environment["SIGNOFF_RANGE"] = "1" if high_range else "0"
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / script)], env=environment,
                             capture_output=True, text=True)
     figures = {}
     for line in result.stdout.splitlines():
@@ -105,6 +108,38 @@ def test_missing_offset_record_fails(tmp_path):
     assert code != 0
 
 
+def high_range_ripple(time, peak):
+    """Square ripple of the high range's 100 us chopping period, positive in the first CLK period."""
+    return np.where(((time - FIRST_RISE) // PERIOD) % 2 == 0, peak, -peak)
+
+
+@pytest.mark.parametrize("offset", [-25e-6, 40e-6])
+def test_offset_in_the_high_range_reads_whole_chopping_periods(tmp_path, offset):
+    time = np.linspace(0, 225e-6, 22501)
+    output = settling(time, offset, initial=offset + 300e-6, tau=50e-6) + high_range_ripple(time, 0.5e-3)
+    write_record(tmp_path / "offset.txt", time, output)
+    code, figures = run_post("offset_post.py", tmp_path, high_range=True)
+    assert code == 0
+    assert figures["ios_pa"] == pytest.approx(offset / 10e6 * 1e12, abs=0.01)
+    assert abs(figures["strobe_ripple_pct"]) == pytest.approx(100 * 0.5e-3 / 0.400, rel=0.05)
+
+
+def test_offset_in_the_high_range_needs_two_chopping_periods_and_a_clock_period(tmp_path):
+    time = np.linspace(0, 175e-6, 17501)
+    write_record(tmp_path / "offset.txt", time, np.full(time.size, -2.5e-6))
+    assert run_post("offset_post.py", tmp_path, high_range=False)[0] == 0
+    assert run_post("offset_post.py", tmp_path, high_range=True)[0] != 0
+
+
+def test_offset_with_a_garbled_range_fails(tmp_path):
+    time = np.linspace(0, 225e-6, 22501)
+    write_record(tmp_path / "offset.txt", time, np.full(time.size, -2.5e-6))
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_RANGE="high")
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "offset_post.py")], env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+
+
 # wake
 
 def wake_record(path, delay, tau, final=0.25, stop=625e-6):
@@ -120,6 +155,18 @@ def test_wake_time_of_a_delayed_first_order_settling(tmp_path, delay, tau):
     assert code == 0
     assert figures["wake_final_v"] == pytest.approx(0.25, abs=2e-5)
     assert figures["wake_us"] == pytest.approx((delay + tau * np.log(100)) * 1e6, abs=0.2)
+
+
+def test_wake_in_the_high_range_reads_past_its_ripple(tmp_path):
+    time = np.linspace(0, 625e-6, 12501)
+    output = settling(time, 0.25, start=80e-6, tau=50e-6) + high_range_ripple(time, 0.2e-3) * (time > 80e-6)
+    write_record(tmp_path / "wake.txt", time, output)
+    code, figures = run_post("wake_post.py", tmp_path, high_range=True)
+    assert code == 0
+    assert figures["wake_final_v"] == pytest.approx(0.25, abs=2e-5)
+
+    # the band of 2.5 mV less the 0.2 mV ripple
+    assert figures["wake_us"] == pytest.approx((30e-6 + 50e-6 * np.log(0.25 / 2.3e-3)) * 1e6, abs=1.0)
 
 
 def test_wake_that_ends_within_the_final_periods_fails(tmp_path):
@@ -181,3 +228,58 @@ def test_garbled_or_missing_span_record_fails(tmp_path):
     (tmp_path / "span_code63.txt").unlink()
     code, _ = run_post("span_post.py", tmp_path)
     assert code != 0
+
+
+# range change
+
+def range_records(path, up_tau=50e-6, down_tau=62e-6, overload_tau=62e-6, stop=625e-6):
+    """Output before and after a change of RANGE at 135 us in each of the three records."""
+    time = np.linspace(0, stop, int(round(stop / 50e-9)) + 1)
+    write_record(path / "range_up.txt", time, settling(time, 0.25, start=135e-6, tau=up_tau, initial=0.025))
+    long_time = np.linspace(0, stop + 250e-6, int(round((stop + 250e-6) / 50e-9)) + 1)
+    write_record(path / "range_down.txt", long_time,
+                 settling(long_time, 0.025, start=135e-6, tau=down_tau, initial=0.25))
+    write_record(path / "range_down_overload.txt", time,
+                 settling(time, 0.25, start=135e-6, tau=overload_tau, initial=0.55))
+
+
+def test_range_change_times_each_direction(tmp_path):
+    range_records(tmp_path)
+    code, figures = run_post("range_post.py", tmp_path)
+    assert code == 0
+    assert figures["range_up_us"] == pytest.approx(50 * np.log(0.225 / 0.0025), abs=0.5)
+    assert figures["range_down_us"] == pytest.approx(62 * np.log(0.225 / 0.00025), abs=0.5)
+    assert figures["range_down_overload_us"] == pytest.approx(62 * np.log(0.30 / 0.0025), abs=0.5)
+    assert figures["change_us"] == pytest.approx(figures["range_down_us"])
+
+
+@pytest.mark.parametrize("taus", [(60e-6, 30e-6, 40e-6), (40e-6, 30e-6, 65e-6)])
+def test_range_change_keeps_the_slowest(tmp_path, taus):
+    range_records(tmp_path, *taus)
+    code, figures = run_post("range_post.py", tmp_path)
+    assert code == 0
+    slowest = max(figures[name] for name in ("range_up_us", "range_down_us", "range_down_overload_us"))
+    assert figures["change_us"] == pytest.approx(slowest)
+    assert slowest > 200
+
+
+def test_range_change_that_settles_within_the_final_periods_fails(tmp_path):
+    range_records(tmp_path, up_tau=120e-6)
+    code, _ = run_post("range_post.py", tmp_path)
+    assert code != 0
+
+
+def test_range_change_to_the_wrong_level_fails(tmp_path):
+    range_records(tmp_path)
+    time = np.linspace(0, 625e-6, 12501)
+    write_record(tmp_path / "range_up.txt", time, settling(time, 0.025, start=135e-6, initial=0.025))
+    code, _ = run_post("range_post.py", tmp_path)
+    assert code != 0
+
+
+def test_missing_or_garbled_range_record_fails(tmp_path):
+    range_records(tmp_path)
+    (tmp_path / "range_down.txt").unlink()
+    assert run_post("range_post.py", tmp_path)[0] != 0
+    (tmp_path / "range_down.txt").write_text((CASES / "wrdata_garbled.txt").read_text())
+    assert run_post("range_post.py", tmp_path)[0] != 0

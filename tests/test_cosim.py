@@ -176,6 +176,19 @@ def test_trial_readings_extrapolate_each_trial():
     assert readings[16][1] == pytest.approx(0.975e6, rel=1e-5)
 
 
+def test_trial_readings_of_the_high_range_cancel_its_chopping_ripple():
+    first, second = 225e-6, 725e-6
+    time, output = settling_record([(first, first + 8 * PERIOD, 0.41),
+                                    (second, second + 8 * PERIOD, 0.39)], 1.3e-3)
+    ripple = np.where(((time - 25e-6) // PERIOD) % 2 == 0, 2e-3, -2e-3)
+    decisions = [(725004, 32, 1), (1225004, 16, 0)]
+    readings = trial_readings(time, output + ripple, decisions, 8, 0.04e-6, 2 * PERIOD)
+    assert readings[32][1] == pytest.approx(10.25e6, rel=1e-4)
+    assert readings[16][1] == pytest.approx(9.75e6, rel=1e-4)
+    clock_periods = trial_readings(time, output + ripple, decisions, 8, 0.04e-6)
+    assert abs(clock_periods[32][1] / 10.25e6 - 1) > 1e-3
+
+
 def test_trial_reading_off_an_edge_fails():
     time, output = settling_record([(225e-6, 625e-6, 0.41)], 0.8e-3)
     with pytest.raises(MeasurementError, match="rising CLK edge"):

@@ -242,7 +242,7 @@ def command_benches():
 
 def test_every_configuration_has_deck_and_command_benches():
     assert "benches/coreloop.sp" in deck_benches()
-    assert len(deck_benches()) == 14
+    assert len(deck_benches()) == 16
     assert sorted(command_benches()) == ["benches/channel.py", "benches/flow.py", "benches/logic.py",
                                          "benches/model.py"]
 

@@ -1,0 +1,51 @@
+MERTIA range change while the channel runs
+.include $ROOT/cells/mertia_ota.spice
+.include $ROOT/cells/mertia_core.spice
+.include $ROOT/cells/mertia.spice
+.include $ROOT/benches/channel_stimulus.inc
+
+* direction: 0 changes from the low range to the high one, 1 back
+.param back=0
+.param large=0
+
+* sensor at 0.025 uA, or 0.25 uA, half scale of the low range
+iin inn inp dc {0.025u+0.225u*large}
+
+* host clock and controls, code 32, RANGE changed in the middle of a CLK-high half
+vclk clk_s 0 pulse(0 {vddd} 25u 5n 5n 24.995u 50u)
+vpd pd_s 0 0
+vrange range_s 0 pwl(0 {back*vddd} 135u {back*vddd} 135.005u {(1-back)*vddd})
+vhigh high_s 0 {vddd}
+vlow low_s 0 0
+
+* integrator step pilot
+.include $ROOT/benches/step_pilot.inc
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn)
+
+* change up at 0.025 uA
+tran 20n 625u 0 1u
+wrdata range_up.txt v(outp,outn)
+
+* change back at 0.025 uA, which settles to a tenth of the others' band
+alterparam back=1
+reset
+tran 20n 875u 0 1u
+wrdata range_down.txt v(outp,outn)
+
+* change back at 0.25 uA, where the high range starts in overload
+alterparam large=1
+reset
+tran 20n 625u 0 1u
+wrdata range_down_overload.txt v(outp,outn)
+
+* print this run's CPU time
+setcs cpu_script = $ROOT/benches/cpu_seconds.sh
+set cpu_seconds = `sh $cpu_script`
+echo cpu_s = $cpu_seconds
+.endc
+.end

@@ -1,0 +1,56 @@
+#!/usr/bin/env python3
+"""Settling after a change of RANGE to within 1% of the new range's final value."""
+
+import os
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from mertia.clock import FIRST_RISE, PERIOD, chopping_period  # noqa: E402
+from mertia.steps import settling_time  # noqa: E402
+from mertia.waveform import MeasurementError, last_windows, read_wrdata, settled_value  # noqa: E402
+
+CHANGE = 135e-6
+TOLERANCE = 0.01
+FINAL_PERIODS = 3
+
+# record, the new range and its expected output
+# A change up at 0.25 uA is left out, because the high range's full scale is 50 nA.
+CHANGES = (("range_up", True, 0.25), ("range_down", False, 0.025), ("range_down_overload", False, 0.25))
+
+
+def change_time(path, high_range, expected):
+    """Time from the change of RANGE until the output stays within 1% of its final value."""
+    record = read_wrdata(path, ["output"])
+    time, output = record["time"], record["output"]
+    period = chopping_period(high_range)
+    averages, start = last_windows(time, output, period, PERIOD, FIRST_RISE, FINAL_PERIODS)
+    final = settled_value(averages)
+    if not 0.5 * expected < final < 1.5 * expected:
+        raise MeasurementError(f"{path.name}: final output {final:.4g} V lies far from {expected} V")
+    settling = settling_time(time, output, CHANGE, final, TOLERANCE * final, period)
+    if CHANGE + settling > start:
+        raise MeasurementError(
+            f"{path.name}: the output settles at {(CHANGE + settling) * 1e6:.1f} us, after the final "
+            f"value's periods begin at {start * 1e6:.1f} us, so the record is too short")
+    return final, settling
+
+
+def main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    times = []
+    for name, high_range, expected in CHANGES:
+        final, settling = change_time(folder / f"{name}.txt", high_range, expected)
+        print(f"{name}_final_v = {final:.5f}")
+        print(f"{name}_us = {settling * 1e6:.2f}")
+        times.append(settling)
+    print(f"change_us = {max(times) * 1e6:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"range_post failed: {error}", file=sys.stderr)
+        sys.exit(1)
