@@ -1,4 +1,4 @@
-MERTIA input noise, chopper held in phase 1
+MERTIA input noise, chopper held in one phase
 .include $ROOT/cells/mertia_ota.spice
 .include $ROOT/cells/mertia_core.spice
 .include $ROOT/cells/mertia.spice
@@ -11,7 +11,9 @@ MERTIA input noise, chopper held in phase 1
 iin inn inp dc 0 ac 1
 
 * clock held high, so the chopper and demodulator rest in phase 1
-vclk clk_s 0 {vddd}
+* In the high range the demodulator holds while CLK is high, so CLK is held low there, and
+* the chopper and demodulator rest in the phase that the operating point leaves.
+vclk clk_s 0 {(1-range)*vddd}
 
 * controls, code 32
 vpd pd_s 0 0
@@ -22,15 +24,16 @@ vlow low_s 0 0
 * second clock generator, running, for the guard time
 vgclk gclk_s 0 pulse(0 {vddd} 5u 5n 5n 24.995u 50u)
 rgclk gclk_s gclk 1k
-xguard vddd 0 gclk 0 0 gph1 gph1b gph2 gph2b gdph1 gdph1b gdph2 gdph2b mertia_clkgen
+xguard vddd 0 gclk 0 range gph1 gph1b gph2 gph2b gdph1 gdph1b gdph2 gdph2b mertia_clkgen
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10n 20u
+tran 10n 40u
+let gdemodulator = v(gdph1) + v(gdph2)
 meas tran tclock when v(gclk)={vddd/2} rise=1
-meas tran tguard when v(gdph1)={vddd/2} rise=1
+meas tran tguard when gdemodulator={vddd/2} rise=1
 let guard_us = (tguard-tclock)*1e6
 print guard_us
 

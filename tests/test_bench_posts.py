@@ -283,3 +283,34 @@ def test_missing_or_garbled_range_record_fails(tmp_path):
     assert run_post("range_post.py", tmp_path)[0] != 0
     (tmp_path / "range_down.txt").write_text((CASES / "wrdata_garbled.txt").read_text())
     assert run_post("range_post.py", tmp_path)[0] != 0
+
+
+# noise
+
+def noise_folder(path, guard_us, ahead=300e-9, transimpedance=1e6):
+    """White noise ahead of the demodulator and the deck's printed guard time."""
+    frequency = np.geomspace(10, 2.5e6, 3000)
+    for name in ("noise_dm.txt", "noise_out.txt"):
+        rows = "".join(f" {f:.10e} {ahead:.10e} {ahead / transimpedance:.10e}\n" for f in frequency)
+        (path / name).write_text(" frequency onoise_spectrum inoise_spectrum\n" + rows)
+    (path / "run.log").write_text(f"guard_us = {guard_us}\n")
+
+
+@pytest.mark.parametrize("high_range, guard_us, duty", [(False, 5.0, 0.8), (True, 25.0, 0.5)])
+def test_noise_duty_follows_the_range(tmp_path, high_range, guard_us, duty):
+    noise_folder(tmp_path, guard_us)
+    code, figures = run_post("noise_post.py", tmp_path, high_range=high_range)
+    assert code == 0
+    assert figures["duty"] == pytest.approx(duty, abs=1e-4)
+    assert figures["in_fa"] == pytest.approx(300 / np.sqrt(duty), rel=1e-3)
+
+
+def test_noise_guard_beyond_half_the_low_range_period_fails(tmp_path):
+    noise_folder(tmp_path, 30.0)
+    assert run_post("noise_post.py", tmp_path, high_range=False)[0] != 0
+
+
+def test_noise_without_a_guard_time_fails(tmp_path):
+    noise_folder(tmp_path, 5.0)
+    (tmp_path / "run.log").write_text("no figure here\n")
+    assert run_post("noise_post.py", tmp_path)[0] != 0
