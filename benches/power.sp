@@ -7,8 +7,8 @@ MERTIA active power
 * range: 0 selects 1.00 MOhm, 1 selects 10.0 MOhm
 .param range=0
 
-* sensor at 0.25 uA
-iin inn inp dc 0.25u
+* sensor at half scale, 0.25 uA or 0.025 uA in the high range
+iin inn inp dc {0.25u/(1+9*range)}
 
 * host clock and controls, code 32
 vclk clk_s 0 pulse(0 {vddd} 25u 5n 5n 24.995u 50u)
@@ -23,6 +23,7 @@ vlow low_s 0 0
 .control
 set num_threads=1
 save i(vdda) i(vddd) v(vdda) v(vddd)
+* two CLK periods, a chopping period of the high range
 tran 20n 225u 0 1u
 meas tran ianalog avg i(vdda) from=125u to=225u
 meas tran idigital avg i(vddd) from=125u to=225u
