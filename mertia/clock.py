@@ -18,6 +18,10 @@ def chopping_period(high_range):
 def range_selected(environment):
     """True where the run selects the high range through the range parameter."""
     value = environment.get("SIGNOFF_RANGE", "0")
-    if value not in ("0", "1"):
+    try:
+        level = float(value)
+    except ValueError:
+        level = None
+    if level not in (0.0, 1.0):
         raise ValueError(f"SIGNOFF_RANGE is {value!r}; it takes 0 or 1")
-    return value == "1"
+    return level == 1.0

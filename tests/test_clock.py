@@ -12,9 +12,11 @@ def test_range_parameter_is_read():
     assert range_selected({}) is False
     assert range_selected({"SIGNOFF_RANGE": "0"}) is False
     assert range_selected({"SIGNOFF_RANGE": "1"}) is True
+    assert range_selected({"SIGNOFF_RANGE": "1.0"}) is True
+    assert range_selected({"SIGNOFF_RANGE": "0.0"}) is False
 
 
-@pytest.mark.parametrize("value", ["2", "high", "", "1.0"])
+@pytest.mark.parametrize("value", ["2", "high", "", "0.5", "nan"])
 def test_garbled_range_fails(value):
     with pytest.raises(ValueError):
         range_selected({"SIGNOFF_RANGE": value})
