@@ -51,9 +51,32 @@ CASES = [
     ("ota_offset_high", ["+ota_offset=2e-3", "+r0=0.8696e6"]),
     ("ota_offset_low", ["+ota_offset=-2e-3", "+r0=0.8686e6"]),
     ("fine_grid", ["+time_step=50e-9", "+r0=0.9102e6"]),
+
+    # high range, with the slow and fast filter at the sizing limit and beyond it
+    ("high_typical", ["+high_first", "+second_start=4"]),
+    ("high_slow_figures", ["+high_first", "+mertia_parameters=slow_figures.txt", "+high_filter_corner=5.305e3",
+                           "+high_feedback_tau=2.8e-6"]),
+    ("high_fast_figures", ["+high_first", "+r0=0.7893e6", "+rlsb=4.025e3", "+high_filter_corner=7.72e3",
+                           "+high_feedback_tau=2.0e-6"]),
+    ("high_code_0", ["+high_first", "+r0=0.999e6"]),
+    ("high_code_63", ["+high_first", "+r0=0.7225e6"]),
+    ("high_comparator_high", ["+high_first", "+high_r0=8.6925e6", "+comparator_offset=1.5e-3"]),
+    ("high_ota_offset_low", ["+high_first", "+high_r0=8.686e6", "+ota_offset=-2e-3"]),
+    ("high_reset", ["+high_first", "+reset_during_search"]),
+
+    # a range never searched presents DONE low whatever the other range holds
+    ("unsearched_high", ["+other_range"]),
+    ("unsearched_low", ["+high_first", "+other_range"]),
+    ("both_ranges", ["+other_search", "+high_r0=9.2e6"]),
+    ("both_ranges_high_first", ["+high_first", "+other_search", "+high_r0=9.2e6"]),
+
+    # RANGE moved in a search aborts it and keeps the old code and valid flag
+    ("abort_unsearched", ["+abort_first"]),
+    ("abort_unsearched_high", ["+high_first", "+abort_first"]),
+    ("abort_middle", ["+abort_trial=2", "+abort_lead=200e-6"]),
+    ("abort_last_strobe", ["+high_first", "+abort_trial=5", "+abort_lead=1e-6"]),
+    ("abort_into_searched", ["+other_search", "+high_r0=9.2e6", "+abort_trial=0", "+abort_lead=3e-6"]),
 ]
-
-
 
 
 def main():

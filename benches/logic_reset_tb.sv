@@ -9,6 +9,7 @@ module logic_reset_tb;
     logic CLK = 1'b0;
     logic RST_N;
     logic START = 1'b0;
+    logic RANGE = 1'b0;
     logic CMP;
     logic [5:0] TRIM;
     logic SEARCH;
@@ -20,7 +21,7 @@ module logic_reset_tb;
     integer unknown_at_power_up;
 
     mertia_trim dut (
-        .CLK(CLK), .RST_N(RST_N), .START(START), .CMP(CMP),
+        .CLK(CLK), .RST_N(RST_N), .START(START), .RANGE(RANGE), .CMP(CMP),
         .TRIM(TRIM), .SEARCH(SEARCH), .STROBE(STROBE), .DONE(DONE)
     );
 
@@ -63,6 +64,10 @@ module logic_reset_tb;
         // release reset at a falling edge and stay idle
         RST_N = 1'b1;
         run_periods(5, "idle after reset");
+
+        // select the high range, whose code and valid flag were cleared as well
+        RANGE = 1'b1;
+        run_periods(3, "idle after reset, high range");
 
         $display("summary: samples = %0d unknown = %0d power_up = %0d", samples, $countones(ever_unknown),
                  unknown_at_power_up);
