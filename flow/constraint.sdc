@@ -20,8 +20,10 @@ set inputs [get_ports {RST_N START CMP}]
 set_input_delay -clock chop -max [expr {0.1 * $period}] $inputs
 set_input_delay -clock chop -min 0.0 $inputs
 
-# Take RST_N and START as asynchronous, since both pass two-stage synchronisers
-set_false_path -from [get_ports {RST_N START}]
+# Take RST_N, START and RANGE as asynchronous, since each passes a synchroniser
+# RANGE also selects TRIM and DONE without a clock, and a range change settles in the
+# channel over hundreds of microseconds, so that path needs no timing either.
+set_false_path -from [get_ports {RST_N START RANGE}]
 
 # Outputs
 set outputs [get_ports {TRIM[*] SEARCH DONE}]

@@ -24,7 +24,7 @@ foreach corner {slow fast} {
 }
 
 # Keep the worst paths and the constraint check for the log
-# The one unconstrained endpoint is START's first synchroniser stage.
+# The unconstrained endpoints are the first synchroniser stages of START and RANGE.
 check_setup -verbose
 report_checks -path_delay max -group_path_count 2 -format full_clock_expanded
 report_checks -path_delay min -group_path_count 2 -format full_clock_expanded

@@ -30,6 +30,7 @@ HIGH_FRACTION = 0.7
 
 LOGIC_LINE = re.compile(r"^trim logic: .*$", re.MULTILINE)
 SETTLE_LINE = re.compile(r"^trim logic: settle periods (\d+)\s*$")
+RANGE_LINE = re.compile(r"^trim logic: (\d+) ns range ([01])\s*$")
 DECISION_LINE = re.compile(r"^trim logic: (\d+) ns trial code (\d+) CMP ([01])\s*$")
 DONE_LINE = re.compile(r"^trim logic: (\d+) ns done code (\d+)\s*$")
 
@@ -57,9 +58,10 @@ def host_lines(vddd):
         "* trim logic",
         "* The input bridge has one threshold at VDDD/2. With an unknown band between two",
         "* thresholds a CLK edge passes 0, x and 1, which the logic takes as two rising edges.",
-        "ahost [clk rst_n_s start_s cmp] [clk_d rst_n_d start_d cmp_d] host_bridge",
+        "* RANGE is read at the macro's pin, behind the deck's 1 kOhm, as CLK is.",
+        "ahost [clk rst_n_s start_s range cmp] [clk_d rst_n_d start_d range_d cmp_d] host_bridge",
         f".model host_bridge adc_bridge in_low={vddd / 2} in_high={vddd / 2}",
-        f"alogic [clk_d rst_n_d start_d cmp_d] [{logic_outputs}] trim_logic",
+        f"alogic [clk_d rst_n_d start_d range_d cmp_d] [{logic_outputs}] trim_logic",
         f'.model trim_logic d_cosim simulation="ivlng" sim_args=["{WRAPPER_MODULE}"]',
         f"+ delay={OUTPUT_DELAY:.3g}",
         f"adrive [{logic_outputs}] [{analog_outputs}] drive_bridge",
@@ -119,22 +121,42 @@ def pin_code(levels, vddd):
     return code
 
 
-def logic_report(log, settle_periods):
+def range_report(log):
+    """(time in ns, level) of every RANGE report that the trim logic printed."""
+    reports = []
+    for line in LOGIC_LINE.findall(log):
+        match = RANGE_LINE.match(line)
+        if match:
+            reports.append((int(match.group(1)), int(match.group(2))))
+    return reports
+
+
+def logic_report(log, settle_periods, high_range=False):
     """Decisions and final code that the trim logic printed, checked against each other.
 
     Returns a list of (time in ns, trial code, CMP) and the final code. Each trial sets
-    the next bit down on top of the bits kept so far, and a high CMP clears it.
+    the next bit down on top of the bits kept so far, and a high CMP clears it. The logic
+    must have read RANGE at the level of `high_range` throughout.
     """
     lines = LOGIC_LINE.findall(log)
+    patterns = (SETTLE_LINE, RANGE_LINE, DECISION_LINE, DONE_LINE)
+    unread = [line for line in lines if not any(pattern.match(line) for pattern in patterns)]
+    if unread:
+        raise MeasurementError(f"the trim logic printed a line that cannot be read: {unread[0]!r}")
     settle = [SETTLE_LINE.match(line) for line in lines if SETTLE_LINE.match(line)]
     decisions = [DECISION_LINE.match(line) for line in lines if DECISION_LINE.match(line)]
     done = [DONE_LINE.match(line) for line in lines if DONE_LINE.match(line)]
-    if len(settle) + len(decisions) + len(done) != len(lines):
-        unread = [line for line in lines if not (SETTLE_LINE.match(line) or DECISION_LINE.match(line)
-                                                 or DONE_LINE.match(line))]
-        raise MeasurementError(f"the trim logic printed a line that cannot be read: {unread[0]!r}")
     if len(settle) != 1 or int(settle[0].group(1)) != settle_periods:
         raise MeasurementError(f"the trim logic did not report {settle_periods} settle periods once")
+
+    # check the range the logic read
+    ranges = range_report(log)
+    if not ranges:
+        raise MeasurementError("the trim logic did not report RANGE")
+    for time, level in ranges:
+        if level != int(high_range):
+            raise MeasurementError(f"the trim logic read RANGE {level} at {time} ns, expected {int(high_range)}")
+
     if len(decisions) != BITS:
         raise MeasurementError(f"the trim logic made {len(decisions)} decisions, expected {BITS}")
     if len(done) != 1:
