@@ -16,7 +16,7 @@ set_max_fanout 8 [current_design]
 
 # Inputs
 # CMP settles just after a strobe and is read a period after the strobe falls.
-set inputs [get_ports {RST_N START CMP}]
+set inputs [get_ports {RST_N START RANGE CMP}]
 set_input_delay -clock chop -max [expr {0.1 * $period}] $inputs
 set_input_delay -clock chop -min 0.0 $inputs
 

@@ -6,7 +6,7 @@ import pytest
 
 from mertia.clock import PERIOD
 from mertia.cosim import (cosim_faults, done_time, host_lines, logic_report, pin_code, pin_level,
-                          trial_readings)
+                          range_report, trial_readings)
 from mertia.waveform import MeasurementError
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -50,6 +50,41 @@ def test_report_replays_search():
     assert [trial for _, trial, _ in decisions] == [32, 16, 24, 28, 30, 31]
     assert [comparator for _, _, comparator in decisions] == [1, 0, 0, 0, 0, 1]
     assert decisions[0][0] == 725004
+
+
+def test_report_reads_the_range():
+    assert range_report(read_log()) == [(25004, 0)]
+
+
+def test_high_range_search_reads_high():
+    text = read_log().replace("ns range 0", "ns range 1")
+    _, code = logic_report(text, 8, high_range=True)
+    assert code == 30
+
+
+def test_range_other_than_the_deck_fails():
+    with pytest.raises(MeasurementError, match="RANGE 0"):
+        logic_report(read_log(), 8, high_range=True)
+    with pytest.raises(MeasurementError, match="RANGE 1"):
+        logic_report(read_log().replace("ns range 0", "ns range 1"), 8)
+
+
+def test_range_moved_in_search_fails():
+    text = read_log().replace("trim logic: 1725004 ns trial", "trim logic: 1525004 ns range 1\ntrim logic: 1725004 ns trial")
+    assert range_report(text) == [(25004, 0), (1525004, 1)]
+    with pytest.raises(MeasurementError, match="1525004"):
+        logic_report(text, 8)
+
+
+def test_missing_range_fails():
+    text = read_log().replace("trim logic: 25004 ns range 0\n", "")
+    with pytest.raises(MeasurementError, match="did not report RANGE"):
+        logic_report(text, 8)
+
+
+def test_unknown_range_fails():
+    with pytest.raises(MeasurementError, match="cannot be read"):
+        logic_report(read_log().replace("ns range 0", "ns range x"), 8)
 
 
 def test_report_with_other_settle_count_fails():
@@ -137,6 +172,16 @@ def test_bridges_follow_vddd():
     assert "dac_bridge out_low=0 out_high=1.08 out_undef=0.54" in text
     assert "t_rise=5e-09 t_fall=5e-09" in text
     assert "pwl(0 0 5e-06 0 5.005e-06 1.08)" in text
+
+
+def test_range_pin_is_bridged_into_the_logic():
+    # the wrapper's host vector holds one bit for every bridged input, RANGE second from the end
+    text = "\n".join(host_lines(1.2))
+    assert "ahost [clk rst_n_s start_s range cmp] [clk_d rst_n_d start_d range_d cmp_d]" in text
+    assert "alogic [clk_d rst_n_d start_d range_d cmp_d]" in text
+    wrapper = (ROOT / "benches" / "channel_logic_wrapper.sv").read_text()
+    assert re.findall(r"input\s+logic \[(\d+):0\] host", wrapper) == ["4"]
+    assert "wire range_pin = host[1];" in wrapper
 
 
 def test_logic_outputs_follow_the_clock_edge():

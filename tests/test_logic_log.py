@@ -63,3 +63,16 @@ def test_missing_reset_summary_fails():
     text = "\n".join(read("logic_reset_clean.log").splitlines()[:-1])
     with pytest.raises(MeasurementError):
         reset_unknown(text)
+
+
+def test_high_range_samples_count():
+    assert reset_unknown(read("logic_reset_ranges.log")) == 0
+
+
+def test_unknown_high_range_code_is_counted():
+    # a high-range code left out of the reset shows only once RANGE selects it
+    lines = read("logic_reset_ranges.log").splitlines()
+    last = max(index for index, line in enumerate(lines) if line.startswith("idle after reset, high range"))
+    lines[last] = "idle after reset, high range: TRIM 0000x0 SEARCH 0 STROBE 0 DONE x"
+    text = "\n".join(lines).replace("unknown = 0", "unknown = 2")
+    assert reset_unknown(text) == 2

@@ -131,17 +131,18 @@ The offset cancels only when both chopping phases conduct for equal times, so th
 
 The search runs at 0.40 µA against the 0.400 V reference with SEARCH high. It keeps the largest code whose output stays below the reference, strobing the comparator at a rising CLK edge inside the guard time. The comparator holds its decision after STROBE falls until the next strobe. Normal operation adds the half-LSB segment back, so the quantisation error is ±LSB/2.
 
-`rtl/mertia_trim.sv` runs this search on CLK with 8 chopping periods of settling a bit, raises STROBE for one period from a rising edge, reads CMP after STROBE has fallen and then holds the code on TRIM with DONE high. Its bench runs it around the real-number model `model/mertia_model.sv`. At tt the channel bench runs the logic itself in the transistor channel through d_cosim, driving the macro's pins through 1 kΩ, and the code that the logic leaves on TRIM sets the transimpedance and step figures. The bench prints each of the logic's decisions as ngspice reaches it, because its run spans 66 chopping periods (3.325 ms) of one ngspice. At ss_cold and ff_hot the bench finds the code with the same comparator and strobe by a successive approximation of six single decisions, each a 181 µs run from the operating point, which costs about a third of the logic's transient. It prints `search_logic = 1` or `0` to say which search ran. `make logic-channel CORNER=ss_cold` runs the logic's own search at any corner, and the design notes give its recorded codes.
+`rtl/mertia_trim.sv` runs this search on CLK with 8 chopping periods of settling a bit, raises STROBE for one period from a rising edge, reads CMP after STROBE has fallen and then holds the code on TRIM with DONE high. It keeps one code and one valid flag for each range, and TRIM and DONE present the range that RANGE selects. Its bench runs it around the real-number model `model/mertia_model.sv`. At tt the channel bench runs the logic itself in the transistor channel through d_cosim, driving the macro's pins through 1 kΩ, and the code that the logic leaves on TRIM sets the transimpedance and step figures. The bench prints each of the logic's decisions as ngspice reaches it, because its run spans 66 chopping periods (3.325 ms) of one ngspice. At ss_cold and ff_hot the bench finds the code with the same comparator and strobe by a successive approximation of six single decisions, each a 181 µs run from the operating point, which costs about a third of the logic's transient. It prints `search_logic = 1` or `0` to say which search ran. `make logic-channel CORNER=ss_cold` runs the logic's own search at any corner, and the design notes give its recorded codes.
 
 | Logic port | Direction | Function |
 |---|---|---|
 | CLK | input | Chopping clock |
 | RST_N | input | Reset, active low, released through a synchroniser |
-| START | input | A rising edge starts a search from idle or after DONE |
+| START | input | A rising edge starts a search in the range that RANGE selects |
+| RANGE | input | Range, 0 for 1.00 MΩ and 1 for 10.0 MΩ. A move during a search aborts it |
 | CMP | input | Comparator decision |
-| TRIM[5:0] | output | Trial code during the search, the result after it |
+| TRIM[5:0] | output | Trial code during the search, the selected range's code after it |
 | SEARCH, STROBE | output | To the macro's pins of the same name |
-| DONE | output | High once the code is held |
+| DONE | output | High while the selected range holds a code from a whole search in that range |
 
 ## Repository
 

@@ -151,6 +151,39 @@ The decks that once stopped are kept in `tests/cases/stress/`, and `make stress`
 | ss_cold | 9 | −0.8656% | 0.3369% FS |
 | ff_hot | 53 | 0.7877% | 0.1588% FS |
 
+**The trim logic keeps one code and one valid flag for each range.** START latches the synchronised RANGE, and the search stores its code and sets its flag only in that range. TRIM and DONE present the range that the RANGE pin selects, through a selection without a clock, so the code changes together with the feedback leg and also while CLK is stopped in power-down. During a search TRIM carries the trial code and DONE is low.
+
+| Event | Stored codes and flags | TRIM | DONE |
+| --- | --- | --- | --- |
+| Reset | both codes 0, both flags low | 0 | low |
+| START | the synchronised RANGE is latched | trial code | low |
+| Search completes | the searched range's code is stored and its flag set | the selected range's code | the selected range's flag |
+| RANGE moves during a search | unchanged, the search aborts | the selected range's code | the selected range's flag |
+| RANGE moves while idle | unchanged | the selected range's code | the selected range's flag |
+
+The abort compares both stages of RANGE's synchroniser with the latched range. The first stage sees a move up to the strobe's own CLK edge by the READ edge two periods later, so a decision taken after a move is never stored. After an abort DONE shows the newly selected range's flag, which is low unless that range holds a whole search of its own, and the aborted range keeps its old code and flag. A RANGE pulse that begins and ends between two rising CLK edges is not seen by the logic. RANGE is false-pathed in the flow like RST_N and START.
+
+**The logic bench searches both ranges and covers both ways a wrong code could show with DONE high.** The real-number model is of the low range. For the high range the bench gives it the tenfold R0, RLSB and segment at a tenth of the search current, 0.040 µA, and a chopping clock at CLK/2 that toggles on each rising CLK edge, with a guard time of half a CLK period. Its filter then holds while CLK is high and conducts while CLK is low, as the high range's demodulator does. The high range's filter corner is 6.35 kHz (50 µs of filter time over duty), 5.305 kHz in the slow case, where the sizing limit of 60 µs leaves each trial 0.13% of its step after 8 periods, and its noise density is the high-range row's 250 fA/√Hz. These are the bench's assumptions, not simulated figures of the high-range filter. Seventeen cases were added to the eighteen of the low range.
+
+| Cases | What they check |
+| --- | --- |
+| high_typical, high_slow_figures, high_fast_figures, high_code_0, high_code_63, high_comparator_high, high_ota_offset_low, high_reset | the search in the high range, as the low-range cases do |
+| unsearched_high, unsearched_low | a range never searched presents DONE low and code 0 while the other range holds a code, in both orders |
+| both_ranges, both_ranges_high_first | codes 29 and 18 searched in the two ranges are each kept and presented, in both orders |
+| abort_unsearched, abort_unsearched_high | RANGE moved in the first search of a range leaves that range at code 0 with DONE low |
+| abort_middle, abort_last_strobe | RANGE moved 4 periods before the third strobe, or 1 µs before the last one, stops the search within three CLK edges and keeps the old code and flag |
+| abort_into_searched | an abort into a range that holds a code presents that code with DONE high |
+
+A watcher fails any moment at which DONE is high in a range where no whole search ran at one RANGE level. `signoff sim signoff/mertia.toml logic` of this branch's commit gave failures 0 and reset_unknown 0 in 14.8 s of CPU. The reset test now also samples the high range after the reset. `tests/faults/range_valid_shared.patch` gives both ranges one valid flag, and on a scratch copy the bench counted 11 failed checks in 7 cases, all of them DONE high over a code never searched in its range. The comparator-sense fault, rewritten for the new code, gave 42.
+
+**The channel bridges RANGE into the logic.** The wrapper's input vector is CLK, RST_N, START, RANGE and CMP, and `host_lines(vddd)` bridges the deck's `range` node, the macro's pin behind the 1 kΩ, with the same single threshold at VDDD/2 as CLK. The wrapper prints the range at the first rising CLK edge and at every edge that finds it moved, and `logic_report(log, settle_periods, high_range=False)` fails a run in which the logic read another range than the deck's. A high-range channel search passes `high_range=True` to both `channel_deck` and `logic_report`. A one-period run of the logic's deck at tt, to 80 µs, read range 1 at 25004 ns with `high_range=True` and range 0 without it, in 14 s of CPU each. It ran outside signoff on a scratch netlist of the core's extracted leaves from an earlier channel build on main and this branch's schematics of the other blocks, so it shows the bridge and nothing of the channel's figures.
+
+**The flow warned that RANGE had no input delay.** The first flow run with the new port reported RANGE among the inputs without `set_input_delay`. RANGE now has the input delays of RST_N and START, and its false path keeps it out of the slacks. Setup and hold slack are 998.83 and 0.1298 ns, against 998.92 and 0.129 in the CI run of commit 0fa9a0d (`signoff sim signoff/mertia.toml flow` of this branch).
+
+**The planted comparator-sense fault no longer applied.** The search now takes each decision in one expression, shared by the trial and the stored code, so the patch inverts CMP there.
+
+**The reset test left RANGE undriven at first.** An undriven RANGE reads as the low range in the selection, so the high range's code and flag would have gone unsampled. The test drives RANGE and samples both ranges.
+
 ## Crossed corners
 
 The locked corners move process, passives, supply and temperature together. The block benches were run once more, outside CI, at the crossings that the specification's ranges also allow, from `tests/crossed.toml`. Each crossing's MOS corner, rppd and cap_cmim corner, supply and temperature are in the table, and VDDD always equals the supply. The comparator bench ran at the nominal draw only. The channel and offset benches were not run, and the slow-and-cold crossing is the locked ss_cold.
