@@ -174,7 +174,7 @@ The abort compares both stages of RANGE's synchroniser with the latched range. T
 | abort_middle, abort_last_strobe | RANGE moved 4 periods before the third strobe, or 1 µs before the last one, stops the search within three CLK edges and keeps the old code and flag |
 | abort_into_searched | an abort into a range that holds a code presents that code with DONE high |
 
-A watcher fails any moment at which DONE is high in a range where no whole search ran at one RANGE level. `signoff sim signoff/mertia.toml logic` of this branch's commit gave failures 0 and reset_unknown 0 in 14.8 s of CPU. The reset test now also samples the high range after the reset. `tests/faults/range_valid_shared.patch` gives both ranges one valid flag, and on a scratch copy the bench counted 11 failed checks in 7 cases, all of them DONE high over a code never searched in its range. The comparator-sense fault, rewritten for the new code, gave 42.
+A watcher fails any moment at which DONE is high in a range where no whole search ran at one RANGE level. `signoff sim signoff/mertia.toml logic` of this branch's commit gave failures 0 and reset_unknown 0 in three runs of 14.3 to 15.1 s of CPU. The reset test now also samples the high range after the reset. `tests/faults/range_valid_shared.patch` gives both ranges one valid flag, and on a scratch copy the bench counted 11 failed checks in 7 cases, all of them DONE high over a code never searched in its range. The comparator-sense fault, rewritten for the new code, gave 42.
 
 **The channel bridges RANGE into the logic.** The wrapper's input vector is CLK, RST_N, START, RANGE and CMP, and `host_lines(vddd)` bridges the deck's `range` node, the macro's pin behind the 1 kΩ, with the same single threshold at VDDD/2 as CLK. The wrapper prints the range at the first rising CLK edge and at every edge that finds it moved, and `logic_report(log, settle_periods, high_range=False)` fails a run in which the logic read another range than the deck's. A high-range channel search passes `high_range=True` to both `channel_deck` and `logic_report`. A one-period run of the logic's deck at tt, to 80 µs, read range 1 at 25004 ns with `high_range=True` and range 0 without it, in 14 s of CPU each. It ran outside signoff on a scratch netlist of the core's extracted leaves from an earlier channel build on main and this branch's schematics of the other blocks, so it shows the bridge and nothing of the channel's figures.
 
