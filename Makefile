@@ -43,9 +43,9 @@ demo: setup layout
 sim: layout
 	signoff sim signoff/mertia.toml $(BENCH) --corner $(CORNER)
 
-# run the channel with the trim logic's own search at CORNER, outside CI
+# run the channel with the trim logic's own search at CORNER, in both ranges or in RANGE (0 or 1), outside CI
 logic-channel: layout
-	MERTIA_CHANNEL_SEARCH=logic signoff sim signoff/mertia.toml channel --corner $(CORNER)
+	MERTIA_CHANNEL_SEARCH=logic signoff sim signoff/mertia.toml channel --corner $(CORNER) $(if $(RANGE),--at range=$(RANGE))
 
 # rerun every deck that once stopped with "timestep too small"
 stress: setup layout

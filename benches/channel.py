@@ -173,7 +173,7 @@ class Channel:
         cosim_faults(log)
 
         # read the logic's decisions and the pins
-        decisions, logic_code = logic_report(log, SETTLE_PERIODS)
+        decisions, logic_code = logic_report(log, SETTLE_PERIODS, high_range=self.high_range)
         record = read_wrdata(self.folder / "search.txt", LOGIC_RECORD)
         if record["time"][-1] < stop * (1 - 1e-6):
             raise MeasurementError(f"the search record ends at {record['time'][-1]:.6g} s, "

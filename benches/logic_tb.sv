@@ -307,6 +307,7 @@ module logic_tb;
         first_strobe = strobes;
         pulse_start();
         @(posedge SEARCH);
+        expected_valid[home] = 1'b0;
         first_edge = seconds();
         move_time = first_edge + (trial * (SETTLE_PERIODS + 2) + SETTLE_PERIODS) * PERIOD - lead;
         #((move_time - seconds()) * 1e9);
@@ -327,7 +328,7 @@ module logic_tb;
               $sformatf("%0d strobes after RANGE moved", strobes - first_strobe));
         check_presented({name, "_new_range"});
 
-        // the searched range keeps its old code and valid flag
+        // the searched range keeps its old code, and START has cleared its valid flag
         select_range(home);
         check_presented({name, "_old_range"});
     endtask

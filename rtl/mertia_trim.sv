@@ -109,13 +109,15 @@ module mertia_trim #(
             SEARCH <= 1'b0;
             STROBE <= 1'b0;
         end else if (searching && range_moved) begin
-            // abort and keep the range's stored code and valid flag
+            // abort, keeping the range's stored code with its valid flag cleared
             state <= IDLE;
             SEARCH <= 1'b0;
             STROBE <= 1'b0;
         end else begin
             case (state)
                 IDLE: begin
+                    // Clear the searched range's valid flag, so that DONE rises there only
+                    // once this search has finished.
                     if (start_request) begin
                         state <= SETTLE;
                         bit_index <= 3'd5;
@@ -123,6 +125,8 @@ module mertia_trim #(
                         trial <= 6'b100000;
                         search_range <= range_sync[1];
                         SEARCH <= 1'b1;
+                        if (range_sync[1]) valid_high <= 1'b0;
+                        else valid_low <= 1'b0;
                     end
                 end
 

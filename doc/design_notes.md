@@ -156,12 +156,12 @@ The decks that once stopped are kept in `tests/cases/stress/`, and `make stress`
 | Event | Stored codes and flags | TRIM | DONE |
 | --- | --- | --- | --- |
 | Reset | both codes 0, both flags low | 0 | low |
-| START | the synchronised RANGE is latched | trial code | low |
+| START | the synchronised RANGE is latched and that range's flag cleared | trial code | low |
 | Search completes | the searched range's code is stored and its flag set | the selected range's code | the selected range's flag |
-| RANGE moves during a search | unchanged, the search aborts | the selected range's code | the selected range's flag |
+| RANGE moves during a search | the search aborts, the searched range keeps its code with its flag low | the selected range's code | the selected range's flag |
 | RANGE moves while idle | unchanged | the selected range's code | the selected range's flag |
 
-The abort compares both stages of RANGE's synchroniser with the latched range. The first stage sees a move up to the strobe's own CLK edge by the READ edge two periods later, so a decision taken after a move is never stored. After an abort DONE shows the newly selected range's flag, which is low unless that range holds a whole search of its own, and the aborted range keeps its old code and flag. A RANGE pulse that begins and ends between two rising CLK edges is not seen by the logic. RANGE is false-pathed in the flow like RST_N and START.
+The abort compares both stages of RANGE's synchroniser with the latched range. The first stage sees a move up to the strobe's own CLK edge by the READ edge two periods later, so a decision taken after a move is never stored. After an abort DONE shows the newly selected range's flag, which is low unless that range holds a whole search of its own. The aborted range keeps its old code with its flag low, because START cleared it: a host that asked for a new search there sees DONE low until one has finished. A RANGE pulse that begins and ends between two rising CLK edges is not seen by the logic. RANGE is false-pathed in the flow like RST_N and START.
 
 **The logic bench searches both ranges and covers both ways a wrong code could show with DONE high.** The real-number model is of the low range. For the high range the bench gives it the tenfold R0, RLSB and segment at a tenth of the search current, 0.040 µA, and a chopping clock at CLK/2 that toggles on each rising CLK edge, with a guard time of half a CLK period. Its filter then holds while CLK is high and conducts while CLK is low, as the high range's demodulator does. The high range's filter corner is 6.35 kHz (50 µs of filter time over duty), 5.305 kHz in the slow case, where the sizing limit of 60 µs leaves each trial 0.13% of its step after 8 periods, and its noise density is the high-range row's 250 fA/√Hz. These are the bench's assumptions, not simulated figures of the high-range filter. Seventeen cases were added to the eighteen of the low range.
 
@@ -171,10 +171,10 @@ The abort compares both stages of RANGE's synchroniser with the latched range. T
 | unsearched_high, unsearched_low | a range never searched presents DONE low and code 0 while the other range holds a code, in both orders |
 | both_ranges, both_ranges_high_first | codes 29 and 18 searched in the two ranges are each kept and presented, in both orders |
 | abort_unsearched, abort_unsearched_high | RANGE moved in the first search of a range leaves that range at code 0 with DONE low |
-| abort_middle, abort_last_strobe | RANGE moved 4 periods before the third strobe, or 1 µs before the last one, stops the search within three CLK edges and keeps the old code and flag |
+| abort_middle, abort_last_strobe | RANGE moved 4 periods before the third strobe, or 1 µs before the last one, stops the search within three CLK edges and keeps the old code with DONE low |
 | abort_into_searched | an abort into a range that holds a code presents that code with DONE high |
 
-A watcher fails any moment at which DONE is high in a range where no whole search ran at one RANGE level. `signoff sim signoff/mertia.toml logic` of this branch's commit gave failures 0 and reset_unknown 0 in three runs of 14.3 to 15.1 s of CPU. The reset test now also samples the high range after the reset. `tests/faults/range_valid_shared.patch` gives both ranges one valid flag, and on a scratch copy the bench counted 11 failed checks in 7 cases, all of them DONE high over a code never searched in its range. The comparator-sense fault, rewritten for the new code, gave 42.
+A watcher fails any moment at which DONE is high in a range where no whole search ran at one RANGE level. `signoff sim signoff/mertia.toml logic` of this branch's commit gave failures 0 and reset_unknown 0 in three runs of 14.3 to 15.1 s of CPU. The reset test now also samples the high range after the reset. `tests/faults/range_valid_shared.patch` gives both ranges one valid flag, and on a scratch copy the bench counted 11 failed checks in 7 cases, all of them DONE high over a code never searched in its range. The comparator-sense fault, rewritten for the new code, gave 42. Once START also cleared the searched range's flag, `python3 benches/logic.py` gave failures 0 again, with the abort cases expecting DONE low in the aborted range.
 
 **The channel bridges RANGE into the logic.** The wrapper's input vector is CLK, RST_N, START, RANGE and CMP, and `host_lines(vddd)` bridges the deck's `range` node, the macro's pin behind the 1 kΩ, with the same single threshold at VDDD/2 as CLK. The wrapper prints the range at the first rising CLK edge and at every edge that finds it moved, and `logic_report(log, settle_periods, high_range=False)` fails a run in which the logic read another range than the deck's. A high-range channel search passes `high_range=True` to both `channel_deck` and `logic_report`. A one-period run of the logic's deck at tt, to 80 µs, read range 1 at 25004 ns with `high_range=True` and range 0 without it, in 14 s of CPU each. It ran outside signoff on a scratch netlist of the core's extracted leaves from an earlier channel build on main and this branch's schematics of the other blocks, so it shows the bridge and nothing of the channel's figures.
 
