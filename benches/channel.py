@@ -42,11 +42,12 @@ READ_WINDOWS = 3
 FIRST_STEP = FIRST_RISE + PERIOD
 STEP_HOLD = 300e-6
 
-# Trim search by corner
-# At tt the trim logic runs its own search in the channel, because there its interface with
-# the macro is under test. Elsewhere a successive approximation of single decisions finds the
-# code in a third of the logic's transient, and the variable runs the logic at any corner.
-LOGIC_SEARCH_CORNERS = ("tt",)
+# Trim search by corner and range
+# At tt in the high range the trim logic runs its own search in the channel, because there
+# its interface with the macro, RANGE included, is under test. Elsewhere a successive
+# approximation of single decisions finds the code in a third of the logic's transient, and
+# the variable runs the logic at any corner and in either range.
+LOGIC_SEARCH_RUNS = (("tt", True),)
 SEARCH_VARIABLE = "MERTIA_CHANNEL_SEARCH"
 
 # The trim logic's own default, which a test holds equal to the RTL's
@@ -79,12 +80,12 @@ COMPARATOR_SIGMA_BUDGET = 0.5e-3
 STROBE_RIPPLE_BUDGET = 0.15e-2
 
 
-def logic_search_chosen(corner, environment):
-    """True where the trim logic's own search sets the code, at tt or on request."""
+def logic_search_chosen(corner, high_range, environment):
+    """True where the trim logic's own search sets the code, at tt in the high range or on request."""
     choice = environment.get(SEARCH_VARIABLE, "")
     if choice not in ("", "logic"):
         raise MeasurementError(f"{SEARCH_VARIABLE} is {choice!r}; it takes only 'logic'")
-    return choice == "logic" or corner in LOGIC_SEARCH_CORNERS
+    return choice == "logic" or (corner, high_range) in LOGIC_SEARCH_RUNS
 
 
 class Channel:
@@ -262,9 +263,10 @@ class Channel:
 
 def main():
     channel = Channel()
-    logic = logic_search_chosen(channel.corner, os.environ)
+    logic = logic_search_chosen(channel.corner, channel.high_range, os.environ)
     searcher = "the trim logic" if logic else "successive approximation"
-    print(f"channel at {channel.corner}: trim search by {searcher}", flush=True)
+    selected = "high" if channel.high_range else "low"
+    print(f"channel at {channel.corner}, {selected} range: trim search by {searcher}", flush=True)
     pool = ThreadPoolExecutor(WORKERS)
 
     # search the code

@@ -57,20 +57,21 @@ def test_logic_deck_keeps_the_channel_step_control(channel):
     assert "iin inn inp dc 4e-07" in text
 
 
-def test_logic_searches_at_tt_and_on_request():
+def test_logic_searches_at_tt_in_the_high_range_and_on_request():
     bench = load_bench()
-    assert bench.logic_search_chosen("tt", {})
-    assert not bench.logic_search_chosen("ss_cold", {})
-    assert not bench.logic_search_chosen("ff_hot", {})
-    assert bench.logic_search_chosen("ss_cold", {bench.SEARCH_VARIABLE: "logic"})
-    assert bench.logic_search_chosen("tt", {bench.SEARCH_VARIABLE: "logic"})
+    assert bench.logic_search_chosen("tt", True, {})
+    assert not bench.logic_search_chosen("tt", False, {})
+    assert not bench.logic_search_chosen("ss_cold", True, {})
+    assert not bench.logic_search_chosen("ff_hot", False, {})
+    assert bench.logic_search_chosen("ss_cold", False, {bench.SEARCH_VARIABLE: "logic"})
+    assert bench.logic_search_chosen("tt", False, {bench.SEARCH_VARIABLE: "logic"})
 
 
 @pytest.mark.parametrize("value", ["Logic", "sar", " logic", "1"])
 def test_unknown_search_request_fails(value):
     bench = load_bench()
     with pytest.raises(MeasurementError, match=bench.SEARCH_VARIABLE):
-        bench.logic_search_chosen("ss_cold", {bench.SEARCH_VARIABLE: value})
+        bench.logic_search_chosen("ss_cold", False, {bench.SEARCH_VARIABLE: value})
 
 
 def test_logic_channel_target_sets_the_bench_variable():
