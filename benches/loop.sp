@@ -1,4 +1,8 @@
 MERTIA core loop gain
+
+* range: 0 selects 1.00 MOhm, 1 selects 10.0 MOhm
+.param range=0
+
 * One fixture per code and probe run: Tian's method needs a voltage-injection run and a
 * current-injection run of the same loop, so each pair shares its code and differs in the probe.
 .subckt loopfix code=0 vdm=0 idm=0 vcm=0 icm=0 voc=0 ioc=0 hold=0
@@ -18,6 +22,8 @@ vtrim trimin 0 {code*vddd}
 rtrim trimin trim 1k
 vsearch searchin 0 0
 rsearch searchin search 1k
+vrange rangein 0 {range*vddd}
+rrange rangein range 1k
 iin inn inp dc 0
 csen inp inn 5p
 rsen inp inn 1g
@@ -25,8 +31,8 @@ xbias vdda 0 pd vbn vbp vcmref mertia_bias
 xchop inp inn vgp vgn ph1 ph1b ph2 ph2b vdda 0 mertia_chopper
 xamp vgp vgn oap oan cmca vcmref vbn vbp pd vdda 0 mertia_ota_amp
 xcmfb otap otan vcmref cmcf vbn vbp pd vdda 0 mertia_ota_cmfb
-xfb vgp vgn otap otan dmp dmn trim trim trim trim trim trim search 0 dph1 dph1b dph2 dph2b vddd 0 mertia_fbnet
-xfilt dmp dmn outp outn pd 0 vddd 0 mertia_filter
+xfb vgp vgn otap otan dmp dmn trim trim trim trim trim trim search range dph1 dph1b dph2 dph2b vddd 0 mertia_fbnet
+xfilt dmp dmn outp outn pd range vddd 0 mertia_filter
 * wire loads of the core's parents
 xwgp vgp 0 cparasitic c=50f
 xwgn vgn 0 cparasitic c=50f

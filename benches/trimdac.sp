@@ -3,13 +3,16 @@ MERTIA trim DAC, feedback resistance at every code
 .param vcm={vdd/2}
 .param vdrop=20m
 
+* range: 0 selects 1.00 MOhm, 1 selects 10.0 MOhm
+.param range=0
+
 * supplies and operating point
 Vddd vddd 0 {vddd}
 Vcm vcm 0 {vcm}
 Vvgn vgn 0 {vcm}
 Vvgp vgp 0 {vcm}
-Votap otap 0 {vcm+vdrop}
-Votan otan 0 {vcm-vdrop}
+Votap otap 0 dc {vcm+vdrop} ac 1
+Votan otan 0 dc {vcm-vdrop} ac 1
 Vdmp dmp vcm 0
 Vdmn dmn vcm 0
 
@@ -34,28 +37,36 @@ Rt2 t2s t2 1k
 Rt1 t1s t1 1k
 Rt0 t0s t0 1k
 Rsearch searchs search 1k
+Vrange ranges 0 {range*vddd}
+Rrange ranges range 1k
 
-Xdut vgp vgn otap otan dmp dmn t5 t4 t3 t2 t1 t0 search 0 dph1 dph1b dph2 dph2b vddd 0 mertia_fbnet
+* the range's nominal differential resistance in MOhm, read by the control block
+Vnominal nominal 0 {1+9*range}
+
+Xdut vgp vgn otap otan dmp dmn t5 t4 t3 t2 t1 t0 search range dph1 dph1b dph2 dph2b vddd 0 mertia_fbnet
 
 .control
 set num_threads=1
 
 * The tight reltol resolves the 2 kOhm steps of 1 MOhm. An abstol of 1e-16 A stopped the
 * first operating point with ss MOS at 85 C, and 1e-15 A gives the same figures to nine digits.
-option reltol=1e-7 abstol=1e-15 vntol=1e-10
+option reltol=1e-7 abstol=1e-15 vntol=1e-10 rshunt=1e13
 op
 let supply = v(vddd)
 let across = v(otap) - v(vgn)
 let middle = v(vgn)
+let nominal = v(nominal) * 1e6
 set supplytext = "$&supply"
 set acrosstext = "$&across"
 set middletext = "$&middle"
+set nominaltext = "$&nominal"
 
 * results live in the const plot, visible after every later op
 setplot const
 let high = $supplytext
 let drop = $acrosstext
 let vmid = $middletext
+let rnom = $nominaltext
 let iup = vector(2)
 let rside = vector(64)
 let rother = vector(64)
@@ -63,7 +74,8 @@ let rhalf = vector(2)
 
 * sweep the code
 * Take each resistance from two points at opposite drops, because gate leakage of the on switches
-* shifts a single reading by about 1.5% at ff_hot.
+* shifts a single reading by about 1.5% at ff_hot. Read the current at the virtual ground, because
+* the open demodulator's leakage at the OTA output lies beside the leg and not in the feedback.
 let code = 0
 while code < 64
   let bit = code
@@ -83,22 +95,22 @@ while code < 64
   alter votap dc = vmid + drop
   alter votan dc = vmid - drop
   op
-  let iup[0] = -i(votap)
-  let iup[1] = i(votan)
+  let iup[0] = i(vvgn)
+  let iup[1] = -i(vvgp)
   alter votap dc = vmid - drop
   alter votan dc = vmid + drop
   op
-  let rside[code] = 2 * drop / (iup[0] + i(votap))
-  let rother[code] = 2 * drop / (iup[1] - i(votan))
+  let rside[code] = 2 * drop / (iup[0] - i(vvgn))
+  let rother[code] = 2 * drop / (iup[1] + i(vvgp))
   setplot const
   let code = code + 1
 end
 
-* step sizes in % of 1.00 MOhm differential
+* step sizes in % of the range's nominal differential resistance
 let steps = vector(63)
 let k = 0
 while k < 63
-  let steps[k] = 2 * (rside[k + 1] - rside[k]) / 1e6 * 100
+  let steps[k] = 2 * (rside[k + 1] - rside[k]) / rnom * 100
   let k = k + 1
 end
 let lsb_max_pct = vecmax(steps)
@@ -116,21 +128,35 @@ alter vt4 dc = 0
 alter vt5 dc = high
 alter votap dc = vmid + drop
 op
-let iup[0] = -i(votap)
+let iup[0] = i(vvgn)
 alter votap dc = vmid - drop
 op
-let rhalf[0] = 2 * drop / (iup[0] + i(votap))
+let rhalf[0] = 2 * drop / (iup[0] - i(vvgn))
 alter vsearch dc = high
 alter votap dc = vmid + drop
 op
-let iup[0] = -i(votap)
+let iup[0] = i(vvgn)
 alter votap dc = vmid - drop
 op
-let rhalf[1] = 2 * drop / (iup[0] + i(votap))
+let rhalf[1] = 2 * drop / (iup[0] - i(vvgn))
 setplot const
-let search_step_pct = 2 * (rhalf[0] - rhalf[1]) / 1e6 * 100
+let search_step_pct = 2 * (rhalf[0] - rhalf[1]) / rnom * 100
+
+* feedback capacitance of each side at the selected range
+* The selected leg's own distributed capacitance takes about C/6 off its Cf, and the reading keeps
+* that term. 10 kHz lies far below the legs' RC corners, where the reading does not depend on the frequency.
+ac lin 1 10k 10k
+let cfa = imag(i(vvgn)) / (2 * pi * 10e3)
+let cfb = imag(i(vvgp)) / (2 * pi * 10e3)
+if cfa <= 0 or cfb <= 0
+  echo trimdac: feedback capacitance not positive on side a or b: $&cfa $&cfb F
+  quit 1
+end
+let cf_pf = (cfa + cfb) / 2 * 1e12
+let cf_match_pct = 200 * abs(cfa - cfb) / (cfa + cfb)
 
 print lsb_max_pct step_min_pct r_code0_kohm r_code63_kohm search_step_pct side_mismatch_ohm
+print cf_pf cf_match_pct
 
 * print this run's CPU time
 setcs cpu_script = $ROOT/benches/cpu_seconds.sh
