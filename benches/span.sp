@@ -8,8 +8,10 @@ MERTIA trim span at codes 0 and 63
 * range: 0 selects 1.00 MOhm, 1 selects 10.0 MOhm
 .param range=0
 
-* sensor at 0.40 uA
-iin inn inp dc 0.4u
+* sensor at 0.40 uA in the low range and 0.040 uA in the high range
+* The post divides by the current that the sense source records beside the output.
+iin inn isense dc {0.4u*(1-0.9*range)}
+vsense isense inp 0
 
 * host clock and controls, code 0, or 63 with bits=1
 vclk clk_s 0 pulse(0 {vddd} 25u 5n 5n 24.995u 50u)
@@ -25,17 +27,17 @@ vlow low_s 0 {vddd*bits}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn)
+save v(outp) v(outn) vsense#branch
 
 * code 0
 tran 20n 175u 0 1u
-wrdata span_code0.txt v(outp,outn)
+wrdata span_code0.txt v(outp,outn) vsense#branch
 
 * code 63
 alterparam bits=1
 reset
 tran 20n 175u 0 1u
-wrdata span_code63.txt v(outp,outn)
+wrdata span_code63.txt v(outp,outn) vsense#branch
 
 * print this run's CPU time
 setcs cpu_script = $ROOT/benches/cpu_seconds.sh

@@ -5,6 +5,8 @@ import os
 import pathlib
 import sys
 
+import numpy as np
+
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from mertia.clock import FIRST_RISE, PERIOD  # noqa: E402
@@ -12,18 +14,30 @@ from mertia.waveform import (MeasurementError, last_periods_start, period_averag
                              read_wrdata, settled_value)
 
 PERIODS = 3
-CURRENT = 0.4e-6
 CODES = (0, 63)
+CURRENTS = (0.4e-6, 0.04e-6)
+
+
+def sensor_current(path, record):
+    """The sensor current of the record, 0.40 uA or 0.040 uA."""
+    current = record["current"]
+    if np.ptp(current) > 1e-3 * np.max(np.abs(current)):
+        raise MeasurementError(f"{path.name} has a sensor current that is not constant")
+    value = float(np.mean(current))
+    if not any(abs(value - known) <= 1e-6 * known for known in CURRENTS):
+        raise MeasurementError(f"{path.name} has a sensor current of {value:.4g} A, neither 0.4 nor 0.04 uA")
+    return value
 
 
 def transimpedance(path):
     """Settled transimpedance of one record in MOhm."""
-    record = read_wrdata(path, ["output"])
+    record = read_wrdata(path, ["output", "current"])
+    current = sensor_current(path, record)
     start = last_periods_start(record["time"], PERIOD, FIRST_RISE, PERIODS)
     averages = period_averages(record["time"], record["output"], PERIOD, start, PERIODS)
-    value = settled_value(averages) / CURRENT / 1e6
+    value = settled_value(averages) / current / 1e6
     if value <= 0:
-        raise MeasurementError(f"{path.name} reads {value:.4g} MOhm, the wrong sign for 0.4 uA")
+        raise MeasurementError(f"{path.name} reads {value:.4g} MOhm, the wrong sign for {current:.3g} A")
     return value
 
 

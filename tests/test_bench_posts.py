@@ -144,25 +144,53 @@ def test_garbled_or_missing_wake_record_fails(tmp_path):
 
 # span
 
-def span_records(path, low, high, stop=225e-6, ripple=2e-3):
-    """Code 0 and code 63 records settling to `low` and `high` MOhm at 0.4 uA."""
+def span_records(path, low, high, stop=225e-6, ripple=2e-3, current=0.4e-6):
+    """Code 0 and code 63 records settling to `low` and `high` MOhm at `current`, with its column."""
     time = np.linspace(0, stop, int(round(stop / 20e-9)) + 1)
     for code, value in ((0, low), (63, high)):
-        output = settling(time, value * 0.4, initial=value * 0.4 * 0.97) + edge_triangle(time, ripple)
-        write_record(path / f"span_code{code}.txt", time, output)
+        output = settling(time, value * current * 1e6, initial=value * current * 1e6 * 0.97)
+        output += edge_triangle(time, ripple)
+        rows = "".join(f" {t:.10e} {v:.10e} {current:.10e}\n" for t, v in zip(time, output))
+        (path / f"span_code{code}.txt").write_text(" time v(outp,outn) vsense#branch\n" + rows)
 
 
-@pytest.mark.parametrize("low, high", [(0.8687, 1.1457), (0.9553, 1.0417)])
-def test_span_reads_each_code_in_its_own_record(tmp_path, low, high):
-    span_records(tmp_path, low, high)
+@pytest.mark.parametrize("low, high, current", [(0.8687, 1.1457, 0.4e-6), (0.9553, 1.0417, 0.4e-6),
+                                                (8.653, 11.43, 0.04e-6), (9.495, 10.41, 0.04e-6)])
+def test_span_reads_each_code_in_its_own_record(tmp_path, low, high, current):
+    span_records(tmp_path, low, high, current=current)
     code, figures = run_post("span_post.py", tmp_path)
     assert code == 0
-    assert figures["tz_code0_mohm"] == pytest.approx(low, abs=2e-5)
-    assert figures["tz_code63_mohm"] == pytest.approx(high, abs=2e-5)
+    assert figures["tz_code0_mohm"] == pytest.approx(low, rel=2e-5)
+    assert figures["tz_code63_mohm"] == pytest.approx(high, rel=2e-5)
 
 
 def test_span_of_the_wrong_sign_fails(tmp_path):
     span_records(tmp_path, -0.8687, 1.1457)
+    code, _ = run_post("span_post.py", tmp_path)
+    assert code != 0
+
+
+@pytest.mark.parametrize("current", [-0.4e-6, 0.2e-6, 0.0])
+def test_span_with_an_unknown_sensor_current_fails(tmp_path, current):
+    span_records(tmp_path, 0.8687, 1.1457, current=current)
+    code, _ = run_post("span_post.py", tmp_path)
+    assert code != 0
+
+
+def test_span_with_a_changing_sensor_current_fails(tmp_path):
+    span_records(tmp_path, 0.8687, 1.1457)
+    path = tmp_path / "span_code63.txt"
+    lines = path.read_text().splitlines()
+    lines[-1] = lines[-1].rsplit(" ", 1)[0] + " 4.1000000000e-07"
+    path.write_text("\n".join(lines) + "\n")
+    code, _ = run_post("span_post.py", tmp_path)
+    assert code != 0
+
+
+def test_span_record_without_its_current_fails(tmp_path):
+    span_records(tmp_path, 0.8687, 1.1457)
+    time = np.linspace(0, 225e-6, 11251)
+    write_record(tmp_path / "span_code0.txt", time, settling(time, 0.8687 * 0.4))
     code, _ = run_post("span_post.py", tmp_path)
     assert code != 0
 

@@ -71,6 +71,70 @@ The decks that once stopped are kept in `tests/cases/stress/`, and `make stress`
 
 **The 1 pF cap_cmim on VBN stopped transients on its own too.** The kit's cap_cmim has 55 mΩ in series with its plate, so a bias line held only by gates and that capacitor has a time constant of femtoseconds. The capacitors were removed, since the bias lines ran cleanly without them.
 
+### High range, 10.0 MΩ
+
+Each side carries a second leg of rppd beside the 1.00 MΩ leg, and RANGE selects one of them at the virtual-ground end. Both legs stay tied to the OTA outputs. One NMOS switch a leg connects the leg and its Cf to the virtual ground in its own range, so no switch sees the output swing and the unselected leg hangs from its OTA output without current. Two kit inverters on VDDD drive the select gates from RANGE, as the trim bits are driven, and TRIM and SEARCH drive the switches of both legs.
+
+| Part, per side | Low range | High range |
+| --- | --- | --- |
+| R0 | 429 kΩ, four rppd of 0.5 µm | 4.29 MΩ, eight rppd of 0.5 µm × 1055.7 µm |
+| Trim bits | 2.2 to 70.4 kΩ, rppd of 1 µm | 22 to 704 kΩ, rppd of 0.5 µm, bit 5 as two units of bit 4 |
+| Half-LSB segment | 1.1 kΩ | 11 kΩ |
+| Trim and search switches | NMOS 8 µm/0.5 µm | NMOS 2 µm/0.5 µm |
+| Range select switch | NMOS 8 µm/0.5 µm | NMOS 2 µm/0.5 µm |
+| Cf, drawn | 1.40 pF | 0.58 pF |
+| Cf seen by the loop at tt (trimdac cf_pf) | 1.361 pF | 0.406 pF |
+
+The high-range leg carries a tenth of the current, so its switches are a quarter of the width and all of them in series add about 1% of the leg at ss_cold. The eight units of R0 keep the leg's distributed capacitance in the loop. The leg takes about C/6 off its Cf, and the loop sees 0.41 pF of the drawn 0.58 pF at tt.
+
+The network grew from 64 to 100 MOS, counting two for each kit inverter, and from 22 to 54 rppd. The trimdac deck's CPU time rose from 6.5 to 12.5 s at tt and the loop deck's from 17.7 to 22.8 s, and every whole-channel deck carries the same devices.
+
+You run the benches in the high range with `--at range=1`. The trimdac and loop runs below are `signoff sim` of commit edbc042 with the trimdac deck of this change, one corner at a time on two cores of a shared machine. The trimdac figures are normalised to the range's own nominal.
+
+| Figure | tt low | tt high | ss_cold low | ss_cold high | ff_hot low | ff_hot high |
+| --- | --- | --- | --- | --- | --- | --- |
+| trimdac lsb_max_pct | 0.4405 | 0.4415 | 0.4828 | 0.4807 | 0.4048 | 0.4104 |
+| trimdac step_min_pct | 0.4359 | 0.4288 | 0.4799 | 0.4793 | 0.3679 | 0.3223 |
+| trimdac search_step_pct | 0.2204 | 0.2208 | 0.2397 | 0.2403 | 0.2029 | 0.2057 |
+| code 0, differential, from r_code0_kohm | 0.8710 MΩ | 8.653 MΩ | 0.9577 MΩ | 9.495 MΩ | 0.7921 MΩ | 7.870 MΩ |
+| code 63, differential, from r_code63_kohm | 1.1483 MΩ | 11.428 MΩ | 1.2604 MΩ | 12.523 MΩ | 1.0451 MΩ | 10.411 MΩ |
+| trimdac cf_match_pct | 0.0010 | 0.0006 | 0.0008 | 0.0001 | 0.0008 | 0.0004 |
+| loop pm_dm_deg | 110.13 | 105.78 | 124.05 | 113.63 | 108.99 | 106.98 |
+| loop pm_cm_deg | 76.92 | 80.48 | 77.18 | 80.79 | 76.15 | 79.82 |
+| loop inner_margin_db | 185.92 | 185.91 | 193.90 | 193.90 | 180.52 | 180.44 |
+
+The span deck at tt, run with `signoff sim` on the working tree of this change, read 0.8701 and 1.1471 MΩ in the low range and 8.644 and 11.466 MΩ in the high range. The high-range span ran with the clock generator's low-range chopping at 20 kHz and its one-shot guard time, so it is indicative only.
+
+The select switch put about 1.4 kΩ in series with the low range's legs, which raised the low range's span by about 0.0014 MΩ and took 2.6 to 3.0 degrees off its differential phase margin and about 1 degree off its common-mode margin. The low range's rows keep wide margins.
+
+The powerdown deck at ff_hot read 69.996 nA in the low range and 70.134 nA in the high range, against 69.466 nA in the CI run of commit 0fa9a0d, so the new switches and select inverters add about 0.5 to 0.7 nA. The high-range run had the clock generator and filter of the main branch, which ignore RANGE.
+
+**The high range settles to 0.25% in at most 17 µs after a chopping edge.** A scratch deck ran the extracted core, this network, the bias cell and the filter with the chopper driven by ideal phases that toggle every 50 µs, the demodulator open, 0.040 µA from the 5 pF sensor and codes 0 and 63 side by side. It read the OTA's differential output 25 µs after each of three chopping edges against its value 49.9 µs after the edge. The deck ran through `signoff sim` at tt, at ff_hot and at the nine corners of `tests/crossed.toml`, ss_cold among them, 14 to 26 s of CPU each.
+
+| Corner | Residue at 25 µs, code 0 | Residue at 25 µs, code 63 | Settling to 0.25%, code 0 and 63 | Overshoot, code 0 and 63 |
+| --- | --- | --- | --- | --- |
+| tt | 0.0000% | 0.0007% | 10.1, 13.7 µs | 0.7, 3.7% |
+| ss_cold | 0.0002% | 0.0149% | 12.8, 16.7 µs | 1.0, 2.9% |
+| ff_hot | 0.0000% | 0.0003% | 8.5, 11.1 µs | 1.2, 5.7% |
+| ss_hot_low | 0.0001% | 0.0098% | 11.7, 16.9 µs | 0.3, 1.8% |
+| ss_hot_high | 0.0000% | 0.0051% | 9.9, 16.3 µs | 0.1, 1.2% |
+| ff_cold_wcs | 0.0000% | 0.0064% | 8.9, 16.1 µs | 0.1, 1.6% |
+| ff_hot_wcs | 0.0000% | 0.0026% | 11.1, 15.9 µs | 0.1, 0.8% |
+| ss_cold_bcs | 0.0000% | 0.0002% | 8.9, 15.0 µs | 5.6, 10.0% |
+| ss_hot_bcs | 0.0000% | 0.0004% | 8.7, 11.1 µs | 2.2, 6.8% |
+| ff_hot_low | 0.0000% | 0.0005% | 8.7, 11.1 µs | 2.1, 6.6% |
+| ff_cold_high | 0.0000% | 0.0000% | 8.3, 10.7 µs | 1.6, 6.6% |
+
+The slowest crossings are ss_hot_low and ss_cold at code 63, and the largest residue at 25 µs is 0.015%. The settling times come from the deck's records and are not figures the deck prints. Code 63 settles later and rings more than code 0, because its larger Rf against the same Cf lowers the damping.
+
+**The trimdac deck's operating point failed at ss_cold in the low range.** Newton's method found the matrix singular at the unselected high-range leg, which hangs from its OTA output behind a select switch that is off at −20 C, and gmin and source stepping failed after it. The deck now sets `rshunt=1e13`, 0.1 pA a volt at every node, and runs through. At tt and ff_hot its percentage figures agree with those without it within 0.0001 of a percentage point.
+
+**The trimdac bench read the high range's steps 2.8% small at tt.** It took the leg's current at the OTA output, where the open demodulator's leakage to the filter lies beside the leg. By the difference between the two readings that leakage is a few hundred MΩ at tt and about 70 MΩ at ff_hot, against 5 MΩ of leg. The bench now reads the current at the virtual ground, which is the current that the loop balances. The low range's figures moved with it. At ff_hot step_min_pct fell from 0.3992 to 0.3679%, at the step from code 31 to code 32, and the main branch's network read the same with the new reading, so the change is the reading's and not the network's. The step's deficit doubles with each bit's weight, as a leakage conductance to the substrate inside the trim chain would make it, which the reading at the virtual ground counts and the reading at the OTA output almost cancels. The cause inside the chain was not pinned down. In the high range the same step reads 0.3223%, and every step stays positive.
+
+**The trimdac bench's first capacitance reading was negative.** ngspice gives a voltage source's current flowing into its positive terminal, so the current that Cf carries into the virtual-ground source has a positive imaginary part. The bench stops when either side's reading is not positive.
+
+The planted fault `tests/faults/range_cf_one_side.patch` ties side b's high-range Cf to VGP ahead of its select switch. On a scratch copy of the working tree with the patch applied, trimdac at tt read cf_match_pct 35.09% in the low range and 0.18% in the high range, against 0.0010 and 0.0006% without it.
+
 ## Core
 
 **The loop latched with OTAP at VSS and OTAN at VDDA.** Each first-stage node had been taken to drive the opposite output. Each first-stage node now drives the output on its own side, with its Miller capacitor and zero resistor from that output.
