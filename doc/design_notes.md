@@ -89,7 +89,7 @@ The high-range leg carries a tenth of the current, so its switches are a quarter
 
 The network grew from 64 to 100 MOS, counting two for each kit inverter, and from 22 to 54 rppd. The trimdac deck's CPU time rose from 6.5 to 12.5 s at tt and the loop deck's from 17.7 to 22.8 s, and every whole-channel deck carries the same devices.
 
-You run the benches in the high range with `--at range=1`. The trimdac and loop runs below are `signoff sim` of commit edbc042 with the trimdac deck of this change, one corner at a time on two cores of a shared machine. The trimdac figures are normalised to the range's own nominal.
+You run the benches in the high range with `--at range=1`. The trimdac and loop runs below are `signoff sim` of the cell and decks of commit edbc042, one corner at a time on two cores of a shared machine. The trimdac figures are normalised to the range's own nominal.
 
 | Figure | tt low | tt high | ss_cold low | ss_cold high | ff_hot low | ff_hot high |
 | --- | --- | --- | --- | --- | --- | --- |
