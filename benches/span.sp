@@ -23,6 +23,9 @@ vlow low_s 0 {vddd*bits}
 * integrator step pilot
 .include $ROOT/benches/step_pilot.inc
 
+* three chopping periods, each read a CLK period after the last
+.tran 20n {175u+50u*range} 0 1u
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -30,13 +33,13 @@ set wr_vecnames
 save v(outp) v(outn) vsense#branch
 
 * code 0
-tran 20n 175u 0 1u
+run
 wrdata span_code0.txt v(outp,outn) vsense#branch
 
 * code 63
 alterparam bits=1
 reset
-tran 20n 175u 0 1u
+run
 wrdata span_code63.txt v(outp,outn) vsense#branch
 
 * print this run's CPU time

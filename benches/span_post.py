@@ -9,9 +9,8 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from mertia.clock import FIRST_RISE, PERIOD  # noqa: E402
-from mertia.waveform import (MeasurementError, last_periods_start, period_averages,  # noqa: E402
-                             read_wrdata, settled_value)
+from mertia.clock import FIRST_RISE, PERIOD, chopping_period, range_selected  # noqa: E402
+from mertia.waveform import MeasurementError, last_windows, read_wrdata, settled_value  # noqa: E402
 
 PERIODS = 3
 CODES = (0, 63)
@@ -29,12 +28,12 @@ def sensor_current(path, record):
     return value
 
 
-def transimpedance(path):
-    """Settled transimpedance of one record in MOhm."""
+def transimpedance(path, high_range=False):
+    """Settled transimpedance of one record in MOhm, over whole chopping periods a CLK period apart."""
     record = read_wrdata(path, ["output", "current"])
     current = sensor_current(path, record)
-    start = last_periods_start(record["time"], PERIOD, FIRST_RISE, PERIODS)
-    averages = period_averages(record["time"], record["output"], PERIOD, start, PERIODS)
+    averages, _ = last_windows(record["time"], record["output"], chopping_period(high_range), PERIOD,
+                               FIRST_RISE, PERIODS)
     value = settled_value(averages) / current / 1e6
     if value <= 0:
         raise MeasurementError(f"{path.name} reads {value:.4g} MOhm, the wrong sign for {current:.3g} A")
@@ -43,8 +42,12 @@ def transimpedance(path):
 
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        high_range = range_selected(os.environ)
+    except ValueError as error:
+        raise MeasurementError(str(error)) from None
     for code in CODES:
-        print(f"tz_code{code}_mohm = {transimpedance(folder / f'span_code{code}.txt'):.7f}")
+        print(f"tz_code{code}_mohm = {transimpedance(folder / f'span_code{code}.txt', high_range):.7f}")
 
 
 if __name__ == "__main__":

@@ -196,7 +196,7 @@ def span_records(path, low, high, stop=225e-6, ripple=2e-3, current=0.4e-6):
     time = np.linspace(0, stop, int(round(stop / 20e-9)) + 1)
     for code, value in ((0, low), (63, high)):
         output = settling(time, value * current * 1e6, initial=value * current * 1e6 * 0.97)
-        output += edge_triangle(time, ripple)
+        output += edge_triangle(time, ripple) if current > 0.1e-6 else high_range_ripple(time, ripple)
         rows = "".join(f" {t:.10e} {v:.10e} {current:.10e}\n" for t, v in zip(time, output))
         (path / f"span_code{code}.txt").write_text(" time v(outp,outn) vsense#branch\n" + rows)
 
@@ -205,10 +205,17 @@ def span_records(path, low, high, stop=225e-6, ripple=2e-3, current=0.4e-6):
                                                 (8.653, 11.43, 0.04e-6), (9.495, 10.41, 0.04e-6)])
 def test_span_reads_each_code_in_its_own_record(tmp_path, low, high, current):
     span_records(tmp_path, low, high, current=current)
-    code, figures = run_post("span_post.py", tmp_path)
+    code, figures = run_post("span_post.py", tmp_path, high_range=current < 0.1e-6)
     assert code == 0
     assert figures["tz_code0_mohm"] == pytest.approx(low, rel=2e-5)
     assert figures["tz_code63_mohm"] == pytest.approx(high, rel=2e-5)
+
+
+def test_span_in_the_high_range_read_over_clock_periods_keeps_the_ripple(tmp_path):
+    span_records(tmp_path, 9.495, 10.41, current=0.04e-6)
+    code, figures = run_post("span_post.py", tmp_path, high_range=False)
+    assert code == 0
+    assert abs(figures["tz_code0_mohm"] / 9.495 - 1) > 1e-3
 
 
 def test_span_of_the_wrong_sign_fails(tmp_path):
