@@ -13,7 +13,8 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from channel import REFERENCE_CURRENT, TARGET, Channel  # noqa: E402
+import channel as channel_bench  # noqa: E402
+from channel import Channel  # noqa: E402
 from mertia import spice  # noqa: E402
 from mertia.deck import TOP_INCLUDES  # noqa: E402
 from mertia.clock import CHOP_FREQUENCY, FIRST_RISE, PERIOD  # noqa: E402
@@ -24,6 +25,9 @@ from mertia.tools import print_cpu_seconds, run_tool  # noqa: E402
 from mertia.waveform import MeasurementError, read_wrdata  # noqa: E402
 
 CODE = 32
+# The model is of the low range.
+TARGET = channel_bench.TARGET[False]
+REFERENCE_CURRENT = channel_bench.REFERENCE_CURRENT[False]
 FULL_SCALE_CURRENT = 0.5e-6
 INL_POINTS = 21
 HOLD_PERIODS = 24
