@@ -62,13 +62,15 @@ def settling_time(time, output, start, final, tolerance, period):
     return float(t[index] + fraction * (t[index + 1] - t[index]) - start)
 
 
-def guard_residues(time, amplifier, demodulator, windows=2):
+def guard_residues(time, amplifier, demodulator, windows=2, lead=50e-9, settled_lead=0.5e-6):
     """Residue of the amplifier's settling where each guard time ends, as fractions.
 
     `demodulator` is high while a demodulator phase passes and low while the guard holds
     the filter. For each of the last `windows` whole passing intervals, the amplifier
-    output at its start is compared with the output at its end, which the amplifier has
-    settled to long before. Returns the residues and the guard times in seconds.
+    output `lead` before it begins is compared with the output `settled_lead` before the
+    next guard time, which the amplifier has settled to long before. Both readings stay
+    clear of the kicks of the demodulator's and chopper's own switching at those edges.
+    Returns the residues and the guard times in seconds.
     """
     level = (np.max(demodulator) + np.min(demodulator)) / 2
     high = demodulator > level
@@ -85,9 +87,9 @@ def guard_residues(time, amplifier, demodulator, windows=2):
                                f"fewer than {windows}")
     residues, guards = [], []
     for opened, start, stop in intervals[-windows:]:
-        final = amplifier[stop - 1]
+        final = np.interp(time[stop] - settled_lead, time, amplifier)
         if final == 0:
             raise MeasurementError("the amplifier output is zero at the end of a pass interval")
-        residues.append((amplifier[start] - final) / final)
+        residues.append((np.interp(time[start] - lead, time, amplifier) - final) / final)
         guards.append(time[start] - time[opened])
     return np.array(residues), np.array(guards)

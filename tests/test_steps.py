@@ -133,20 +133,20 @@ def guarded_record(taus=(3e-6, 3e-6), guard=25e-6, level=0.2):
 def test_guard_residue_of_a_known_settling():
     time, amplifier, demodulator = guarded_record()
     residues, guards = guard_residues(time, amplifier, demodulator)
-    assert residues == pytest.approx([-2 * np.exp(-25 / 3)] * 2, rel=1e-2)
+    assert residues == pytest.approx([-2 * np.exp(-24.95 / 3)] * 2, rel=1e-2)
     assert guards == pytest.approx([25e-6, 25e-6], abs=5e-9)
 
 
 def test_guard_residue_worst_in_either_window():
     for taus in ((3e-6, 5e-6), (5e-6, 3e-6)):
         residues, _ = guard_residues(*guarded_record(taus=taus))
-        assert abs(worst(residues)) == pytest.approx(2 * np.exp(-25 / 5), rel=1e-2)
+        assert abs(worst(residues)) == pytest.approx(2 * np.exp(-24.95 / 5), rel=1e-2)
 
 
 def test_short_guard_leaves_a_larger_residue():
     residues, guards = guard_residues(*guarded_record(guard=10e-6))
     assert guards[0] == pytest.approx(10e-6, abs=5e-9)
-    assert abs(residues[0]) == pytest.approx(2 * np.exp(-10 / 3), rel=1e-2)
+    assert abs(residues[0]) == pytest.approx(2 * np.exp(-9.95 / 3), rel=1e-2)
 
 
 def test_guard_record_without_whole_intervals_fails():
@@ -154,3 +154,13 @@ def test_guard_record_without_whole_intervals_fails():
     keep = time < 100e-6
     with pytest.raises(MeasurementError):
         guard_residues(time[keep], amplifier[keep], demodulator[keep])
+
+
+def test_guard_residue_leaves_out_the_switching_kicks():
+    time, amplifier, demodulator = guarded_record()
+    opening = np.nonzero((demodulator[1:] > 0.6) & (demodulator[:-1] < 0.6))[0] + 1
+    closing = np.nonzero((demodulator[1:] < 0.6) & (demodulator[:-1] > 0.6))[0] + 1
+    for index in np.concatenate((opening, closing)):
+        amplifier[index - 10:index + 50] += 5e-3
+    residues, _ = guard_residues(time, amplifier, demodulator)
+    assert residues == pytest.approx([-2 * np.exp(-24.95 / 3)] * 2, rel=1e-2)
