@@ -2,6 +2,9 @@ MERTIA output filter, differential bandwidth
 
 .param vcm={vdd/2}
 
+* range: 0 selects 1.00 MOhm, 1 selects 10.0 MOhm
+.param range=0
+
 * differential drive around the common mode
 Vcm vcm 0 {vcm}
 Vdmp dmp vcm dc 0 ac 0.5
@@ -11,10 +14,11 @@ Vdmn dmn vcm dc 0 ac -0.5
 Vpd pds 0 0
 Rpd pds pd 1k
 
-* range select supply, low range
+* range select and its supply
 Vddd vddd 0 {vddd}
+Vrange range 0 {range*vddd}
 
-Xdut dmp dmn outp outn pd 0 vddd 0 mertia_filter
+Xdut dmp dmn outp outn pd range vddd 0 mertia_filter
 
 * pin loads and comparator input stand-in
 Cloadp outp 0 1p

@@ -3,11 +3,39 @@
 
 * input buffer
 xclkb clkb CLK VDDD VSS sg13g2_inv_1 ; minimum load on the 1 kOhm host line
-xclka clka clkb VDDD VSS sg13g2_inv_1 ; drives one gate
+xclka clka clkb VDDD VSS sg13g2_inv_1 ; drives the selector and the flip-flop's clock
+
+* switched supply for the range logic
+* The header opens in power-down, so the flip-flop and the range gates draw only its
+* off current there. Their outputs then sink towards VSS, and every always-on gate
+* that they drive has an input held by PD, pd_late or en1b and en2b that decides it alone.
+xhead vddd_switched PD VDDD VDDD sg13_lv_pmos w=0.3u l=0.5u ; long and narrow: 0.1 nA off at ff_hot, and recharges the domain within about 50 ns
+xcsw vddd_switched VSS cap_cmim w=10.2u l=10.2u ; 160 fF; holds the switched supply while the flip-flop toggles
+
+* wake-up hold
+* pd_late follows PD through an RC. It holds the flip-flop in reset and both enables low
+* until the switched supply is back, which it may not be for some 50 ns after a long
+* power-down, so neither phase sees the undefined levels of the range logic.
+xrwake PD pd_late VSS rppd w=0.5u l=80u b=11 ; 500 kOhm; carries no current at either level of PD
+xcwake pd_late VSS cap_cmim w=14.1u l=14.1u ; 300 fF; 150 ns, three times the supply's recharge
+
+* chopping state
+* RANGE low: the state is CLK. RANGE high: the flip-flop toggles on each rising CLK edge.
+xrangeb rangeb RANGE vddd_switched VSS sg13g2_inv_1 ; drives two gates
+xreset reset_b pd_late vddd_switched VSS sg13g2_inv_1 ; low in power-down at any level of the switched supply
+* The flip-flop's D is its own Q_N. Behind only two inverters, a host edge of 1 us
+* reached its clock in about 5 ns at ss_cold, and Q_N then changed just as the
+* master latch closed; the buffer sharpens the clock to well under a nanosecond.
+xclockff clock_ff clka vddd_switched VSS sg13g2_buf_1 ; sharpens the flip-flop's clock
+xtoggle toggle_q toggle clock_ff toggle reset_b vddd_switched VSS sg13g2_dfrbp_1 ; the state is Q_N, high after reset like phase 1
+xchopb chopb clka rangeb toggle RANGE vddd_switched VSS sg13g2_a22oi_1 ; selects CLK or the flip-flop
+xchop chop chopb vddd_switched VSS sg13g2_inv_1 ; drives one gate
+xrclk clock_high rangeb clkb vddd_switched VSS sg13g2_nor2_1 ; high while RANGE and CLK are high; holds the demodulator open
 
 * channel enables, low in power-down
-xen1 en1 clkb PD VDDD VSS sg13g2_nor2_1 ; high while CLK is high; drives the first one-shot
-xen2 en2 clka PD VDDD VSS sg13g2_nor2_1 ; high while CLK is low; drives the second one-shot and ends phase 1
+* PD itself drives them too, so that they fall at once when power-down begins.
+xen1 en1 chopb PD pd_late VDDD VSS sg13g2_nor3_1 ; high in chopping state 1; drives the first one-shot
+xen2 en2 chop PD pd_late VDDD VSS sg13g2_nor3_1 ; high in chopping state 2; drives the second one-shot and ends phase 1
 xen1b en1b en1 VDDD VSS sg13g2_inv_1 ; drives a small reset switch and one gate
 xen2b en2b en2 VDDD VSS sg13g2_inv_1 ; drives a small reset switch, one gate and the phase 2 delay
 
@@ -21,8 +49,8 @@ xrs1 en2 phase1_stop VSS rppd w=0.5u l=20u b=1 ; 40 kOhm; with 56 fF delays the 
 xcs1 phase1_stop VSS cap_cmim w=6.1u l=6.1u ; 56 fF, same as the gap delay
 xrs2 en2b phase2_stop VSS rppd w=0.5u l=20u b=1 ; matched to the phase 1 enable delay
 xcs2 phase2_stop VSS cap_cmim w=6.1u l=6.1u ; matched to the phase 1 enable delay
-xp1 p1 phase1_stop ph2late VDDD VSS sg13g2_nor2_1 ; phase 1 while CLK is high or PD is high; drives one inverter
-xp2 p2 phase2_stop ph1late VDDD VSS sg13g2_nor2_1 ; phase 2 while CLK is low; drives one inverter
+xp1 p1 phase1_stop ph2late VDDD VSS sg13g2_nor2_1 ; phase 1 in chopping state 1 or while PD is high; drives one inverter
+xp2 p2 phase2_stop ph1late VDDD VSS sg13g2_nor2_1 ; phase 2 in chopping state 2; drives one inverter
 xrd1 PH1 ph1late VSS rppd w=0.5u l=40u b=3 ; 80 kOhm; with 56 fF gives 4 to 7 ns of non-overlap
 xcd1 ph1late VSS cap_cmim w=6.1u l=6.1u ; 56 fF delay capacitor
 xrd2 PH2 ph2late VSS rppd w=0.5u l=40u b=3 ; matched to the phase 1 delay
@@ -44,7 +72,7 @@ xrst1 x1 en1b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; empties 3 pF well within a h
 * speeds the trip: a snap switch around the inverter stalled the simulator at the trip.
 xtp1 y1 x1 VDDD VDDD sg13_lv_pmos w=0.3u l=1u ; sets the threshold near VDDD/2
 xtn1 y1 x1 VSS VSS sg13_lv_nmos w=0.15u l=6u ; weak, limits the crowbar current
-xo1 DPH1 en1b y1 VDDD VSS sg13g2_nor2_1 ; turns the demodulator's phase 1 on tg after CLK rises
+xo1 DPH1 en1b y1 clock_high VDDD VSS sg13g2_nor3_1 ; turns the demodulator's phase 1 on tg after CLK rises, or as CLK falls in the high range
 xo1b DPH1B DPH1 VDDD VSS sg13g2_inv_1 ; drives the demodulator's PMOS gates, about 100 fF
 
 * guard-time one-shot, phase 2
@@ -53,7 +81,7 @@ xc2 x2 VSS cap_cmim w=44.7u l=44.7u ; matched to the phase 1 capacitor
 xrst2 x2 en2b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; empties 3 pF well within a half period
 xtp2 y2 x2 VDDD VDDD sg13_lv_pmos w=0.3u l=1u ; matched to the phase 1 threshold
 xtn2 y2 x2 VSS VSS sg13_lv_nmos w=0.15u l=6u ; matched to the phase 1 threshold
-xo2 DPH2 en2b y2 VDDD VSS sg13g2_nor2_1 ; turns the demodulator's phase 2 on tg after CLK falls
+xo2 DPH2 en2b y2 clock_high VDDD VSS sg13g2_nor3_1 ; turns the demodulator's phase 2 on tg after CLK falls, or as CLK falls in the high range
 xo2b DPH2B DPH2 VDDD VSS sg13g2_inv_1 ; drives the demodulator's PMOS gates, about 100 fF
 
 * wire loads
@@ -62,4 +90,6 @@ xw2 x2 VSS cparasitic c=20f ; route from the timing capacitor
 xw3 en1 VSS cparasitic c=10f ; route to the timing resistor
 xw4 en2 VSS cparasitic c=10f ; route to the timing resistor
 xw5 clka VSS cparasitic c=5f ; short local route
+xw6 vddd_switched VSS cparasitic c=10f ; switched supply rail
+xw7 clock_high VSS cparasitic c=5f ; route to both demodulator gates
 .ends mertia_clkgen
