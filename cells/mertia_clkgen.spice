@@ -9,23 +9,23 @@ xclka clka clkb VDDD VSS sg13g2_inv_1 ; drives the selector and the flip-flop's 
 * The header opens in power-down, so the flip-flop and the range gates draw only its
 * off current there. Their outputs then sink towards VSS, and every always-on gate
 * that they drive has an input held by PD, pd_late or en1b and en2b that decides it alone.
-xhead vddd_switched PD VDDD VDDD sg13_lv_pmos w=0.3u l=0.5u ; long and narrow: 0.1 nA off at ff_hot, and recharges the domain within about 50 ns
+xhead vddd_switched PD VDDD VDDD sg13_lv_pmos w=0.3u l=0.5u ; long and narrow: 0.15 nA off at ff_hot, and recharges the domain within about 20 ns
 xcsw vddd_switched VSS cap_cmim w=10.2u l=10.2u ; 160 fF; holds the switched supply while the flip-flop toggles
 
 * wake-up hold
 * pd_late follows PD through an RC. It holds the flip-flop in reset and both enables low
-* until the switched supply is back, which it may not be for some 50 ns after a long
+* until the switched supply is back, which it may not be for some 20 ns after a long
 * power-down, so neither phase sees the undefined levels of the range logic.
 xrwake PD pd_late VSS rppd w=0.5u l=80u b=11 ; 500 kOhm; carries no current at either level of PD
-xcwake pd_late VSS cap_cmim w=14.1u l=14.1u ; 300 fF; 150 ns, three times the supply's recharge
+xcwake pd_late VSS cap_cmim w=14.1u l=14.1u ; 300 fF; 150 ns, over five times the supply's recharge
 
 * chopping state
 * RANGE low: the state is CLK. RANGE high: the flip-flop toggles on each rising CLK edge.
 xrangeb rangeb RANGE vddd_switched VSS sg13g2_inv_1 ; drives two gates
 xreset reset_b pd_late vddd_switched VSS sg13g2_inv_1 ; low in power-down at any level of the switched supply
 * The flip-flop's D is its own Q_N. Behind only two inverters, a host edge of 1 us
-* reached its clock in about 5 ns at ss_cold, and Q_N then changed just as the
-* master latch closed; the buffer sharpens the clock to well under a nanosecond.
+* reached its clock in about 5 ns at ss_cold, and Q_N changed just as the flip-flop's
+* own clock inverters finished switching. The buffer sharpens that edge to 0.3 ns.
 xclockff clock_ff clka vddd_switched VSS sg13g2_buf_1 ; sharpens the flip-flop's clock
 xtoggle toggle_q toggle clock_ff toggle reset_b vddd_switched VSS sg13g2_dfrbp_1 ; the state is Q_N, high after reset like phase 1
 xchopb chopb clka rangeb toggle RANGE vddd_switched VSS sg13g2_a22oi_1 ; selects CLK or the flip-flop

@@ -42,7 +42,7 @@ XMKN2 kn RANGE VSS VSS sg13_lv_nmos w=0.15u l=0.13u ; matched to the P side
 
 * range select
 XMRP rangeb RANGE VDDD VDDD sg13_lv_pmos w=0.15u l=0.13u ; minimum size; drives only two switch gates
-XMRN rangeb RANGE VSS VSS sg13_lv_nmos w=0.15u l=0.13u ; minimum size, leaks about 1 nA at most at ff_hot
+XMRN rangeb RANGE VSS VSS sg13_lv_nmos w=0.15u l=0.13u ; minimum size; the filter leaks under 1 nA from VDDD at ff_hot
 
 * common mode
 XCCP OUTP VSS cap_cmim w=25.8u l=25.8u ; 1 pF, holds the common mode while the demodulator is open

@@ -71,6 +71,10 @@ The decks that once stopped are kept in `tests/cases/stress/`, and `make stress`
 
 **The 1 pF cap_cmim on VBN stopped transients on its own too.** The kit's cap_cmim has 55 mΩ in series with its plate, so a bias line held only by gates and that capacitor has a time constant of femtoseconds. The capacitors were removed, since the bias lines ran cleanly without them.
 
+**The high range's open switches leaked 5.3 nA into each output at ff_hot.** The transmission gates that take 15 pF of the filter's capacitance out in the high range first had the demodulator's 1 µm/0.25 µm NMOS. Open, that device holds the output's 0.66 V with its gate and source at VSS, and the filter bench read a DC loss of 0.037 dB (0.42%) in the high range at ff_hot. A minimum NMOS leaks 0.4 nA there, and the loss is 0.0025 dB. The switched plates are parked at VSS in the high range, because a floating plate would follow its output only through that leakage and return the charge through the 1 MΩ leg as slowly as the leakage allows.
+
+**The minimum NMOS lowered the low range's corner by 2% at ss_cold.** The switches' resistance in series with the switched capacitor took filter_bandwidth from 2.617 to 2.565 kHz, because the 2 µm/0.5 µm PMOS beside the minimum NMOS conducted little near VCM at ss_cold. A 4 µm/0.25 µm PMOS gives 2.593 kHz, 0.9% below the filter without range switches. An 8 µm/0.5 µm PMOS gave 2.602 kHz, but its gate drew about 20 pA from each output at tt, against about 7 pA for the 4 µm/0.25 µm device.
+
 ## Core
 
 **The loop latched with OTAP at VSS and OTAN at VDDA.** Each first-stage node had been taken to drive the opposite output. Each first-stage node now drives the output on its own side, with its Miller capacitor and zero resistor from that output.
@@ -116,6 +120,14 @@ The decks that once stopped are kept in `tests/cases/stress/`, and `make stress`
 **A result latch left balanced at the strobe flipped a decision.** In the comparator bench a latch that came out of the operating point balanced snapped at the strobe edge, kicked the StrongARM outputs about 12 mV apart and read "low" for an input 0.2 mV above the trip point. The latch's third input, high only in the search with PD low, now forces CMP low outside the search, and the bench starts from a cleared latch. The wrong-side readings of the earlier slower comparators were not reproduced at reltol = 1e-4 in the channel at any corner, so their cause is not shown. A balanced result latch is the one mechanism found that gives errors of that size.
 
 **The channel's operating point failed at ss_cold with the new result latch.** The two NAND3 gates form a symmetric latch, and the DC solver found neither state with SEARCH high, and only through its transient fallback with SEARCH low. Every bench that includes the top cell sets the latch to its cleared state with a `.nodeset`, and the operating point then converges directly.
+
+**A kit flip-flop for the high range's chopping state leaked 20 to 22 nA at ff_hot.** An sg13g2_dfrbp_1 in reset draws that much from VDDD, twice the budget of all the second range's new parts. The flip-flop and the range gates now sit on a supply that a 0.3 µm/0.5 µm PMOS header cuts in power-down, where it passes 0.15 nA. A first header of 0.5 µm/0.13 µm passed about 2 nA. The gated outputs sink towards VSS in power-down, so every always-on gate they drive has an input held by PD, a delayed PD or en1b and en2b that decides its output alone. The enables became NOR3 gates whose two off PMOS in series leak less than the NOR2 gates they replace, and the clock generator bench reads 43.7 nA from VDDD in power-down at ff_hot in either range, where the cell before the second range read 46.7 nA.
+
+**After a long power-down the range logic's undefined levels reached the chopper.** The header takes 10 to 20 ns to bring the collapsed supply back. Until then the selector's outputs sat low together and both enables rose, and the slow copy on the clock generator bench left phase 1 for phase 2 as it woke at ff_hot. A delayed PD, through 500 kΩ of rppd and 300 fF of cap_cmim, now holds both enables low and the flip-flop in reset until 99 ns (ff_hot) to 141 ns (ss_cold) after PD falls. A deck that wakes the clock generator from a collapsed supply with CLK high shows no phase change at either corner, and the flip-flop comes up in phase 1.
+
+**The clock generator bench stopped at ss_cold in the high range with "timestep too small".** It stopped at the rising CLK edge at 110 µs, naming clk. The same deck with 1 µs, 500 ns, 250 ns or 200 ns maximum steps, or with the step pilot, stopped at other edges, mostly those of the copy on the slow host clock, and twice named an internal node of the flip-flop. That flip-flop toggles through its own Q_N, and behind two inverters a 1 µs host edge reached its clock in 5.3 ns at ss_cold, with Q_N changing just as the flip-flop's own clock inverters finished switching. A buf_1 now sharpens that clock edge to 0.3 ns, and the bench runs through at every corner in both ranges. The cause of the stops is not shown: a deck cut to the slow copy stopped at the same time point with the buffer as without it, and ran through at eight clock phases both with the switched supply and with the range logic on VDDD. The buffer is kept because the race it removes is real. The bench's CPU time rose from 39 to 54 s a run to 85 to 107 s.
+
+**The bench's check of range changes waited 123 µs.** After the change at 172 µs the high range reached its second demodulator phase only after the slow copy had been powered down at 230 µs, so the check waited for the wake. The changes now come at 97 µs (CLK low) and 165 µs (CLK high) and in power-down at 265 µs, with power-down from 240 to 290 µs, which leaves a whole high-range chopping period after each.
 
 ## Trim logic and flow
 
