@@ -5,37 +5,23 @@
 xclkb clkb CLK VDDD VSS sg13g2_inv_1 ; minimum load on the 1 kOhm host line
 xclka clka clkb VDDD VSS sg13g2_inv_1 ; drives the selector and the flip-flop's clock
 
-* switched supply for the range logic
-* The header opens in power-down, so the flip-flop and the range gates draw only its
-* off current there. Their outputs then sink towards VSS, and every always-on gate
-* that they drive has an input held by PD, pd_late or en1b and en2b that decides it alone.
-xhead vddd_switched PD VDDD VDDD sg13_lv_pmos w=0.3u l=0.5u ; long and narrow: 0.15 nA off at ff_hot, and recharges the domain within about 20 ns
-xcsw vddd_switched VSS cap_cmim w=10.2u l=10.2u ; 160 fF; holds the switched supply while the flip-flop toggles
-
-* wake-up hold
-* pd_late follows PD through an RC. It holds the flip-flop in reset and both enables low
-* until the switched supply is back, which it may not be for some 20 ns after a long
-* power-down, so neither phase sees the undefined levels of the range logic.
-xrwake PD pd_late VSS rppd w=0.5u l=80u b=11 ; 500 kOhm; carries no current at either level of PD
-xcwake pd_late VSS cap_cmim w=14.1u l=14.1u ; 300 fF; 150 ns, over five times the supply's recharge
-
 * chopping state
 * RANGE low: the state is CLK. RANGE high: the flip-flop toggles on each rising CLK edge.
-xrangeb rangeb RANGE vddd_switched VSS sg13g2_inv_1 ; drives two gates
-xreset reset_b pd_late vddd_switched VSS sg13g2_inv_1 ; low in power-down at any level of the switched supply
+xrangeb rangeb RANGE VDDD VSS sg13g2_inv_1 ; drives two gates
+xreset reset_b PD VDDD VSS sg13g2_inv_1 ; holds the flip-flop in reset in power-down
 * The flip-flop's D is its own Q_N. Behind only two inverters, a host edge of 1 us
 * reached its clock in about 5 ns at ss_cold, and Q_N changed just as the flip-flop's
-* own clock inverters finished switching. The buffer sharpens that edge to 0.3 ns.
-xclockff clock_ff clka vddd_switched VSS sg13g2_buf_1 ; sharpens the flip-flop's clock
-xtoggle toggle_q toggle clock_ff toggle reset_b vddd_switched VSS sg13g2_dfrbp_1 ; the state is Q_N, high after reset like phase 1
-xchopb chopb clka rangeb toggle RANGE vddd_switched VSS sg13g2_a22oi_1 ; selects CLK or the flip-flop
-xchop chop chopb vddd_switched VSS sg13g2_inv_1 ; drives one gate
-xrclk clock_high rangeb clkb vddd_switched VSS sg13g2_nor2_1 ; high while RANGE and CLK are high; holds the demodulator open
+* own clock inverters finished switching. An AND gate sharpens that edge.
+xclockff clock_ff clka RANGE VDDD VSS sg13g2_and2_1 ; sharpens the flip-flop's clock, and stops it in the low range
+xtoggle toggle_q toggle clock_ff toggle reset_b VDDD VSS sg13g2_dfrbp_1 ; the state is Q_N, high after reset like phase 1
+xchopb chopb clka rangeb toggle RANGE VDDD VSS sg13g2_a22oi_1 ; selects CLK or the flip-flop
+xchop chop chopb VDDD VSS sg13g2_inv_1 ; drives one gate
+xrclk clock_high rangeb clkb VDDD VSS sg13g2_nor2_1 ; high while RANGE and CLK are high; holds the demodulator open
 
 * channel enables, low in power-down
 * PD itself drives them too, so that they fall at once when power-down begins.
-xen1 en1 chopb PD pd_late VDDD VSS sg13g2_nor3_1 ; high in chopping state 1; drives the first one-shot
-xen2 en2 chop PD pd_late VDDD VSS sg13g2_nor3_1 ; high in chopping state 2; drives the second one-shot and ends phase 1
+xen1 en1 chopb PD VDDD VSS sg13g2_nor2_1 ; high in chopping state 1; drives the first one-shot
+xen2 en2 chop PD VDDD VSS sg13g2_nor2_1 ; high in chopping state 2; drives the second one-shot and ends phase 1
 xen1b en1b en1 VDDD VSS sg13g2_inv_1 ; drives a small reset switch and one gate
 xen2b en2b en2 VDDD VSS sg13g2_inv_1 ; drives a small reset switch, one gate and the phase 2 delay
 
@@ -90,6 +76,5 @@ xw2 x2 VSS cparasitic c=20f ; route from the timing capacitor
 xw3 en1 VSS cparasitic c=10f ; route to the timing resistor
 xw4 en2 VSS cparasitic c=10f ; route to the timing resistor
 xw5 clka VSS cparasitic c=5f ; short local route
-xw6 vddd_switched VSS cparasitic c=10f ; switched supply rail
 xw7 clock_high VSS cparasitic c=5f ; route to both demodulator gates
 .ends mertia_clkgen

@@ -185,11 +185,11 @@ The planted fault `tests/faults/range_cf_one_side.patch` ties side b's high-rang
 
 **The channel's operating point failed at ss_cold with the new result latch.** The two NAND3 gates form a symmetric latch, and the DC solver found neither state with SEARCH high, and only through its transient fallback with SEARCH low. Every bench that includes the top cell sets the latch to its cleared state with a `.nodeset`, and the operating point then converges directly.
 
-**A kit flip-flop for the high range's chopping state leaked 20 to 22 nA at ff_hot.** An sg13g2_dfrbp_1 in reset draws that much from VDDD, twice the budget of all the second range's new parts. The flip-flop and the range gates now sit on a supply that a 0.3 µm/0.5 µm PMOS header cuts in power-down, where it passes 0.15 nA. A first header of 0.5 µm/0.13 µm passed about 2 nA. The gated outputs sink towards VSS in power-down, so every always-on gate they drive has an input held by PD, a delayed PD or en1b and en2b that decides its output alone. The enables became NOR3 gates whose two off PMOS in series leak less than the NOR2 gates they replace, and the clock generator bench reads 43.7 nA from VDDD in power-down at ff_hot in either range, where the cell before the second range read 46.7 nA.
+**A kit flip-flop for the high range's chopping state leaked 20 to 22 nA at ff_hot.** An sg13g2_dfrbp_1 in reset draws that much from VDDD. The flip-flop and the range gates first sat on a supply that a 0.3 µm/0.5 µm PMOS header cut in power-down, where it passed 0.15 nA, with a delayed PD (500 kΩ of rppd and 300 fF of cap_cmim) holding the enables low and the flip-flop in reset until the header had brought the collapsed supply back, 99 to 141 ns after PD fell. On the clock generator bench that cell read 43.7 nA from VDDD in power-down at ff_hot in either range, against 46.7 nA before the second range.
 
-**After a long power-down the range logic's undefined levels reached the chopper.** The header takes 10 to 20 ns to bring the collapsed supply back. Until then the selector's outputs sat low together and both enables rose, and the slow copy on the clock generator bench left phase 1 for phase 2 as it woke at ff_hot. A delayed PD, through 500 kΩ of rppd and 300 fF of cap_cmim, now holds both enables low and the flip-flop in reset until 99 ns (ff_hot) to 141 ns (ss_cold) after PD falls. A deck that wakes the clock generator from a collapsed supply with CLK high shows no phase change at either corner, and the flip-flop comes up in phase 1.
+**With the gated supply every whole-channel deck stopped with "timestep too small".** The guard deck at tt in the high range stopped at the rising CLK edge at 125 µs and the wake deck at tt in the low range 139 ns after PD fell, where the clock generator bench, which runs without the step pilot at chgtol = 1e-16, had run through. A MOS capacitor in place of the cap_cmim on the gated rail stopped at 125 µs, a 1 µm/0.13 µm header with or without it at 50 µs, and the guard deck ran through at chgtol = 1e-16. With the rail tied straight to VDDD both decks ran through with the pilot. The specification limits the power-down current of the analog supply, and the powerdown bench reads the same from VDDA with either supply of the range logic, 69.996 nA at ff_hot in the low range and 70.134 nA in the high range. The header and the delayed PD were therefore taken out: the flip-flop and the range gates sit on VDDD, PD holds the flip-flop in reset, and an AND gate with RANGE stops its clock in the low range, so no low-range deck carries its switching. VDDD then draws 143.8 nA in power-down at ff_hot in the low range and 152.0 nA in the high range (`signoff sim` of powerdown at ff_hot on the cell as committed). The runs were made on a scratch copy of the tree; the cause of the stops on the gated rail is not known.
 
-**The clock generator bench stopped at ss_cold in the high range with "timestep too small".** It stopped at the rising CLK edge at 110 µs, naming clk. The same deck with 1 µs, 500 ns, 250 ns or 200 ns maximum steps, or with the step pilot, stopped at other edges, mostly those of the copy on the slow host clock, and twice named an internal node of the flip-flop. That flip-flop toggles through its own Q_N, and behind two inverters a 1 µs host edge reached its clock in 5.3 ns at ss_cold, with Q_N changing just as the flip-flop's own clock inverters finished switching. A buf_1 now sharpens that clock edge to 0.3 ns, and the bench runs through at every corner in both ranges. The cause of the stops is not shown: a deck cut to the slow copy stopped at the same time point with the buffer as without it, and ran through at eight clock phases both with the switched supply and with the range logic on VDDD. The buffer is kept because the race it removes is real. The bench's CPU time rose from 39 to 54 s a run to 85 to 107 s.
+**The clock generator bench stopped at ss_cold in the high range with "timestep too small".** It stopped at the rising CLK edge at 110 µs, naming clk. The same deck with 1 µs, 500 ns, 250 ns or 200 ns maximum steps, or with the step pilot, stopped at other edges, mostly those of the copy on the slow host clock, and twice named an internal node of the flip-flop. That flip-flop toggles through its own Q_N, and behind two inverters a 1 µs host edge reached its clock in 5.3 ns at ss_cold, with Q_N changing just as the flip-flop's own clock inverters finished switching. A buf_1 sharpened that clock edge to 0.3 ns, and the bench ran through at every corner in both ranges; the AND gate that now stops the clock in the low range does the same. The cause of the stops is not shown: a deck cut to the slow copy stopped at the same time point with the buffer as without it, and ran through at eight clock phases both with the switched supply and with the range logic on VDDD. The buffer is kept because the race it removes is real. The bench's CPU time rose from 39 to 54 s a run to 85 to 107 s.
 
 **The bench's check of range changes waited 123 µs.** After the change at 172 µs the high range reached its second demodulator phase only after the slow copy had been powered down at 230 µs, so the check waited for the wake. The changes now come at 97 µs (CLK low) and 165 µs (CLK high) and in power-down at 265 µs, with power-down from 240 to 290 µs, which leaves a whole high-range chopping period after each.
 
