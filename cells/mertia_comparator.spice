@@ -20,34 +20,12 @@ xcon gon VSS cap_cmim w=36.5u l=36.5u ; matched to the other three inputs
 xcrp grp VSS cap_cmim w=36.5u l=36.5u ; matched to the other three inputs
 xcrn grn VSS cap_cmim w=36.5u l=36.5u ; matched to the other three inputs
 
-* level shift of the upper pair's gates
-* With its gates at VCM + 0.2 V the upper pair's common source rested about 0.5 V below
-* VDDA at 1.08 V and 85 C, and the side nodes fell to it before the latch decided, so a
-* common-mode step weighed less on the upper pair. The followers take both of its gates
-* down by 0.13 to 0.26 V, and both pairs keep their drain room through the decision.
-xfop fdrain gop fop VSS sg13_lv_nmos w=72u l=14u ng=8 ; 1008 um2 for sigma VT of 0.12 mV; gain 0.89 to 0.91 from the body effect
-xfrp fdrain grp frp VSS sg13_lv_nmos w=72u l=14u ng=8 ; matched to its partner
-xfdr fdrain PD VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ; about 10 mV drop at 2 uA; opens the drains in power-down
-
-* follower sinks, 0.6 to 1.2 uA
-* Keep the followers' channels short and their currents low. Gate current grows with the
-* inversion charge under the whole gate, and it flows from OUTP through the filter's 1 MOhm.
-xsfo1 fop enable sfo1 VSS sg13_lv_nmos w=1u l=0.13u ; off outside the search and in power-down
-xsfo2 sfo1 enable kfo VSS sg13_lv_nmos w=1u l=0.13u ; two short switches in series, since the source sits at VDDA when off
-xkfo kfo VBN VSS VSS sg13_lv_nmos w=8u l=32u ; 256 um2, so that the followers' currents match to a few tenths of a percent
-xsfr1 frp enable sfr1 VSS sg13_lv_nmos w=1u l=0.13u ; matched to the other sink
-xsfr2 sfr1 enable kfr VSS sg13_lv_nmos w=1u l=0.13u ; matched to the other sink
-xkfr kfr VBN VSS VSS sg13_lv_nmos w=8u l=32u ; matched to the other sink
-
-* follower sources held at VDDA outside the search
-* A follower source left floating stopped the operating point at ss_cold. At VDDA the
-* followers stay off with their gates at VCM + 0.2 V.
-xufo fop enable VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ; off in the search, when enable is high
-xufr frp enable VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ; matched to its partner
-
-* upper pair, gates 0.13 to 0.26 V below VCM + 0.2 V
-xmop sidex fop taila VSS sg13_lv_nmos w=128u l=8u ng=16 ; 1024 um2 for sigma VT of 0.12 mV, the lower pair's size
-xmrp sidey frp taila VSS sg13_lv_nmos w=128u l=8u ng=16 ; matched to its partner
+* upper pair, gates near VCM + 0.2 V
+* Its drains come close to its common source late in the integration. W/L is set so
+* that both pairs keep the same strength and a common-mode step between outputs and
+* reference cancels.
+xmop sidex gop taila VSS sg13_lv_nmos w=92u l=11.1u ng=10 ; 1021 um2 for sigma VT of 0.12 mV; W/L balances the lower pair
+xmrp sidey grp taila VSS sg13_lv_nmos w=92u l=11.1u ng=10 ; matched to its partner
 * lower pair, gates near VCM - 0.2 V
 * The lower pair's gates sit at 0.34 V at ss_cold. Long low-threshold devices in
 * weak inversion still leave about 0.15 V across its tail there.
@@ -55,18 +33,15 @@ xmon sidey gon tailb VSS sg13_lv_nmos w=128u l=8u ng=16 ; 1024 um2 for sigma VT 
 xmrn sidex grn tailb VSS sg13_lv_nmos w=128u l=8u ng=16 ; matched to its partner
 
 * tails, about 1 uA each from the unit mirror
-* Each tail is two stacks of two mirror devices. The stack's longer channel keeps the
-* lower tail, with about 0.15 V across it at ss_cold, near the upper tail's current. Both
-* pairs work in weak inversion, where transconductance follows the tail current, so the
-* upper tail's devices are 6% wider to make up for the followers' gain.
-xswa1 taila enable swa1 VSS sg13_lv_nmos w=1u l=0.13u ; a few mV drop at 1 uA; off outside the search and in power-down
-xswa2 swa1 enable mira VSS sg13_lv_nmos w=1u l=0.13u ; two in series, which cuts the leakage in power-down
-xswb1 tailb enable swb1 VSS sg13_lv_nmos w=1u l=0.13u ; matched to the upper tail's switches
-xswb2 swb1 enable mirb VSS sg13_lv_nmos w=1u l=0.13u ; matched to the upper tail's switches
-xta1 mira VBN sta1 VSS sg13_lv_nmos w=2.12u l=2u ; mirror device 6% wider, upper half of a stack
-xta2 sta1 VBN VSS VSS sg13_lv_nmos w=2.12u l=2u ; mirror device 6% wider, lower half of a stack
-xta3 mira VBN sta3 VSS sg13_lv_nmos w=2.12u l=2u ; mirror device 6% wider, upper half of a stack
-xta4 sta3 VBN VSS VSS sg13_lv_nmos w=2.12u l=2u ; mirror device 6% wider, lower half of a stack
+* Each tail is two stacks of two unit devices. The stack's longer channel keeps the
+* lower tail, with about 0.15 V across it at ss_cold, at the same current as the
+* upper tail with 0.5 V, so that both pairs keep the same transconductance.
+xswa taila enable mira VSS sg13_lv_nmos w=1u l=0.13u ; a few mV drop at 1 uA; off outside the search and in power-down
+xswb tailb enable mirb VSS sg13_lv_nmos w=1u l=0.13u ; a few mV drop at 1 uA; off outside the search and in power-down
+xta1 mira VBN sta1 VSS sg13_lv_nmos w=2u l=2u ; unit mirror device, upper half of a stack
+xta2 sta1 VBN VSS VSS sg13_lv_nmos w=2u l=2u ; unit mirror device, lower half of a stack
+xta3 mira VBN sta3 VSS sg13_lv_nmos w=2u l=2u ; unit mirror device, upper half of a stack
+xta4 sta3 VBN VSS VSS sg13_lv_nmos w=2u l=2u ; unit mirror device, lower half of a stack
 xtb1 mirb VBN stb1 VSS sg13_lv_nmos w=2u l=2u ; unit mirror device, upper half of a stack
 xtb2 stb1 VBN VSS VSS sg13_lv_nmos w=2u l=2u ; unit mirror device, lower half of a stack
 xtb3 mirb VBN stb3 VSS sg13_lv_nmos w=2u l=2u ; unit mirror device, upper half of a stack
@@ -101,6 +76,4 @@ xw3 outx VSS cparasitic c=5f
 xw4 outy VSS cparasitic c=5f
 xw5 strobe_on VSS cparasitic c=10f
 xw6 enable VSS cparasitic c=10f
-xw7 fop VSS cparasitic c=10f
-xw8 frp VSS cparasitic c=10f
 .ends mertia_comparator

@@ -215,6 +215,33 @@ Eight latch and pair sizes were run on the comparator bench at the crossings. Wi
 
 **The comparator bench did not start every decision from a cleared result latch.** Its `.nodeset` on CMP left the latch set in every decision at ss_hot_low, and with one trial cell at ff_cold_wcs it left the latch balanced, so that it snapped at the strobe and read a 0.63 mV trip point. The bench now holds both latch nodes with `.ic` in each transient's operating point, and withholds its figures if any decision starts with CMP high. With the present cell the corrected bench reads 0.536 mV at ss_hot_low where it read 0.567 mV, and 0.136 mV at ss_cold where it read 0.167 mV.
 
+**Source followers on the upper pair's gates met the common-mode row on the comparator bench, and were withdrawn after the channel at ss_cold.** In the cell of commit cd9029c each of the upper pair's gates took its input through an NMOS source follower of 72 µm/14 µm, on OUTP's network and REFP's alike, so that the pair's gates sat 0.13 to 0.26 V lower, and its common source at 0.44 V where it had sat at 0.59 V at ss_hot_low. The upper pair then had the lower pair's size, 128 µm/8 µm. The followers' gain is 0.89 to 0.91 from the body effect. Both pairs work in weak inversion, where transconductance follows the tail current and hardly the W/L, so the upper tail's mirror devices were made 6% wider (2.12 µm) to make up for that gain. Each follower ran on 0.6 to 1.2 µA from an 8 µm/32 µm sink on VBN behind two switches on enable, a PMOS on enable held its source at VDDA outside the search, and a PMOS on PD opened both followers' drains in power-down. The tail switches were also doubled. Longer followers were dropped, because their gate current, which grows with the inversion charge under the whole gate, flows from OUTP through the filter's 1 MΩ in the search. A 60 µm/33 µm follower drew 0.29 nA there at tt and 1.09 nA at ff_hot_low, where the committed cell draws 5 and 19 pA and this one 16 and 45 pA.
+
+The table gives the cell's figures from `signoff sim` of commit cd9029c, the comparator bench with `--samples 0` and the power-down bench with `--at range=0`, against the committed cell's. The 30-sample offset was run on the same cell with three switches in series on each sink and tail, which differs from it in its switches only.
+
+| Row | Corner | Committed cell | Follower cell |
+| --- | --- | --- | --- |
+| comparator_common_mode, mV | tt, ss_cold, ff_hot | 0.016, 0.136, 0.0305 | 0.034, 0.0995, 0.074 |
+| comparator_common_mode, mV | ff_hot_low, ss_hot_low | 0.352, 0.536 | 0.144, 0.1245 |
+| comparator_common_mode, mV | the other seven crossings of `tests/crossed.toml` | met | 0.087 to 0.138 |
+| comparator_offset_budget, σ of 30 samples, mV | tt | 0.283 | 0.345 |
+| powerdown_current, nA | ff_hot, tt, ss_cold | 69.466, 2.1156, 0.11413 | 68.998, 1.8957, 0.11375 |
+
+The channel at ss_cold (`signoff sim signoff/mertia.toml channel --corner ss_cold --at range=0`) read codes 16, 24, 28 and 29 as below the reference at outputs of 0.412 to 0.437 V, and its search ended at code 29, where the committed cell finds code 9. The run was stopped during the threshold bisection, and the channel at tt was not run. The comparator was not at fault. In exactly those four decision runs, and in the transimpedance runs and one step run, ngspice's operating point failed (dynamic gmin, true gmin and source stepping) and fell back to its transient operating point, which left the filtered output at 27 to 29 mV. A decision run strobes 176 µs after its operating point, so at code 29 the output had reached only 0.392 V at the strobe, while the bench's reading, extrapolated to the settled level, gave 0.437 V. The two decisions whose operating point converged, at codes 30 and 32, read right. The bench does not notice the fallback.
+
+The operating point of the ss_cold decision deck was then run alone, outside signoff, at 35 cases: 14 codes in the search at 0.40 µA and 7 codes out of it at 0.40, 0.50 and −0.50 µA. The table counts the cases that fell back.
+
+| Comparator in the deck | Cases that fell back |
+| --- | --- |
+| committed cell | 0 of 35 |
+| follower cell of commit cd9029c | 23 of 35 |
+| the same with single tail and sink switches | 0 of 35 |
+| the same with single 0.3 µm sink switches and two tail switches in series | 28 of 35 |
+
+With single switches the follower cell decided codes 9 and 10 in the full 181 µs decision runs at ss_cold from a converged operating point, and read 0.3985 V as below and 0.4004 V as above the reference, as the committed cell's search does. The operating point of the power-down deck at ff_hot, run outside signoff, then drew 73.3 nA against the committed cell's 69.5 nA, because the followers' pull-ups hold the upper pair's gates at VDDA and its common source leaks through a single tail switch. Sink switches of 0.15 µm with tail switches of 0.5 or 0.3 µm brought that to 69.8 or 69.3 nA, and then the power-down operating point at ss_cold fell back to the transient one. The committed cell with three tail switches in series falls back there too, so the follower cell's stacked switches and pull-ups make the operating point fragile in a way no variant tried here avoided while the power-down current stayed put. The committed comparator therefore stands, and the row stays pending.
+
+A whole-channel deck whose operating point falls back starts from an unsettled state, and the channel bench reads it without complaint. The misreadings of the slower comparators and of the wider latch, which also came at ss_cold, may have had this cause, but their records are not kept, so this is not shown. A follower cell can return once the bench fails a run whose operating point fell back, or once the cell passes an operating-point sweep like the one above at every corner of the channel before the channel runs.
+
 ## Model bench
 
 **The parameter file refused R0.** The model's name check rejected any parameter name with a digit. It now takes letters, digits and underscores after a leading letter.
