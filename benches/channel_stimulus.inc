@@ -40,3 +40,8 @@ cloadn outn 0 1p
 * The comparator's NAND result latch is symmetric and holds either state, so the operating
 * point is started from the state that SEARCH low leaves behind.
 .nodeset v(cmp)=0 v(xdut.xcmp.cmpb)=1
+
+* chopping state
+* The high range's toggle flip-flop holds either state, so the operating point is
+* started from the state that a reset leaves.
+.nodeset v(xdut.xclk.toggle)={vddd} v(xdut.xclk.toggle_q)=0
