@@ -17,3 +17,11 @@ vpilotguard pilotguard 0 pulse(0 1 27.5u 0.5u 0.5u 4u 25u)
 * gated tone
 bpilot pilot 0 v = (v(pilotedge) + v(pilotguard)) * sin(2 * pi * 1.4meg * time)
 cpilot pilot 0 1p
+
+* toggle pilot
+* In the high range the chopping state's flip-flop flips a few ns after each rising CLK
+* edge. A 50 MHz tone, on only in the high range and from 10 ns before to 30 ns after
+* each rising edge, holds the step near 1 ns across the flip.
+vpilotflip pilotflip 0 pulse(0 1 24.99u 1n 1n 40n 50u)
+bpilotflip pilotf 0 v = v(pilotflip) * v(range) * sin(2 * pi * 50meg * time)
+cpilotflip pilotf 0 1p

@@ -8,7 +8,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 PILOT = ROOT / "benches" / "step_pilot.inc"
 
 # decks that run the chopped channel and rely on the pilot
-CHANNEL_DECKS = ["offset.sp", "offsetcheck.sp", "wake.sp", "power.sp", "powerdown.sp", "span.sp"]
+CHANNEL_DECKS = ["offset.sp", "offsetcheck.sp", "wake.sp", "power.sp", "powerdown.sp", "span.sp", "guard.sp", "range.sp"]
 
 
 def seconds(text):
@@ -67,3 +67,16 @@ def test_written_channel_deck_includes_the_pilot():
     text = channel_deck("test", "header.spice", "cells.spice", 1.2, 1.2, "iin inn inp dc 0", [], ["tran 20n 1u"])
     assert f".include {PILOT}" in text
     assert text.index(f".include {PILOT}") < text.index(".control")
+
+
+def test_toggle_gate_covers_every_rising_edge_briefly():
+    delay, rise, fall, width, period = gate("vpilotflip")
+    assert abs(period - PERIOD) < 1e-12
+    assert delay < FIRST_RISE < delay + rise + width
+    assert delay + rise + width - FIRST_RISE >= 20e-9
+    assert rise + width + fall <= 100e-9
+
+
+def test_toggle_pilot_runs_only_in_the_high_range():
+    line = next(line for line in PILOT.read_text().splitlines() if line.startswith("bpilotflip"))
+    assert "v(range)" in line and "v(pilotflip)" in line
