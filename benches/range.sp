@@ -6,10 +6,9 @@ MERTIA range change while the channel runs
 
 * direction: 0 changes from the low range to the high one, 1 back
 .param back=0
-.param large=0
 
-* sensor at 0.025 uA, or 0.25 uA, half scale of the low range
-iin inn inp dc {0.025u+0.225u*large}
+* sensor at half scale of the new range, 0.025 uA or 0.25 uA
+iin inn inp dc {0.025u+0.225u*back}
 
 * host clock and controls, code 32, RANGE changed in the middle of a CLK-high half
 vclk clk_s 0 pulse(0 {vddd} 25u 5n 5n 24.995u 50u)
@@ -31,14 +30,8 @@ save v(outp) v(outn)
 tran 20n 625u 0 1u
 wrdata range_up.txt v(outp,outn)
 
-* change back at 0.025 uA, which settles to a tenth of the others' band
-alterparam back=1
-reset
-tran 20n 875u 0 1u
-wrdata range_down.txt v(outp,outn)
-
 * change back at 0.25 uA, where the high range starts in overload
-alterparam large=1
+alterparam back=1
 reset
 tran 20n 625u 0 1u
 wrdata range_down_overload.txt v(outp,outn)

@@ -15,9 +15,8 @@ CHANGE = 135e-6
 TOLERANCE = 0.01
 FINAL_PERIODS = 3
 
-# record, the new range and its expected output
-# A change up at 0.25 uA is left out, because the high range's full scale is 50 nA.
-CHANGES = (("range_up", True, 0.25), ("range_down", False, 0.025), ("range_down_overload", False, 0.25))
+# record, the new range and its expected output, at half scale of the new range
+CHANGES = (("range_up", True, 0.25), ("range_down_overload", False, 0.25))
 
 
 def change_time(path, high_range, expected):

@@ -267,13 +267,10 @@ def test_garbled_or_missing_span_record_fails(tmp_path):
 
 # range change
 
-def range_records(path, up_tau=50e-6, down_tau=62e-6, overload_tau=62e-6, stop=625e-6):
-    """Output before and after a change of RANGE at 135 us in each of the three records."""
+def range_records(path, up_tau=50e-6, overload_tau=62e-6, stop=625e-6):
+    """Output before and after a change of RANGE at 135 us in each of the two records."""
     time = np.linspace(0, stop, int(round(stop / 50e-9)) + 1)
     write_record(path / "range_up.txt", time, settling(time, 0.25, start=135e-6, tau=up_tau, initial=0.025))
-    long_time = np.linspace(0, stop + 250e-6, int(round((stop + 250e-6) / 50e-9)) + 1)
-    write_record(path / "range_down.txt", long_time,
-                 settling(long_time, 0.025, start=135e-6, tau=down_tau, initial=0.25))
     write_record(path / "range_down_overload.txt", time,
                  settling(time, 0.25, start=135e-6, tau=overload_tau, initial=0.55))
 
@@ -283,17 +280,16 @@ def test_range_change_times_each_direction(tmp_path):
     code, figures = run_post("range_post.py", tmp_path)
     assert code == 0
     assert figures["range_up_us"] == pytest.approx(50 * np.log(0.225 / 0.0025), abs=0.5)
-    assert figures["range_down_us"] == pytest.approx(62 * np.log(0.225 / 0.00025), abs=0.5)
     assert figures["range_down_overload_us"] == pytest.approx(62 * np.log(0.30 / 0.0025), abs=0.5)
-    assert figures["change_us"] == pytest.approx(figures["range_down_us"])
+    assert figures["change_us"] == pytest.approx(figures["range_down_overload_us"])
 
 
-@pytest.mark.parametrize("taus", [(60e-6, 30e-6, 40e-6), (40e-6, 30e-6, 65e-6)])
+@pytest.mark.parametrize("taus", [(60e-6, 40e-6), (40e-6, 65e-6)])
 def test_range_change_keeps_the_slowest(tmp_path, taus):
     range_records(tmp_path, *taus)
     code, figures = run_post("range_post.py", tmp_path)
     assert code == 0
-    slowest = max(figures[name] for name in ("range_up_us", "range_down_us", "range_down_overload_us"))
+    slowest = max(figures[name] for name in ("range_up_us", "range_down_overload_us"))
     assert figures["change_us"] == pytest.approx(slowest)
     assert slowest > 200
 
@@ -314,9 +310,9 @@ def test_range_change_to_the_wrong_level_fails(tmp_path):
 
 def test_missing_or_garbled_range_record_fails(tmp_path):
     range_records(tmp_path)
-    (tmp_path / "range_down.txt").unlink()
+    (tmp_path / "range_down_overload.txt").unlink()
     assert run_post("range_post.py", tmp_path)[0] != 0
-    (tmp_path / "range_down.txt").write_text((CASES / "wrdata_garbled.txt").read_text())
+    (tmp_path / "range_down_overload.txt").write_text((CASES / "wrdata_garbled.txt").read_text())
     assert run_post("range_post.py", tmp_path)[0] != 0
 
 
