@@ -260,6 +260,22 @@ A watcher fails any moment at which DONE is high in a range where no whole searc
 
 **The reset test left RANGE undriven at first.** An undriven RANGE reads as the low range in the selection, so the high range's code and flag would have gone unsampled. The test drives RANGE and samples both ranges.
 
+## Second range
+
+**The high range chops at CLK/2, and its guard time is the CLK-high half.** With 5 MΩ of feedback a side the loop needs 8.5 to 16.9 µs after a chopping edge to settle to 0.25% at codes 0 and 63 over the corners and crossings (the settling study under "Feedback network and filter"). The rppd and cap_cmim one-shot spreads 3.72 to 6.72 µs at the crossings against 4.95 µs at tt, so a one-shot guard long enough at the slowest crossing would run past 30 µs at the fastest, and at 20 kHz a half period is 25 µs. In the high range the flip-flop in the clock generator toggles the chopping state on each rising CLK edge, the demodulator holds for the whole CLK-high half after it and passes while CLK is low. The guard is then 25 µs from the host's clock at every corner and the filter's duty 0.5, with no spread. The guard bench reads the amplifier's residue where the guard ends at 0.0007% at tt and 0.0019% at ss_cold against the row's 0.25% (`signoff sim` of guard on the cells of commit f6c50de), so the half period leaves wide margin.
+
+**The benches read the high range over whole chopping periods a CLK period apart.** A chopping period of the high range is two CLK periods, and the amplifier offset's demodulated ripple alternates from one CLK period to the next. The offset, span, wake, range and channel benches average windows of one whole chopping period that begin a CLK period apart, and extrapolate the last three as before. Three such windows span four CLK periods, so the offset and span decks run 225 µs in the high range where the low range's three windows take 175 µs. The channel bench strobes its single decisions after four CLK periods in the high range and three in the low range. The noise bench holds CLK low in the high range, where the demodulator holds while CLK is high, and folds the noise at the 10 kHz chopping harmonics with the duty the deck measures.
+
+**The first guard residue read the demodulator's own switching kick.** The guard bench first compared the amplifier output at the first time point with the demodulator conducting against the last one before the next guard. It read 0.11% at tt in both ranges, because the demodulator's switches kick the amplifier output by about 0.9 mV for some 50 ns as they turn on, and the chopper's edge moves it again at the end. The bench now reads 50 ns before the demodulator turns on and 0.5 µs before the next guard begins, and read 0.0006% on the same record.
+
+**High-range decks stopped at the flip-flop's toggle.** With the step pilot's chgtol of 1e-14 the span deck at tt in the high range stopped with "timestep too small" 3 ns after the first rising CLK edge, where the chopping state's flip-flop toggles, and the guard deck first stopped the same way on the gated supply (see "Clock generator and comparator"). The flip-flop's internal nodes switch within a nanosecond on far less charge than chgtol, so the step control strides into the flip. The step pilot now adds a 50 MHz tone on its own 1 pF, gated on from 10 ns before to 30 ns after each rising CLK edge and scaled by the RANGE pin's voltage, so it holds the step near 1 ns across the flip in the high range and is silent in the low range. The span deck then ran through at tt in 68.6 s of CPU.
+
+**The channel's operating point failed at ss_cold in the high range.** The guard deck's operating point ended in NaN at every node after gmin stepping, source stepping and the transient fallback had failed. The toggle flip-flop holds either state, with its D on its own Q_N, so the solver had no state to start from. Every deck of the channel now starts the flip-flop from the state that a reset leaves with a `.nodeset`, as it starts the comparator's result latch, and the deck converged.
+
+**The trim logic searches in the channel at tt in the high range only.** Where the logic's interface with the macro is under test, RANGE is now part of it, so the channel bench runs the logic's own search at tt in the high range. Every other corner and the low range at tt take the code from a successive approximation of six single decisions with the same comparator and strobe, which costs a third of the logic's transient. The logic's search at tt in the low range ran in every CI run from commit b069249 to 0fa9a0d and found code 30, as the approximation does. `make logic-channel CORNER=tt RANGE=0` runs it again.
+
+**The range change is timed at half scale of the new range in each direction.** The range bench changes RANGE in the middle of a CLK-high half at 0.025 µA from the low range to the high one, and at 0.25 µA from the high range, where that current overloads the amplifier, back to the low one. The output must stay within 1% of the new range's final value, which each record extrapolates from its last three chopping periods. A change up at 0.25 µA has no final value within the high range's swing. A change back at 0.025 µA, to within 0.25 mV, took 396.4 µs at tt against 221.7 µs up and 320.6 µs back from overload (`signoff sim` of range at tt on commit f6c50de), and its 875 µs record cost 2.9 CPU minutes a corner, so it runs outside CI.
+
 ## Crossed corners
 
 The locked corners move process, passives, supply and temperature together. The block benches were run once more, outside CI, at the crossings that the specification's ranges also allow, from `tests/crossed.toml`. Each crossing's MOS corner, rppd and cap_cmim corner, supply and temperature are in the table, and VDDD always equals the supply. The comparator bench ran at the nominal draw only. The channel and offset benches were not run, and the slow-and-cold crossing is the locked ss_cold.
