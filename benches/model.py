@@ -241,7 +241,7 @@ cloadn outn 0 1p
 
 * cleared result latch, as in the channel decks
 .nodeset v(cmp)=0 v(xdut.xcmp.cmpb)={channel.vdd}
-.nodeset v(xdut.xclk.toggle)={channel.vddd} v(xdut.xclk.toggle_q)=0
+.nodeset v(xdut.xclk.toggle)=0 v(xdut.xclk.toggle_q)={channel.vddd}
 
 .control
 set num_threads=1
