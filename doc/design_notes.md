@@ -299,6 +299,8 @@ The ten block benches are filter, trimdac, span, loop, startup, clkgen, comparat
 
 Four failures came up on the way to that cell. ngspice crawled at 1 ps steps at ff_hot with the varactors tied straight to the timing node and the clock idle, and never ended; about 1 kΩ of rppd in series with each bank (3.5 ns) let the deck run in 2.6 minutes, and the cause was not found. Comparators supplied from the enable opened the demodulator for 160 ns when PD fell with CLK high, because the mirror pulled the output through the tripped state as it powered up; the mirrors were then put on VDDD and only the tails and loads switched, through the divider tap. Thin-oxide gates held at VDDD leaked about 10 nA in power-down at tt until they too took their gates from the tap. The varactor model stopped with "timestep too small" at 85 C with its well biased positive, because its well diode has no temperature coefficient for its junction potential, so the well was kept at VSS.
 
+**The varactor one-shot ran the wake deck through in the clock generator with the second range, but the clock generator bench's operating point failed at ss_cold.** The one-shot of commit d81a923, with its divider, comparators and 3.5 pF varactor banks unchanged, replaced the rppd and cap_cmim one-shot in the clock generator of commit c659a42, which chops at CLK/2 in the high range from a gated supply, and its demodulator gates kept their third input for that range. With benches/step_pilot.inc in the deck, the wake deck ran through at tt (312.71 µs) and ss_cold (384.37 µs), where the same clock generator with the rppd and cap_cmim one-shot gave 311.75 and 386.4 µs. The clock generator bench gave guard times of 5.02 µs at tt and 4.69 µs at ff_hot with chopper_nonoverlap and both demodulator rows met, but at ss_cold its operating point failed after gmin and source stepping. On an earlier cell of the second range, which still clocked its flip-flop in the low range, the bench gave 5.02, 5.35 and 4.69 µs at tt, ss_cold and ff_hot, and the wake deck stopped at 525 µs (tt) and 50.15 µs (ss_cold), as that cell did without the varactors. The clock generator drew 2.0 µA from VDDD at tt while running, against 0.30 µA, and 61.6 nA in power-down at ff_hot, against 53.2 nA. The crossings, the channel and the offset benches were not run with it, and the one-shot stays off the main branch until the bench's operating point at ss_cold converges. That clock generator's gated supply was itself withdrawn afterwards (section Clock generator and comparator), so this attempt ran on a cell that is not the one committed; the runs are `signoff sim` of commit bc2b53c on its own branch.
+
 **The trimdac deck stopped in its first operating point with ss MOS at 85 C.** The deck asked for reltol = 1e-7 together with abstol = 1e-16 A, which Newton's method could not meet there. It now uses abstol = 1e-15 A. At tt, ss_cold and ff_hot it prints the same figures as the CI run of commit 2908505 to every printed digit (lsb_max_pct 0.44086, step_min_pct 0.43988 and search_step_pct 0.22003 at tt), and it runs through at ss_hot_low, ss_hot_high and ss_hot_bcs with every row met (`signoff sim` of commit 951f74e).
 
 **The comparator's trip point moves 0.35 to 0.54 mV with the output common mode at 1.08 V and 85 C.** The upper input pair's gates sit at VCM + 0.2 V, and with the low threshold at 85 C its common source rests only about 0.5 V below VDDA. At ss_hot_low the side nodes fell to that common source about 0.1 µs before the latch outputs separated, while the lower common source stayed at 0.24 V, so only the upper pair lost its drain room and the two pairs no longer weighed a common-mode step equally. The upper tail also carries 9 to 13% more current than the lower one, from its larger drain voltage, which the upper pair's lower W/L offsets.
