@@ -41,6 +41,12 @@ cloadn outn 0 1p
 * point is started from the state that SEARCH low leaves behind.
 .nodeset v(cmp)=0 v(xdut.xcmp.cmpb)=1
 
+* amplifier
+* The high range's operating point at ss_cold converged only from some chopping states
+* until its nodes were started at VCM, where the loop holds them.
+.nodeset v(xdut.vgp)={vdd/2} v(xdut.vgn)={vdd/2} v(xdut.otap)={vdd/2} v(xdut.otan)={vdd/2}
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2}
+
 * chopping state
 * The high range's toggle flip-flop holds either state. The operating point is started
 * in chopping phase 2, which the low range takes with CLK low; from phase 1 it failed at

@@ -6,8 +6,10 @@ alone. The reviewers worked concrete cases by hand from the kit's numbers and re
 faults they could show. A second review of the plan added the cases R1 to R5. The first channel
 on transistors was reviewed from its netlists, a clean clone's CI run and reruns of each failing
 deck (L1 to L7), and the plan for the remaining work from the specification, the plan and the
-design as built (M1 to M5). The table keeps each failing case, its severity, the fix and the test
-or run that covers it, with its result now.
+design as built (M1 to M5), and the plan for the second range, the whole macro drawn and the
+simulation cost from the netlists, the kit's rppd model and the design notes (N1 to N5). The table
+keeps each failing case, its severity, the fix and the test or run that covers it, with its result
+now.
 
 Unless a row says otherwise, its result comes from the CI run of commit 271c5fc (`.ci/run` on a
 clean clone, 38 minutes of wall time on 8 cores that up to two other simulations shared). In that run
@@ -283,3 +285,50 @@ Findings
        parameter from +0.22% to −0.22%.
      - the search_gates_swapped [[fault]]
      - Caught in the CI run of commit b069249 (faults 3 of 3). The patch turns search_step to −0.22, −0.24 and −0.20% and the model's segment parameter to −0.22% at tt.
+   * - N1
+     - A 5 MΩ rppd leg carries about 0.9 pF to substrate per side and takes about C/6 off Cf,
+       which a leg of one or a few instances hides from the loop bench, so a Cf sized for 55°
+       gives about 43°.
+     - blocks the high range's phase margin
+     - Each high-range R0 is eight rppd instances of 1055.7 µm, and Cf of 0.58 pF drawn
+       (0.41 pF seen by the loop at tt) is sized with the term counted.
+     - pm_differential_high and pm_common_mode_high at codes 0 and 63, every corner
+     - RESULT_N1
+   * - N2
+     - Settling after a chopping edge goes with 1/ωn and needs 12 to 17 µs to reach 0.25%,
+       and the one-shot spreads 1.8:1 over the crossings, so no one-shot guard time fits a
+       25 µs half period.
+     - blocks the high range
+     - The high range chops at CLK/2, toggled on each rising CLK edge, and its guard time is
+       the CLK-high half, 25 µs from the host's clock with a duty of 0.5 (design notes,
+       Second range).
+     - guard_settling_high, guard_time_high and guard_duty_high at every corner; the guard
+       bench at the crossings of `tests/crossed.toml`
+     - RESULT_N2
+   * - N3
+     - With τf/d of 117 µs at ss_cold the logic's 8 periods a bit leave 3.3% of each trial's
+       step, so the code lands high and tz_error reaches about 1.35%.
+     - blocks tz_error_high
+     - RANGE switches 15 of the filter's 24 pF out, and the switched plates rest at VSS.
+     - filter_tau_high (τf at most 30 µs, τf/d at most 60 µs) and tz_error_high at every
+       corner
+     - RESULT_N3
+   * - N4
+     - Two ranges' searches at three corners and the range change would take the CI run
+       past 200 CPU minutes, over 100 minutes on two cores.
+     - blocks CI on a two-core machine
+     - Every bench prints its CPU time and `make cost` sums it against 200 CPU minutes. The
+       trim logic searches in the channel at tt in the high range, where RANGE joins its
+       interface, and every other corner and range takes its code from six single
+       decisions.
+     - `make cost` in CI, and CI pinned to two cores
+     - RESULT_N4
+   * - N5
+     - One START and DONE with a code per range lets a code through that was never searched,
+       or was searched across a range change, with DONE high.
+     - blocks function_high
+     - START latches RANGE and clears that range's valid flag, a move of RANGE aborts the
+       search and keeps the old code, and DONE shows the selected range's flag.
+     - the logic bench's cases for a range never searched and for RANGE moved in a search,
+       and the range_valid_shared [[fault]]
+     - RESULT_N5

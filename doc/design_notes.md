@@ -270,7 +270,7 @@ A watcher fails any moment at which DONE is high in a range where no whole searc
 
 **High-range decks stopped at the flip-flop's toggle.** With the step pilot's chgtol of 1e-14 the span deck at tt in the high range stopped with "timestep too small" 3 ns after the first rising CLK edge, where the chopping state's flip-flop toggles, and the guard deck first stopped the same way on the gated supply (see "Clock generator and comparator"). The flip-flop's internal nodes switch within a nanosecond on far less charge than chgtol, so the step control strides into the flip. The step pilot now adds a 50 MHz tone on its own 1 pF, gated on from 10 ns before to 30 ns after each rising CLK edge and scaled by the RANGE pin's voltage, so it holds the step near 1 ns across the flip in the high range and is silent in the low range. The span deck then ran through at tt in 68.6 s of CPU.
 
-**The channel's operating point failed at ss_cold in the high range.** The guard deck's operating point ended in NaN at every node after gmin stepping, source stepping and the transient fallback had failed. The toggle flip-flop holds either state, with its D on its own Q_N, so the solver had no state to start from. Every deck of the channel now starts the flip-flop in a given state with a `.nodeset`, as it starts the comparator's result latch. Started in chopping phase 1, the state that a reset leaves, the guard deck converged at ss_cold but the span deck's first operating point at code 0 failed the same way. Started in phase 2, which the low range's operating point takes with CLK low, the span deck converged and read 9.4964 and 12.531 MΩ at codes 0 and 63 (`signoff sim` of span at ss_cold in the high range).
+**The channel's operating point failed at ss_cold in the high range.** The guard deck's operating point ended in NaN at every node after gmin stepping, source stepping and the transient fallback had failed. The toggle flip-flop holds either state, with its D on its own Q_N, so the solver had no state to start from. Every deck of the channel now starts the flip-flop in a given state with a `.nodeset`, as it starts the comparator's result latch. Started in chopping phase 1, the state that a reset leaves, the guard deck converged at ss_cold but the span deck's first operating point at code 0 failed the same way. Started in phase 2, which the low range's operating point takes with CLK low, the span deck converged and read 9.4964 and 12.531 MΩ at codes 0 and 63 (`signoff sim` of span at ss_cold in the high range), but then the channel bench's first decision at ss_cold, at code 32 in search mode, failed its operating point in phase 2 and converged in phase 1. Neither state converged everywhere, and a larger Newton iteration limit (itl1 = 1000) did not help. Started with the virtual grounds, the amplifier outputs and OUTP and OUTN at VCM as well, where the loop holds them, that decision's operating point converged at once in phase 2, the span deck read the same 9.4964 and 12.531 MΩ, and the low range's nominal offset at tt moved from −2.681 to −2.682 pA. Every deck of the channel now starts from those levels.
 
 **The trim logic searches in the channel at tt in the high range only.** Where the logic's interface with the macro is under test, RANGE is now part of it, so the channel bench runs the logic's own search at tt in the high range. Every other corner and the low range at tt take the code from a successive approximation of six single decisions with the same comparator and strobe, which costs a third of the logic's transient. The logic's search at tt in the low range ran in every CI run from commit b069249 to 0fa9a0d and found code 30, as the approximation does. `make logic-channel CORNER=tt RANGE=0` runs it again.
 
