@@ -13,7 +13,7 @@ iin inn inp dc {0.025u+0.225u*back}
 * host clock and controls, code 32, RANGE changed in the middle of a CLK-high half
 vclk clk_s 0 pulse(0 {vddd} 25u 5n 5n 24.995u 50u)
 vpd pd_s 0 0
-vrange range_s 0 pwl(0 {back*vddd} 135u {back*vddd} 135.005u {(1-back)*vddd})
+vrange range_s 0 pwl(0 {back*vddd} 85u {back*vddd} 85.005u {(1-back)*vddd})
 vhigh high_s 0 {vddd}
 vlow low_s 0 0
 
@@ -27,13 +27,15 @@ set wr_vecnames
 save v(outp) v(outn)
 
 * change up at 0.025 uA
-tran 20n 625u 0 1u
+* Each record leaves its final value's periods 50 us or more after the slowest change
+* seen, back from overload at ss_cold, which settled 357 us after it.
+tran 20n 575u 0 1u
 wrdata range_up.txt v(outp,outn)
 
 * change back at 0.25 uA, where the high range starts in overload
 alterparam back=1
 reset
-tran 20n 625u 0 1u
+tran 20n 650u 0 1u
 wrdata range_down_overload.txt v(outp,outn)
 
 * print this run's CPU time

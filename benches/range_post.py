@@ -11,7 +11,7 @@ from mertia.clock import FIRST_RISE, PERIOD, chopping_period  # noqa: E402
 from mertia.steps import settling_time  # noqa: E402
 from mertia.waveform import MeasurementError, last_windows, read_wrdata, settled_value  # noqa: E402
 
-CHANGE = 135e-6
+CHANGE = 85e-6
 TOLERANCE = 0.01
 FINAL_PERIODS = 3
 

@@ -267,12 +267,12 @@ def test_garbled_or_missing_span_record_fails(tmp_path):
 
 # range change
 
-def range_records(path, up_tau=50e-6, overload_tau=62e-6, stop=625e-6):
-    """Output before and after a change of RANGE at 135 us in each of the two records."""
-    time = np.linspace(0, stop, int(round(stop / 50e-9)) + 1)
-    write_record(path / "range_up.txt", time, settling(time, 0.25, start=135e-6, tau=up_tau, initial=0.025))
-    write_record(path / "range_down_overload.txt", time,
-                 settling(time, 0.25, start=135e-6, tau=overload_tau, initial=0.55))
+def range_records(path, up_tau=50e-6, overload_tau=62e-6):
+    """Output before and after a change of RANGE at 85 us in each of the two records."""
+    for name, stop, final, tau, initial in (("range_up", 575e-6, 0.25, up_tau, 0.025),
+                                            ("range_down_overload", 650e-6, 0.25, overload_tau, 0.55)):
+        time = np.linspace(0, stop, int(round(stop / 50e-9)) + 1)
+        write_record(path / f"{name}.txt", time, settling(time, final, start=85e-6, tau=tau, initial=initial))
 
 
 def test_range_change_times_each_direction(tmp_path):
@@ -302,8 +302,8 @@ def test_range_change_that_settles_within_the_final_periods_fails(tmp_path):
 
 def test_range_change_to_the_wrong_level_fails(tmp_path):
     range_records(tmp_path)
-    time = np.linspace(0, 625e-6, 12501)
-    write_record(tmp_path / "range_up.txt", time, settling(time, 0.025, start=135e-6, initial=0.025))
+    time = np.linspace(0, 575e-6, 11501)
+    write_record(tmp_path / "range_up.txt", time, settling(time, 0.025, start=85e-6, initial=0.025))
     code, _ = run_post("range_post.py", tmp_path)
     assert code != 0
 
