@@ -1,6 +1,6 @@
 # MERTIA
 
-MERTIA is a hard-macro photocurrent front end for an optical sensor chip on IHP SG13G2. It converts a differential photodiode current of ±0.5 µA into a differential voltage at a transimpedance of 1.00 MΩ. The sensor current is chopped at the input, amplified by a transimpedance amplifier whose feedback works in the chopped frame, demodulated at the amplifier output and smoothed by a first-order RC filter. The demodulator opens for a guard time after every chopping edge, so the filter never sees the amplifier settle. A 6-bit gain trim, searched once against a reference with the macro's own comparator, removes the spread of the rppd resistors. The macro powers down below 100 nA and wakes within 1 ms.
+MERTIA is a hard-macro photocurrent front end for an optical sensor chip on IHP SG13G2. It converts a differential photodiode current of ±0.5 µA into a differential voltage at a transimpedance of 1.00 MΩ, or ±50 nA at 10.0 MΩ when the RANGE pin selects the high range. The sensor current is chopped at the input, amplified by a transimpedance amplifier whose feedback works in the chopped frame, demodulated at the amplifier output and smoothed by a first-order RC filter. The demodulator opens for a guard time after every chopping edge, so the filter never sees the amplifier settle. In the high range the amplifier chops at half the clock rate and the guard time is the clock's high half. Each range has its own feedback legs and 6-bit gain trim, searched against a reference with the macro's own comparator, which removes the spread of the rppd resistors. The macro powers down below 100 nA and wakes within 1 ms.
 
 Every block is a hand-written SPICE subcircuit on the kit's sg13_lv MOS, rppd, cap_cmim and standard cells. The core (input chopper, OTA amplifier and common-mode feedback) is drawn by `layout/mertia_core.py` as three leaf cells, and every bench simulates those leaves from their extracted layout. The other blocks are simulated from their schematics with estimated wire loads. The trim search is also written as synthesisable SystemVerilog (`rtl/mertia_trim.sv`), which is placed and routed with the kit's OpenROAD flow.
 
@@ -99,7 +99,7 @@ Run the tests that CI runs (the measurement code's unit tests, the core's layout
 
 `make check` takes about 56 minutes on two cores and about 24 minutes on six or more, where the channel bench's search at tt sets the pace. signoff runs as many benches side by side as the process may use cores (`taskset` narrows them).
 
-`make sim BENCH=loop CORNER=ss_cold` runs one bench at one corner while you work. `make curves CURVE_RUNS=FOLDER` draws the datasheet's curves into `doc/curves/` from a run's `spec` folder, and `make records CORNER=tt` runs the model bench and then the model's long records (a 400 ms noise record, the ripple at the strobe over 400 periods and a 41-point linearity sweep), which take about two minutes of Icarus. `make stress` reruns every deck that once stopped ngspice with "timestep too small" (`tests/stress.toml` and the whole-channel benches that stopped). `make picture` redraws `doc/core_layout.png`. Every simulation runs with Gear integration at reltol = 1e-4 and one ngspice thread. The decks of the chopped channel that do not strobe the comparator include `benches/step_pilot.inc`, which lets the integrator take steps of up to 1 µs between CLK edges and guard-time trips and holds it to about 20 ns around them. Every other transient, the trim search and the comparator's decisions among them, uses a charge tolerance of 1e-16 C and at most 100 ns steps (the design notes explain both).
+`make sim BENCH=loop CORNER=ss_cold` runs one bench at one corner while you work. `make curves CURVE_RUNS=FOLDER` draws the datasheet's curves into `doc/curves/` from a run's `spec` folder, and `make records CORNER=tt` runs the model bench and then the model's long records (a 400 ms noise record, the ripple at the strobe over 400 periods and a 41-point linearity sweep), which take about two minutes of Icarus. `make stress` reruns every deck that once stopped ngspice with "timestep too small" (`tests/stress.toml` and the whole-channel benches that stopped). `make picture` redraws `doc/core_layout.png`. Every simulation runs with Gear integration at reltol = 1e-4 and one ngspice thread. The decks of the chopped channel that do not strobe the comparator include `benches/step_pilot.inc`, which lets the integrator take steps of up to 1 µs between CLK edges and guard-time trips and holds it to about 20 ns around them, and in the high range to about 1 ns across the toggle of the chopping state's flip-flop. Every other transient, the trim search and the comparator's decisions among them, uses a charge tolerance of 1e-16 C and at most 100 ns steps (the design notes explain both).
 
 Every bench prints the CPU time of its own simulations as its `cpu_s` figure. `make cost` reads the last `signoff run` of each configuration in `build/signoff/` and prints the CPU minutes of every bench and corner, of each planted fault and of the three most expensive runs, with the total. It fails when a run has no readable `cpu_s` or when the total is over the ceiling of 200 CPU minutes, and CI runs it after `make check`. `make cost COST_RUNS=build/signoff/core` reads one configuration alone.
 
@@ -110,9 +110,10 @@ Every bench prints the CPU time of its own simulations as its `cpu_s` figure. `m
 | VDDA, VSS | supply | Analog supply, 1.08 to 1.32 V |
 | VDDD | supply | Clock, switch drivers and trim logic, equal to VDDA |
 | INP, INN | analog input | Photodiode current, ±0.5 µA full scale, inputs held at VCM = VDDA/2 |
-| OUTP, OUTN | analog output | Filtered output, 1.00 V/µA differential around VCM, pulled to VSS in power-down |
+| OUTP, OUTN | analog output | Filtered output, 1.00 V/µA (RANGE low) or 10.0 V/µA (RANGE high) differential around VCM, pulled to VSS in power-down |
 | CLK | digital input | 20 kHz chopping clock from the host, duty cycle 50 ± 0.1% |
 | PD | digital input | Power-down, active high |
+| RANGE | digital input | Range, 0 for 1.00 MΩ and ±0.5 µA, 1 for 10.0 MΩ and ±50 nA. It may change while the channel runs or is powered down |
 | TRIM5 to TRIM0 | digital input | Gain trim code, 0 is the lowest transimpedance |
 | SEARCH | digital input | High during the trim search, which shorts the half-LSB segment and enables the comparator |
 | STROBE | digital input | Comparator clock, decision on the rising edge |
@@ -123,15 +124,15 @@ The offset cancels only when both chopping phases conduct for equal times, so th
 
 | Mode | PD | SEARCH | Behaviour |
 |---|---|---|---|
-| Normal | 0 | 0 | Chopped transimpedance amplifier and filter run, comparator idle |
+| Normal | 0 | 0 | Chopped transimpedance amplifier and filter run, comparator idle. RANGE low chops at CLK with a 4 to 6 µs guard after each edge; RANGE high chops at CLK/2, toggled on each rising edge, and holds the filter while CLK is high |
 | Trim search | 0 | 1 | As normal, with the half-LSB segment shorted and the comparator clocked |
 | Power-down | 1 | any | Bias, OTA, CMFB, VCM and comparator off. Chopper held in phase 1, demodulator open, OTA outputs and virtual grounds held at VDDA, OUTP and OUTN at VSS |
 
 ## Trim
 
-The search runs at 0.40 µA against the 0.400 V reference with SEARCH high. It keeps the largest code whose output stays below the reference, strobing the comparator at a rising CLK edge inside the guard time. The comparator holds its decision after STROBE falls until the next strobe. Normal operation adds the half-LSB segment back, so the quantisation error is ±LSB/2.
+The search runs at 0.40 µA in the low range and 0.040 µA in the high range, against the 0.400 V reference with SEARCH high. It keeps the largest code whose output stays below the reference, strobing the comparator at a rising CLK edge inside the guard time. The comparator holds its decision after STROBE falls until the next strobe. Normal operation adds the half-LSB segment back, so the quantisation error is ±LSB/2.
 
-`rtl/mertia_trim.sv` runs this search on CLK with 8 chopping periods of settling a bit, raises STROBE for one period from a rising edge, reads CMP after STROBE has fallen and then holds the code on TRIM with DONE high. It keeps one code and one valid flag for each range, and TRIM and DONE present the range that RANGE selects. Its bench runs it around the real-number model `model/mertia_model.sv`. At tt the channel bench runs the logic itself in the transistor channel through d_cosim, driving the macro's pins through 1 kΩ, and the code that the logic leaves on TRIM sets the transimpedance and step figures. The bench prints each of the logic's decisions as ngspice reaches it, because its run spans 66 chopping periods (3.325 ms) of one ngspice. At ss_cold and ff_hot the bench finds the code with the same comparator and strobe by a successive approximation of six single decisions, each a 181 µs run from the operating point, which costs about a third of the logic's transient. It prints `search_logic = 1` or `0` to say which search ran. `make logic-channel CORNER=ss_cold` runs the logic's own search at any corner, and the design notes give its recorded codes.
+`rtl/mertia_trim.sv` runs this search on CLK with 8 CLK periods of settling a bit, raises STROBE for one period from a rising edge, reads CMP after STROBE has fallen and then holds the code on TRIM with DONE high. It keeps one code and one valid flag for each range. START latches RANGE and clears that range's flag, a move of RANGE during a search aborts it and keeps the old code, and TRIM and DONE present the range that RANGE selects, so a code that was never searched, or was searched across a change of range, never shows with DONE high. Its bench runs it around the real-number model `model/mertia_model.sv` in both ranges. At tt in the high range the channel bench runs the logic itself in the transistor channel through d_cosim, driving the macro's pins through 1 kΩ, and the code that the logic leaves on TRIM sets the transimpedance and step figures. The bench prints each of the logic's decisions as ngspice reaches it, because its run spans 66 CLK periods (3.325 ms) of one ngspice. At the other corners, and in the low range at tt, the bench finds the code with the same comparator and strobe by a successive approximation of six single decisions, each a run of three (low range) or four (high range) CLK periods from the operating point, which costs about a third of the logic's transient. It prints `search_logic = 1` or `0` to say which search ran. `make logic-channel CORNER=ss_cold RANGE=0` runs the logic's own search at any corner and range, and the design notes give its recorded codes.
 
 | Logic port | Direction | Function |
 |---|---|---|
@@ -161,4 +162,4 @@ The search runs at 0.40 µA against the 0.400 V reference with SEARCH high. It k
 
 `signoff/mertia.limits.toml` and `signoff/core.limits.toml` hold the specification's rows and corners and are never edited here. `signoff/mertia.toml` adds the project's own rows, one for each case of the design review that a figure can show. Every row or part that is not met or not built yet stands in `signoff/pending` with its reason, and CI prints that list.
 
-Four planted faults are `[[fault]]` entries, each a patch in `tests/faults/` that signoff applies to a copy of the project: the bias start-up kick left unconnected (caught by bias_startup), the search segment's switch gates swapped (caught by search_step, and moving the model's segment parameter), a missing gate contact in the drawn core (caught by LVS) and the trim logic reading the comparator inverted (caught by the logic bench).
+Six planted faults are `[[fault]]` entries, each a patch in `tests/faults/` that signoff applies to a copy of the project: the bias start-up kick left unconnected (caught by bias_startup), the search segment's switch gates swapped (caught by search_step, and moving the model's segment parameter), one side's high-range feedback capacitor left in the loop in the low range (caught by feedback_cf_match), a missing gate contact in the drawn core (caught by LVS), the trim logic reading the comparator inverted, and one valid flag shared by both ranges (both caught by the logic bench).
