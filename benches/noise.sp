@@ -12,8 +12,10 @@ iin inn inp dc 0 ac 1
 
 * clock held high, so the chopper and demodulator rest in phase 1
 * In the high range the demodulator holds while CLK is high, so CLK is held low there, and
-* the chopper and demodulator rest in the phase that the operating point leaves.
-vclk clk_s 0 {(1-range)*vddd}
+* the chopper and demodulator rest in the phase that the operating point leaves. The noise
+* analyses take the clock's level at time zero. From 5 us the clock runs, and the transient
+* times the guard after its first edge.
+vclk clk_s 0 pulse({(1-range)*vddd} {range*vddd} 5u 5n 5n 24.995u 50u)
 
 * controls, code 32
 vpd pd_s 0 0
@@ -21,19 +23,14 @@ vrange range_s 0 {range*vddd}
 vhigh high_s 0 {vddd}
 vlow low_s 0 0
 
-* second clock generator, running, for the guard time
-vgclk gclk_s 0 pulse(0 {vddd} 5u 5n 5n 24.995u 50u)
-rgclk gclk_s gclk 1k
-xguard vddd 0 gclk 0 range gph1 gph1b gph2 gph2b gdph1 gdph1b gdph2 gdph2b mertia_clkgen
-
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 10n 40u
-let gdemodulator = v(gdph1) + v(gdph2)
-meas tran tclock when v(gclk)={vddd/2} rise=1
-meas tran tguard when gdemodulator={vddd/2} rise=1
+let demodulator = v(xdut.dph1) + v(xdut.dph2)
+meas tran tclock when v(clk)={vddd/2} cross=1
+meas tran tguard when demodulator={vddd/2} rise=1 td=5.1u
 let guard_us = (tguard-tclock)*1e6
 print guard_us
 

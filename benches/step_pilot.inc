@@ -20,8 +20,9 @@ cpilot pilot 0 1p
 
 * toggle pilot
 * In the high range the chopping state's flip-flop flips a few ns after each rising CLK
-* edge. A 50 MHz tone, on only in the high range and from 10 ns before to 30 ns after
-* each rising edge, holds the step near 1 ns across the flip.
-vpilotflip pilotflip 0 pulse(0 1 24.99u 1n 1n 40n 50u)
-bpilotflip pilotf 0 v = v(pilotflip) * v(range) * sin(2 * pi * 50meg * time)
+* edge. A 50 MHz tone, scaled by the RANGE pin's voltage and by a Gaussian window of 20 ns
+* centred 10 ns after each rising edge, holds the step near 1 ns across the flip. The
+* window is computed from time, because the breakpoints of a gating source that close to
+* the edge stopped ngspice in both ranges.
+bpilotflip pilotf 0 v = v(range) * exp(-((time - 25u - 50u * floor(time / 50u) - 10n) / 20n) ^ 2) * sin(2 * pi * 50meg * time)
 cpilotflip pilotf 0 1p

@@ -69,14 +69,21 @@ def test_written_channel_deck_includes_the_pilot():
     assert text.index(f".include {PILOT}") < text.index(".control")
 
 
-def test_toggle_gate_covers_every_rising_edge_briefly():
-    delay, rise, fall, width, period = gate("vpilotflip")
-    assert abs(period - PERIOD) < 1e-12
-    assert delay < FIRST_RISE < delay + rise + width
-    assert delay + rise + width - FIRST_RISE >= 20e-9
-    assert rise + width + fall <= 100e-9
-
-
-def test_toggle_pilot_runs_only_in_the_high_range():
+def toggle_window():
     line = next(line for line in PILOT.read_text().splitlines() if line.startswith("bpilotflip"))
-    assert "v(range)" in line and "v(pilotflip)" in line
+    match = re.search(r"time - ([0-9.]+u) - ([0-9.]+u) \* floor\(time / ([0-9.]+u)\) - ([0-9.]+n)\) / ([0-9.]+n)", line)
+    return line, [seconds(field) for field in match.groups()]
+
+
+def test_toggle_window_follows_every_rising_edge_briefly():
+    _, (first, period, floor_period, centre, width) = toggle_window()
+    assert abs(first - FIRST_RISE) < 1e-12
+    assert abs(period - PERIOD) < 1e-12 and abs(floor_period - PERIOD) < 1e-12
+    assert 0 < centre <= 20e-9
+    assert 10e-9 <= width <= 40e-9
+
+
+def test_toggle_pilot_runs_only_in_the_high_range_and_sets_no_breakpoint():
+    line, _ = toggle_window()
+    assert "v(range)" in line
+    assert not any(line.startswith("vpilotflip") for line in PILOT.read_text().splitlines())

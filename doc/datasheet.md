@@ -1,6 +1,6 @@
 # MERTIA photocurrent front end
 
-MERTIA is a hard macro on IHP SG13G2 that converts a differential photodiode current of ±0.5 µA into a differential voltage at a transimpedance of 1.00 MΩ. The sensor current is chopped at the input, amplified by a transimpedance amplifier whose feedback works in the chopped frame, demodulated at the amplifier output and smoothed by a first-order RC filter. The demodulator opens for a guard time of about 5 µs after every chopping edge, so the filter never sees the amplifier settle, and the amplifier's offset and flicker noise leave as odd harmonics of the 20 kHz clock. A 6-bit gain trim, searched once against a reference with the macro's own comparator, removes the spread of the rppd resistors. The macro draws about 47 µW at 1.2 V, powers down below 100 nA and wakes within 1 ms.
+MERTIA is a hard macro on IHP SG13G2 that converts a differential photodiode current of ±0.5 µA into a differential voltage at a transimpedance of 1.00 MΩ. The sensor current is chopped at the input, amplified by a transimpedance amplifier whose feedback works in the chopped frame, demodulated at the amplifier output and smoothed by a first-order RC filter. The demodulator opens for a guard time of about 5 µs after every chopping edge, so the filter never sees the amplifier settle, and the amplifier's offset and flicker noise leave as odd harmonics of the 20 kHz clock. A 6-bit gain trim, searched once against a reference with the macro's own comparator, removes the spread of the rppd resistors. The RANGE pin selects a second range of 10.0 MΩ for ±50 nA, with its own feedback legs and trim code, which chops at 10 kHz and holds the filter for the clock's high half; the high range's rows are in the table below, and the curves and the model are of the low range. The macro draws about 47 µW at 1.2 V, powers down below 100 nA and wakes within 1 ms.
 
 ```
         CLK ─► clkgen ─► PH1/PH2 (chopper), DPH1/DPH2 (demodulator, guard time after each edge)
@@ -22,9 +22,10 @@ MERTIA is a hard macro on IHP SG13G2 that converts a differential photodiode cur
 | VDDA, VSS | supply | Analog supply and ground |
 | VDDD | supply | Clock generator, switch drivers and trim logic, at the same voltage as VDDA |
 | INP, INN | analog input | Photodiode current, held at VCM = VDDA/2 |
-| OUTP, OUTN | analog output | Filtered output, 1.00 V/µA differential around VCM, pulled to VSS in power-down |
+| OUTP, OUTN | analog output | Filtered output, 1.00 V/µA (RANGE low) or 10.0 V/µA (RANGE high) differential around VCM, pulled to VSS in power-down |
 | CLK | digital input | Chopping clock |
 | PD | digital input | Power-down, active high |
+| RANGE | digital input | 0 selects 1.00 MΩ, 1 selects 10.0 MΩ. It may change while the channel runs or is powered down |
 | TRIM5 to TRIM0 | digital input | Gain trim code, 0 gives the lowest transimpedance |
 | SEARCH | digital input | High during the trim search. It shorts the half-LSB segment and enables the comparator |
 | STROBE | digital input | Comparator clock, which decides on the rising edge |
@@ -43,7 +44,8 @@ MERTIA is a hard macro on IHP SG13G2 that converts a differential photodiode cur
 |---|---|---|---|---|
 | VDDA, VDDD (equal) | 1.08 | 1.20 | 1.32 | V |
 | Temperature | −20 | 27 | 85 | °C |
-| Differential input current | −0.5 | | 0.5 | µA |
+| Differential input current, RANGE low | −0.5 | | 0.5 | µA |
+| Differential input current, RANGE high | −50 | | 50 | nA |
 | Sensor capacitance across INP and INN | | 5 | | pF |
 | CLK frequency | | 20 | | kHz |
 | CLK duty cycle | 49.9 | 50 | 50.1 | % |

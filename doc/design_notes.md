@@ -268,11 +268,13 @@ A watcher fails any moment at which DONE is high in a range where no whole searc
 
 **The first guard residue read the demodulator's own switching kick.** The guard bench first compared the amplifier output at the first time point with the demodulator conducting against the last one before the next guard. It read 0.11% at tt in both ranges, because the demodulator's switches kick the amplifier output by about 0.9 mV for some 50 ns as they turn on, and the chopper's edge moves it again at the end. The bench now reads 50 ns before the demodulator turns on and 0.5 µs before the next guard begins, and read 0.0006% on the same record.
 
-**High-range decks stopped at the flip-flop's toggle.** With the step pilot's chgtol of 1e-14 the span deck at tt in the high range stopped with "timestep too small" 3 ns after the first rising CLK edge, where the chopping state's flip-flop toggles, and the guard deck first stopped the same way on the gated supply (see "Clock generator and comparator"). The flip-flop's internal nodes switch within a nanosecond on far less charge than chgtol, so the step control strides into the flip. The step pilot now adds a 50 MHz tone on its own 1 pF, gated on from 10 ns before to 30 ns after each rising CLK edge and scaled by the RANGE pin's voltage, so it holds the step near 1 ns across the flip in the high range and is silent in the low range. The span deck then ran through at tt in 68.6 s of CPU.
+**High-range decks stopped at the flip-flop's toggle.** With the step pilot's chgtol of 1e-14 the span deck at tt in the high range stopped with "timestep too small" 3 ns after the first rising CLK edge, where the chopping state's flip-flop toggles, and the guard deck first stopped the same way on the gated supply (see "Clock generator and comparator"). The flip-flop's internal nodes switch within a nanosecond on far less charge than chgtol, so the step control strides into the flip. The step pilot now adds a 50 MHz tone on its own 1 pF, scaled by the RANGE pin's voltage, so it holds the step near 1 ns across the flip in the high range and is silent in the low range. It was first gated by a pulse source on from 10 ns before to 30 ns after each rising CLK edge, and the span deck then ran through at tt in 68.6 s of CPU. In the next clean-clone CI run (commit 0fda78f, six cores) one low-range offset sample stopped at the rising edge at 75 µs and two high-range samples 32 ns after the edge at 25 µs, where that gate closed: its 1 ns ramps set breakpoints beside the CLK edge, in the low range too. The tone's window is now a Gaussian of 20 ns centred 10 ns after each rising edge, computed from time in the B-source itself, which sets no breakpoint. The two stopped decks of that run, with only the pilot changed, ran through (30.5 and 37.2 s of CPU).
 
 **The channel's operating point failed at ss_cold in the high range.** The guard deck's operating point ended in NaN at every node after gmin stepping, source stepping and the transient fallback had failed. The toggle flip-flop holds either state, with its D on its own Q_N, so the solver had no state to start from. Every deck of the channel now starts the flip-flop in a given state with a `.nodeset`, as it starts the comparator's result latch. Started in chopping phase 1, the state that a reset leaves, the guard deck converged at ss_cold but the span deck's first operating point at code 0 failed the same way. Started in phase 2, which the low range's operating point takes with CLK low, the span deck converged and read 9.4964 and 12.531 MΩ at codes 0 and 63 (`signoff sim` of span at ss_cold in the high range), but then the channel bench's first decision at ss_cold, at code 32 in search mode, failed its operating point in phase 2 and converged in phase 1. Neither state converged everywhere, and a larger Newton iteration limit (itl1 = 1000) did not help. Started with the virtual grounds, the amplifier outputs and OUTP and OUTN at VCM as well, where the loop holds them, that decision's operating point converged at once in phase 2, the span deck read the same 9.4964 and 12.531 MΩ, and the low range's nominal offset at tt moved from −2.681 to −2.682 pA. Every deck of the channel now starts from those levels.
 
 **The trim logic searches in the channel at tt in the high range only.** Where the logic's interface with the macro is under test, RANGE is now part of it, so the channel bench runs the logic's own search at tt in the high range. Every other corner and the low range at tt take the code from a successive approximation of six single decisions with the same comparator and strobe, which costs a third of the logic's transient. The logic's search at tt in the low range ran in every CI run from commit b069249 to 0fa9a0d and found code 30, as the approximation does. `make logic-channel CORNER=tt RANGE=0` runs it again.
+
+**The noise deck's operating point failed at ss_cold in both ranges.** It held a second clock generator, running from its own clock, to time the guard while the channel's clock stood still for `.noise`. In the same CI run its operating point failed after gmin and source stepping at ss_cold, and with that second clock generator left out it converged at once; a nodeset on its flip-flop, a shunt of 1e12 Ω and the other level of the channel's clock each still failed. The deck now times the guard on the channel's own demodulator: its clock is a pulse that holds the level of the noise analyses at time zero and runs from 5 µs. It reads 4.941 and 5.460 µs at tt and ss_cold in the low range, where the clock generator bench reads 4.948 and 5.467 µs, and the noise is 239.84 and 214.14 fA/√Hz, against 239.98 and 214.33 in the CI run of commit 0fa9a0d (`signoff sim` of noise).
 
 **The range change is timed at half scale of the new range in each direction.** The range bench changes RANGE in the middle of a CLK-high half at 0.025 µA from the low range to the high one, and at 0.25 µA from the high range, where that current overloads the amplifier, back to the low one. The output must stay within 1% of the new range's final value, which each record extrapolates from its last three chopping periods. A change up at 0.25 µA has no final value within the high range's swing. A change back at 0.025 µA, to within 0.25 mV, took 396.4 µs at tt against 221.7 µs up and 320.6 µs back from overload (`signoff sim` of range at tt on commit f6c50de), and its 875 µs record cost 2.9 CPU minutes a corner, so it runs outside CI.
 
