@@ -293,7 +293,7 @@ Findings
      - Each high-range R0 is eight rppd instances of 1055.7 µm, and Cf of 0.58 pF drawn
        (0.41 pF seen by the loop at tt) is sized with the term counted.
      - pm_differential_high and pm_common_mode_high at codes 0 and 63, every corner
-     - pm_differential_high is 105.8, 113.6 and 107.0° and pm_common_mode_high 80.5, 80.8 and 79.8° at tt, ss_cold and ff_hot, the worst of codes 0 and 63 (`signoff sim` of loop on commit 32d436e of the feedback network). Met.
+     - pm_differential_high is 105.77, 113.62 and 106.98° and pm_common_mode_high 80.48, 80.79 and 79.82° at tt, ss_cold and ff_hot, the worst of codes 0 and 63 (CI run of commit 91f5ac3). Met.
    * - N2
      - Settling after a chopping edge goes with 1/ωn and needs 12 to 17 µs to reach 0.25%,
        and the one-shot spreads 1.8:1 over the crossings, so no one-shot guard time fits a
@@ -304,7 +304,7 @@ Findings
        Second range).
      - guard_settling_high, guard_time_high and guard_duty_high at every corner; the guard
        bench at the crossings of `tests/crossed.toml`
-     - The guard bench reads a residue of 0.0007, 0.0019 and 0.0002% at tt, ss_cold and ff_hot, and the clock generator bench a guard time of 25.00 µs and a duty of 0.4998 to 0.4999 (`signoff sim` on commits f6c50de and e0d80ea). With ideal chopper phases the settling study read at most 0.015% at 25 µs at the crossings. Met.
+     - guard_settling_high is 0.0007, 0.0019 and 0.0002%, guard_time_high 25.001 to 25.002 µs and guard_duty_high 0.4998 to 0.4999 at tt, ss_cold and ff_hot (CI run of commit 91f5ac3). With ideal chopper phases the settling study read at most 0.015% at 25 µs at the crossings; the guard bench itself has not been run at the crossings. Met at the corners.
    * - N3
      - With τf/d of 117 µs at ss_cold the logic's 8 periods a bit leave 3.3% of each trial's
        step, so the code lands high and tz_error reaches about 1.35%.
@@ -312,7 +312,7 @@ Findings
      - RANGE switches 15 of the filter's 24 pF out, and the switched plates rest at VSS.
      - filter_tau_high (τf at most 30 µs, τf/d at most 60 µs) and tz_error_high at every
        corner
-     - The filter's time constant in the high range is 20.6, 24.6 and 17.1 µs at tt, ss_cold and ff_hot, so τf/d is at most 49.2 µs. tz_error_high is −0.741% at tt with code 31 from the logic's own search and −0.841% at ss_cold with code 10 (`signoff sim` of channel). Met.
+     - filter_tau_high is 20.65, 24.63 and 17.06 µs at tt, ss_cold and ff_hot, so τf/d is at most 49.3 µs, and tz_error_high is −0.739, −0.841 and −0.735% with codes 31 (the logic's own search), 10 and 54 (CI run of commit 91f5ac3). Met.
    * - N4
      - Two ranges' searches at three corners and the range change would take the CI run
        past 200 CPU minutes, over 100 minutes on two cores.
@@ -322,7 +322,7 @@ Findings
        interface, and every other corner and range takes its code from six single
        decisions.
      - `make cost` in CI, and CI pinned to two cores
-     - `make cost` and the two-core run are given in the README from the CI run.
+     - `make cost` summed 189.0 CPU minutes in the CI run of commit 91f5ac3 on six cores, under the ceiling of 200. The two-core run of that commit had not ended when this was written, so the 100-minute bound is not shown for it. Open.
    * - N5
      - One START and DONE with a code per range lets a code through that was never searched,
        or was searched across a range change, with DONE high.
@@ -331,4 +331,4 @@ Findings
        search and keeps the old code, and DONE shows the selected range's flag.
      - the logic bench's cases for a range never searched and for RANGE moved in a search,
        and the range_valid_shared [[fault]]
-     - The logic bench's 35 cases pass, and with one valid flag for both ranges it counts 11 failed checks in 7 cases; the [[fault]] range_valid_shared runs in CI. Met.
+     - logic_bench reads 0 failures over its 35 cases, and range_valid_shared was caught (CI run of commit 91f5ac3); on a scratch copy that fault counted 11 failed checks in 7 cases. Met.

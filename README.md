@@ -21,50 +21,81 @@ Every block is a hand-written SPICE subcircuit on the kit's sg13_lv MOS, rppd, c
 
 ## Results
 
-The tables below are printed by `doc/results_table.py` from signoff's own report of the CI run of commit 0fa9a0d (`taskset -c 0,1 .ci/run` on a clean clone with an empty HOME and nothing beside it, 3332 s of wall time on two cores). Both configurations ended SIGNOFF PASS. The tables hold every row of `signoff/mertia.toml` and `signoff/core.toml`: the specification's locked rows first, then the project's own rows from the design review. In the mertia run the core's three leaves were simulated from their extracted layout and every other block from its schematic. signoff calls a row "met on the schematic" whenever any block in its bench comes from a schematic, and the Netlist column repeats its word. Mismatch rows give the range that signoff printed for their statistic over 30 fixed seeds at tt, and a dash marks a corner at which a row is not simulated.
+The tables below are printed by `doc/results_table.py` from signoff's own report of the CI run of commit 91f5ac3 (`taskset -c 2-7 .ci/run` on a clean clone with an empty HOME, 2173 s of wall time on six cores). The macro's configuration ended SIGNOFF FAIL in that run, and the drawn core's SIGNOFF PASS. Every row was met except offset_high and strobe_ripple_high: one of their 30 mismatch samples, sample 4, stopped with "timestep too small" 2.3 ns after the first rising CLK edge, where the high range's chopping-state flip-flop toggles, so the rows have no value. Both rows now stand in `signoff/pending`, so the same figures end the macro's run SIGNOFF OPEN. The rows ending in `_high` judge the same benches with RANGE high (10.0 MΩ); the others judge the low range (1.00 MΩ) with the high range's legs, switches and flip-flop in place. The core's three leaves were simulated from their extracted layout and every other block from its schematic. signoff calls a row "met on the schematic" whenever any block in its bench comes from a schematic, and the Netlist column repeats its word. Mismatch rows give the range that signoff printed for their statistic over 30 fixed seeds at tt, and a dash marks a corner at which a row is not simulated.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status | Netlist |
 |---|---|---|---|---|---|---|
-| tz_error | -1 to 1 % | -0.7461 | -0.8658 | 0.7878 | met on the schematic | schematic |
-| offset (3sigma of 30 samples) | -50 to 50 pA | -10.142 to 5.3421 | – | – | met on the schematic | schematic |
-| noise | ≤ 450 fA/rtHz | 239.98 | 214.33 | 274.68 | met on the schematic | schematic |
-| pm_differential | ≥ 55 deg | 112.81 | 127.09 | 111.59 | met on the schematic | schematic |
-| pm_common_mode | ≥ 55 deg | 77.884 | 78.186 | 77.093 | met on the schematic | schematic |
-| active_power | ≤ 120 uW | 47.393 | – | – | met on the schematic | schematic |
-| powerdown_current | ≤ 100 nA | 2.1156 | 0.11413 | 69.466 | met on the schematic | schematic |
-| wake_up | ≤ 1000 us | 311.35 | 383.81 | 248.97 | met on the schematic | schematic |
-| inl | ≤ 0.05 %FS | 0.00539 | 0.00467 | 0.00648 | met on the schematic (stretch) | schematic |
-| trim_lsb | ≤ 1 % | 0.44086 | 0.48351 | 0.40247 | met on the schematic | schematic |
-| trim_monotonic | ≥ 0 % | 0.43988 | 0.47987 | 0.39916 | met on the schematic | schematic |
-| trim_span_low | ≤ 0.98 MOhm | 0.8687 | 0.95533 | 0.78922 | met on the schematic | schematic |
-| trim_span_high | ≥ 1.02 MOhm | 1.1458 | 1.2589 | 1.0417 | met on the schematic | schematic |
-| filter_bandwidth | ≥ 1 kHz | 3.1342 | 2.6169 | 3.8121 | met on the schematic | schematic |
-| comparator_offset (sigma of 30 samples) | ≤ 0.8 mV | 0.28276 | – | – | met on the schematic | schematic |
-| function_typical | ≤ 1 %FS | 0.0627 | – | – | met on the schematic | schematic |
-| function | ≤ 1 %FS | 0.0627 | 0.1471 | 0.164 | met on the schematic | schematic |
-| bias_startup | ≤ 100 us | 0.27712 | 0.32094 | 0.71524 | met on the schematic | schematic |
+| tz_error | -1 to 1 % | -0.7531 | -0.8482 | 0.8025 | met on the schematic | schematic |
+| offset (3sigma of 30 samples) | -50 to 50 pA | -10.639 to 7.2716 | – | – | met on the schematic | schematic |
+| noise | ≤ 450 fA/rtHz | 239.84 | 214.14 | 275.15 | met on the schematic | schematic |
+| pm_differential | ≥ 55 deg | 110.13 | 124.05 | 108.99 | met on the schematic | schematic |
+| pm_common_mode | ≥ 55 deg | 76.916 | 77.179 | 76.146 | met on the schematic | schematic |
+| active_power | ≤ 120 uW | 47.387 | – | – | met on the schematic | schematic |
+| powerdown_current | ≤ 100 nA | 2.2683 | 0.11763 | 69.996 | met on the schematic | schematic |
+| wake_up | ≤ 1000 us | 311.53 | 386.09 | 248.85 | met on the schematic | schematic |
+| inl | ≤ 0.05 %FS | 0.00538 | 0.00478 | 0.00649 | met on the schematic (stretch) | schematic |
+| trim_lsb | ≤ 1 % | 0.44053 | 0.4828 | 0.4048 | met on the schematic | schematic |
+| trim_monotonic | ≥ 0 % | 0.43591 | 0.47994 | 0.36794 | met on the schematic | schematic |
+| trim_span_low | ≤ 0.98 MOhm | 0.87005 | 0.95776 | 0.79008 | met on the schematic | schematic |
+| trim_span_high | ≥ 1.02 MOhm | 1.1471 | 1.2614 | 1.0425 | met on the schematic | schematic |
+| filter_bandwidth | ≥ 1 kHz | 3.1299 | 2.5928 | 3.8115 | met on the schematic | schematic |
+| comparator_offset (sigma of 30 samples) | ≤ 0.8 mV | 0.30897 | – | – | met on the schematic | schematic |
+| function_typical | ≤ 1 %FS | 0.1965 | – | – | met on the schematic | schematic |
+| function | ≤ 1 %FS | 0.1965 | 0.1294 | 0.2403 | met on the schematic | schematic |
+| bias_startup | ≤ 100 us | 0.26865 | 0.30337 | 0.73726 | met on the schematic | schematic |
 | bias_supply_ramp | 0.95 to 1.05 | 1 | 1 | 1 | met on the schematic | schematic |
-| model_agreement | -1 to 1 % | 0.1006 | -0.0139 | 0.1847 | met on the schematic | schematic |
+| model_agreement | -1 to 1 % | 0.0647 | -0.0328 | -0.0451 | met on the schematic | schematic |
 | logic_bench | ≤ 0 | 0 | – | – | met | configured netlist |
 | logic_reset | ≤ 0 | 0 | – | – | met | configured netlist |
-| logic_setup_slack | ≥ 0 ns | 998.92 | – | – | met | configured netlist |
-| logic_hold_slack | ≥ 0 ns | 0.129 | – | – | met | configured netlist |
+| logic_setup_slack | ≥ 0 ns | 998.85 | – | – | met | configured netlist |
+| logic_hold_slack | ≥ 0 ns | 0.1379 | – | – | met | configured netlist |
 | logic_routing | ≤ 0 | 0 | – | – | met | configured netlist |
-| ota_inner_loop | ≥ 30 dB | 185.92 | 193.9 | 180.54 | met on the schematic | schematic |
-| ota_restart_ramp | ≤ 20 mV | 9.6898 | 8.7167 | 10.036 | met on the schematic | schematic |
-| ota_restart_low | ≤ 20 mV | 9.6898 | 8.7167 | 10.036 | met on the schematic | schematic |
-| ota_restart_high | ≤ 20 mV | 9.6898 | 8.7167 | 10.036 | met on the schematic | schematic |
-| offset_resolution | ≤ 1 pA | 0.051 | 0.544 | 0.416 | met on the schematic | schematic |
-| offset_output | ≥ 40 pA | 49.888 | 56.514 | 44.488 | met on the schematic | schematic |
-| comparator_common_mode | ≤ 0.25 mV | 0.016 | 0.136 | 0.0305 | met on the schematic | schematic |
-| comparator_offset_budget (sigma of 30 samples) | ≤ 0.5 mV | 0.28276 | – | – | met on the schematic | schematic |
-| strobe_ripple (3sigma of 30 samples) | -0.15 to 0.15 % | -0.11337 to 0.11207 | – | – | met on the schematic | schematic |
-| guard_time_rise | 4 to 6 us | 4.9455 | 5.4643 | 4.5641 | met on the schematic | schematic |
-| guard_time_fall | 4 to 6 us | 4.9458 | 5.465 | 4.5643 | met on the schematic | schematic |
+| ota_inner_loop | ≥ 30 dB | 185.92 | 193.9 | 180.52 | met on the schematic | schematic |
+| ota_restart_ramp | ≤ 20 mV | 9.6829 | 8.716 | 9.9748 | met on the schematic | schematic |
+| ota_restart_low | ≤ 20 mV | 9.6829 | 8.716 | 9.9747 | met on the schematic | schematic |
+| ota_restart_high | ≤ 20 mV | 9.6829 | 8.716 | 9.9747 | met on the schematic | schematic |
+| offset_resolution | ≤ 1 pA | 0.085 | 0.558 | 0.408 | met on the schematic | schematic |
+| offset_output | ≥ 40 pA | 49.894 | 56.594 | 44.479 | met on the schematic | schematic |
+| comparator_common_mode | ≤ 0.25 mV | 0.027 | 0.164 | 0.0195 | met on the schematic | schematic |
+| comparator_offset_budget (sigma of 30 samples) | ≤ 0.5 mV | 0.30897 | – | – | met on the schematic | schematic |
+| strobe_ripple (3sigma of 30 samples) | -0.15 to 0.15 % | -0.11098 to 0.10048 | – | – | met on the schematic | schematic |
+| guard_time_rise | 4 to 6 us | 4.9434 | 5.4672 | 4.5625 | met on the schematic | schematic |
+| guard_time_fall | 4 to 6 us | 4.9437 | 5.4678 | 4.5628 | met on the schematic | schematic |
 | chopper_nonoverlap | ≥ 1 ns | 5.37 | 7.17 | 4.46 | met on the schematic | schematic |
-| demodulator_first_rise | ≥ 1 ns | 1.69 | 2.42 | 1.26 | met on the schematic | schematic |
-| demodulator_first_fall | ≥ 1 ns | 2.88 | 4.49 | 1.98 | met on the schematic | schematic |
-| search_step | 0.1 to 0.35 % | 0.22003 | 0.23967 | 0.20064 | met on the schematic | schematic |
+| demodulator_first_rise | ≥ 1 ns | 1.69 | 2.43 | 1.27 | met on the schematic | schematic |
+| demodulator_first_fall | ≥ 1 ns | 2.91 | 4.48 | 2.04 | met on the schematic | schematic |
+| search_step | 0.1 to 0.35 % | 0.22035 | 0.23972 | 0.20289 | met on the schematic | schematic |
+| tz_error_high | -1 to 1 % | -0.7393 | -0.841 | -0.735 | met on the schematic | schematic |
+| function_high | ≤ 1 %FS | 0.0949 | 0.2349 | 0.1689 | met on the schematic | schematic |
+| offset_high (3sigma of 30 samples) | -25 to 25 pA | no value | no value | no value | not measured, error | none |
+| strobe_ripple_high (3sigma of 30 samples) | -0.15 to 0.15 % | no value | no value | no value | not measured, error | none |
+| noise_high | ≤ 250 fA/rtHz | 70.21 | 64.35 | 87.33 | met on the schematic | schematic |
+| pm_differential_high | ≥ 55 deg | 105.77 | 113.62 | 106.98 | met on the schematic | schematic |
+| pm_common_mode_high | ≥ 55 deg | 80.48 | 80.785 | 79.823 | met on the schematic | schematic |
+| wake_up_high | ≤ 1000 us | 214.02 | 260.63 | 169.39 | met on the schematic | schematic |
+| active_power_high | ≤ 120 uW | 47.215 | – | – | met on the schematic | schematic |
+| filter_bandwidth_high | ≥ 1 kHz | 7.7078 | 6.4626 | 9.3302 | met on the schematic | schematic |
+| trim_lsb_high | ≤ 1 % | 0.4415 | 0.48072 | 0.4104 | met on the schematic | schematic |
+| trim_monotonic_high | ≥ 0 % | 0.42882 | 0.47934 | 0.32227 | met on the schematic | schematic |
+| search_step_high | 0.1 to 0.35 % | 0.2208 | 0.24031 | 0.2057 | met on the schematic | schematic |
+| trim_span_low_high | ≤ 9.8 MOhm | 8.6454 | 9.4964 | 7.8471 | met on the schematic | schematic |
+| trim_span_high_high | ≥ 10.2 MOhm | 11.417 | 12.531 | 10.379 | met on the schematic | schematic |
+| ota_inner_loop_high | ≥ 30 dB | 185.91 | 193.9 | 180.43 | met on the schematic | schematic |
+| feedback_cf_match | ≤ 1 % | 0.0010173 | 0.00083338 | 0.00080355 | met on the schematic | schematic |
+| feedback_cf_match_high | ≤ 1 % | 0.00061096 | 0.00013833 | 0.00041457 | met on the schematic | schematic |
+| guard_settling_high | ≤ 0.25 % | 0.0007 | 0.0019 | 0.0002 | met on the schematic | schematic |
+| chopper_nonoverlap_high | ≥ 1 ns | 5.37 | 7.17 | 4.47 | met on the schematic | schematic |
+| demodulator_first_high | ≥ 1 ns | 2.79 | 4.48 | 2 | met on the schematic | schematic |
+| guard_time_high | 24.5 to 25.5 us | 25.001 | 25.002 | 25.001 | met on the schematic | schematic |
+| range_resume | ≤ 100 us | 45.499 | 45.508 | 45.499 | met on the schematic | schematic |
+| range_resume_high | ≤ 100 us | 70.499 | 70.508 | 70.499 | met on the schematic | schematic |
+| range_overlap | ≤ 0.5 | 0.071401 | 0.07274 | 0.074139 | met on the schematic | schematic |
+| range_overlap_high | ≤ 0.5 | 0.071403 | 0.07274 | 0.074139 | met on the schematic | schematic |
+| filter_tau_high | ≤ 30 us | 20.649 | 24.627 | 17.058 | met on the schematic | schematic |
+| guard_duty_high | ≥ 0.4 | 0.49992 | 0.49986 | 0.49982 | met on the schematic | schematic |
+| range_change | ≤ 1000 us | 328.86 | 376.26 | 275.94 | met on the schematic | schematic |
+
+A dash marks a corner at which the run did not simulate the row.
 
 The drawn core, from the same CI run (DRC, LVS, extraction and the planted layout fault all passed):
 
@@ -73,9 +104,11 @@ The drawn core, from the same CI run (DRC, LVS, extraction and the planted layou
 | core_pm_differential | ≥ 55 deg | 114.81 | 126.29 | 113.04 | met | extracted layout |
 | core_area | no limit | no value | no value | no value | not measured (stretch) | none |
 
-The same commit's `.ci/run` on a second clean clone at the same time, pinned to the other six cores with a copy of the shared folder beside it, took 1434 s and gave the same figures. On two cores `make cost` summed 105.7 CPU minutes for the simulations, against its ceiling of 200, and the whole `.ci/run` used 107 CPU minutes. The channel bench took 53 of them, 26.4 at tt, where the trim logic searches.
+A dash marks a corner at which the run did not simulate the row.
 
-In the channel bench the trim logic found code 30 at tt, and the successive approximation found codes 9 and 53 at ss_cold and ff_hot, the codes that the logic found there in the CI run of commit 271c5fc. The logic's search at tt stopped at the clock edge at 225 µs and ran through at a 90 ns maximum step, and no other run needed a rerun. The inl row comes from the real-number model, which is linear in the input current, so its figure reflects only the model's own noise and says nothing of the transistors' nonlinearity. The core's leaves measure 216 µm² (chopper), 16198 µm² (amplifier) and 11847 µm² (CMFB), 28261 µm² in all, and the side-by-side core view is 264.3 µm × 126.3 µm.
+`make cost` summed 189.0 CPU minutes for the simulations of that run, against its ceiling of 200, and the whole `.ci/run` used 191 CPU minutes. The channel bench took 88 of them in its six runs, 17.5 at tt in the high range, where the trim logic searches. A run pinned to two cores (`taskset -c 0,1 .ci/run`) of the same commit was started beside it and had not ended when this table was written, so this commit has no two-core time; at 191 CPU minutes it would need about 96 minutes on two cores, against CI's 100.
+
+In the channel bench the trim logic found code 31 at tt in the high range, and the successive approximation found codes 30, 9 and 53 in the low range at tt, ss_cold and ff_hot and 10 and 54 in the high range at ss_cold and ff_hot. No run needed a rerun. The inl row comes from the real-number model, which is linear in the input current and of the low range alone, so its figure reflects only the model's own noise and says nothing of the transistors' nonlinearity. The core's leaves measure 216 µm² (chopper), 16198 µm² (amplifier) and 11847 µm² (CMFB), 28261 µm² in all, and the side-by-side core view is 264.3 µm × 126.3 µm.
 
 ![Drawn core: chopper, amplifier and CMFB leaves](doc/core_layout.png)
 
@@ -83,13 +116,13 @@ In the channel bench the trim logic found code 30 at tt, and the successive appr
 
 The plot shows the filtered output of the channel bench's two full-scale step runs at tt in the CI run of commit 271c5fc, at code 30, which the trim logic found. The flat segments are the guard times, in which the filter holds. `doc/curves.py` draws it and the datasheet's other curves from a run's folders, and `make demo` draws the same plot into `build/`.
 
-The datasheet, `doc/datasheet.md`, gives the same table with the pins, operating conditions, the main curves, the model's long records and application notes. What is not met yet stands in `signoff/pending`: two cases of the crossed corners that the design notes describe.
+The datasheet, `doc/datasheet.md`, gives the same table with the pins, operating conditions, the main curves, the model's long records and application notes. What is not met yet stands in `signoff/pending`: two cases of the crossed corners that the design notes describe, each with three recorded attempts, and the high range's two offset rows.
 
 ## Getting started
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, KLayout, Magic and Netgen, Icarus Verilog, Yosys and OpenROAD-flow-scripts under `$FLOW_HOME`, and the `signoff` command. `signoff` is the project's sign-off tool, and only a run whose last line is `SIGNOFF PASS` is signed off. Python packages are installed by the commands themselves, and `.ci/run` installs Icarus Verilog and KLayout from Debian's packages where they are missing.
 
-Run the channel at the typical corner, with the trim logic's search, the figures and the step-response plot (`build/channel_steps.png`). It takes about 20 minutes, most of it the logic's search, and prints each of the logic's decisions as it is made:
+Run the channel at the typical corner in both ranges, with the trim logic's search in the high range, the figures and the low range's step-response plot (`build/channel_steps.png`). It prints the low range's decisions as they are made. The command has not been run since the second range was added; before it, it took about 20 minutes, most of it the logic's search:
 
     make demo
 
@@ -97,7 +130,7 @@ Run the tests that CI runs (the measurement code's unit tests, the core's layout
 
     make check
 
-`make check` takes about 56 minutes on two cores and about 24 minutes on six or more, where the channel bench's search at tt sets the pace. signoff runs as many benches side by side as the process may use cores (`taskset` narrows them).
+`make check` took about 36 minutes on six cores in the CI run of commit 91f5ac3, with both ranges. Before the second range it took about 56 minutes on two cores and 24 on six (commit 0fa9a0d); the two-core time with both ranges has not been measured. signoff runs as many benches side by side as the process may use cores (`taskset` narrows them).
 
 `make sim BENCH=loop CORNER=ss_cold` runs one bench at one corner while you work. `make curves CURVE_RUNS=FOLDER` draws the datasheet's curves into `doc/curves/` from a run's `spec` folder, and `make records CORNER=tt` runs the model bench and then the model's long records (a 400 ms noise record, the ripple at the strobe over 400 periods and a 41-point linearity sweep), which take about two minutes of Icarus. `make stress` reruns every deck that once stopped ngspice with "timestep too small" (`tests/stress.toml` and the whole-channel benches that stopped). `make picture` redraws `doc/core_layout.png`. Every simulation runs with Gear integration at reltol = 1e-4 and one ngspice thread. The decks of the chopped channel that do not strobe the comparator include `benches/step_pilot.inc`, which lets the integrator take steps of up to 1 µs between CLK edges and guard-time trips and holds it to about 20 ns around them, and in the high range to about 1 ns across the toggle of the chopping state's flip-flop. Every other transient, the trim search and the comparator's decisions among them, uses a charge tolerance of 1e-16 C and at most 100 ns steps (the design notes explain both).
 
