@@ -293,7 +293,7 @@ Findings
      - Each high-range R0 is eight rppd instances of 1055.7 µm, and Cf of 0.58 pF drawn
        (0.41 pF seen by the loop at tt) is sized with the term counted.
      - pm_differential_high and pm_common_mode_high at codes 0 and 63, every corner
-     - pm_differential_high is 105.77, 113.62 and 106.98° and pm_common_mode_high 80.48, 80.79 and 79.82° at tt, ss_cold and ff_hot, the worst of codes 0 and 63 (CI run of commit 91f5ac3). Met.
+     - pm_differential_high is 105.77, 113.62 and 106.98° and pm_common_mode_high 80.48, 80.79 and 79.82° at tt, ss_cold and ff_hot, the worst of codes 0 and 63 (CI run of commit 91f5ac3), and 102.5 to 119.6° and 77.8 to 82.8° at the nine crossings of `tests/crossed.toml` (`signoff sim tests/crossed.toml loop` on commit e88b04f). Met.
    * - N2
      - Settling after a chopping edge goes with 1/ωn and needs 12 to 17 µs to reach 0.25%,
        and the one-shot spreads 1.8:1 over the crossings, so no one-shot guard time fits a
@@ -304,7 +304,7 @@ Findings
        Second range).
      - guard_settling_high, guard_time_high and guard_duty_high at every corner; the guard
        bench at the crossings of `tests/crossed.toml`
-     - guard_settling_high is 0.0007, 0.0019 and 0.0002%, guard_time_high 25.001 to 25.002 µs and guard_duty_high 0.4998 to 0.4999 at tt, ss_cold and ff_hot (CI run of commit 91f5ac3). With ideal chopper phases the settling study read at most 0.015% at 25 µs at the crossings; the guard bench itself has not been run at the crossings. Met at the corners.
+     - guard_settling_high is 0.0007, 0.0019 and 0.0002%, guard_time_high 25.001 to 25.002 µs and guard_duty_high 0.4998 to 0.4999 at tt, ss_cold and ff_hot (CI run of commit 91f5ac3). At the nine crossings of `tests/crossed.toml` the guard bench read 0.0002 to 0.0021% (ss_hot_low) with a guard of 25.000 µs (`signoff sim tests/crossed.toml guard` on commit e88b04f). Met.
    * - N3
      - With τf/d of 117 µs at ss_cold the logic's 8 periods a bit leave 3.3% of each trial's
        step, so the code lands high and tz_error reaches about 1.35%.
