@@ -304,7 +304,7 @@ Findings
        Second range).
      - guard_settling_high, guard_time_high and guard_duty_high at every corner; the guard
        bench at the crossings of `tests/crossed.toml`
-     - guard_settling_high is 0.0007, 0.0019 and 0.0002%, guard_time_high 25.001 to 25.002 µs and guard_duty_high 0.4998 to 0.4999 at tt, ss_cold and ff_hot (CI run of commit 91f5ac3). At the nine crossings of `tests/crossed.toml` the guard bench read 0.0002 to 0.0021% (ss_hot_low) with a guard of 25.000 µs (`signoff sim tests/crossed.toml guard` on commit e88b04f). Met.
+     - guard_settling_high is 0.0007, 0.0019 and 0.0002%, guard_time_high 25.001 to 25.002 µs and guard_duty_high 0.4998 to 0.4999 at tt, ss_cold and ff_hot (CI run of commit 91f5ac3). At the nine crossings of `tests/crossed.toml` the guard bench read 0.0002 to 0.0021% (ss_hot_low) with a guard of 25.000 µs, and the clock generator bench in the high range a duty of 0.4999 to 0.5000, a non-overlap of 4.26 to 7.17 ns and the demodulator opening 1.93 to 4.48 ns before the chopper switches (`signoff sim tests/crossed.toml` of guard and clkgen on commit e88b04f). Met.
    * - N3
      - With τf/d of 117 µs at ss_cold the logic's 8 periods a bit leave 3.3% of each trial's
        step, so the code lands high and tz_error reaches about 1.35%.

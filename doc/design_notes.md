@@ -262,7 +262,7 @@ A watcher fails any moment at which DONE is high in a range where no whole searc
 
 ## Second range
 
-**The high range chops at CLK/2, and its guard time is the CLK-high half.** With 5 MΩ of feedback a side the loop needs 8.5 to 16.9 µs after a chopping edge to settle to 0.25% at codes 0 and 63 over the corners and crossings (the settling study under "Feedback network and filter"). The rppd and cap_cmim one-shot spreads 3.72 to 6.72 µs at the crossings against 4.95 µs at tt, so a one-shot guard long enough at the slowest crossing would run past 30 µs at the fastest, and at 20 kHz a half period is 25 µs. In the high range the flip-flop in the clock generator toggles the chopping state on each rising CLK edge, the demodulator holds for the whole CLK-high half after it and passes while CLK is low. The guard is then 25 µs from the host's clock at every corner and the filter's duty 0.5, with no spread. The guard bench reads the amplifier's residue where the guard ends at 0.0007% at tt and 0.0019% at ss_cold against the row's 0.25% (`signoff sim` of guard on the cells of commit f6c50de), so the half period leaves wide margin. At the nine crossings of `tests/crossed.toml` the guard bench read 0.0002 to 0.0021%, the largest at ss_hot_low, with a guard of 25.000 µs at each (`signoff sim tests/crossed.toml guard`, outside CI).
+**The high range chops at CLK/2, and its guard time is the CLK-high half.** With 5 MΩ of feedback a side the loop needs 8.5 to 16.9 µs after a chopping edge to settle to 0.25% at codes 0 and 63 over the corners and crossings (the settling study under "Feedback network and filter"). The rppd and cap_cmim one-shot spreads 3.72 to 6.72 µs at the crossings against 4.95 µs at tt, so a one-shot guard long enough at the slowest crossing would run past 30 µs at the fastest, and at 20 kHz a half period is 25 µs. In the high range the flip-flop in the clock generator toggles the chopping state on each rising CLK edge, the demodulator holds for the whole CLK-high half after it and passes while CLK is low. The guard is then 25 µs from the host's clock at every corner and the filter's duty 0.5, with no spread. The guard bench reads the amplifier's residue where the guard ends at 0.0007% at tt and 0.0019% at ss_cold against the row's 0.25% (`signoff sim` of guard on the cells of commit f6c50de), so the half period leaves wide margin. At the nine crossings of `tests/crossed.toml` the guard bench read 0.0002 to 0.0021%, the largest at ss_hot_low, with a guard of 25.000 µs at each, and the clock generator bench in the high range a duty of 0.4999 to 0.5000 (`signoff sim tests/crossed.toml` of guard and clkgen, outside CI).
 
 **The benches read the high range over whole chopping periods a CLK period apart.** A chopping period of the high range is two CLK periods, and the amplifier offset's demodulated ripple alternates from one CLK period to the next. The offset, span, wake, range and channel benches average windows of one whole chopping period that begin a CLK period apart, and extrapolate the last three as before. Three such windows span four CLK periods, so the offset and span decks run 225 µs in the high range where the low range's three windows take 175 µs. The channel bench strobes its single decisions after four CLK periods in the high range and three in the low range. The noise bench holds CLK low in the high range, where the demodulator holds while CLK is high, and folds the noise at the 10 kHz chopping harmonics with the duty the deck measures.
 
