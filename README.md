@@ -21,7 +21,7 @@ Every block is a hand-written SPICE subcircuit on the kit's sg13_lv MOS, rppd, c
 
 ## Results
 
-The tables below are printed by `doc/results_table.py` from signoff's own report of the CI run of commit 91f5ac3 (`taskset -c 2-7 .ci/run` on a clean clone with an empty HOME, 2173 s of wall time on six cores). The macro's configuration ended SIGNOFF FAIL in that run, and the drawn core's SIGNOFF PASS. Every row was met except offset_high and strobe_ripple_high: one of their 30 mismatch samples, sample 4, stopped with "timestep too small" 2.3 ns after the first rising CLK edge, where the high range's chopping-state flip-flop toggles, so the rows have no value. Both rows now stand in `signoff/pending`, so the same figures end the macro's run SIGNOFF OPEN. The rows ending in `_high` judge the same benches with RANGE high (10.0 MΩ); the others judge the low range (1.00 MΩ) with the high range's legs, switches and flip-flop in place. The core's three leaves were simulated from their extracted layout and every other block from its schematic. signoff calls a row "met on the schematic" whenever any block in its bench comes from a schematic, and the Netlist column repeats its word. Mismatch rows give the range that signoff printed for their statistic over 30 fixed seeds at tt, and a dash marks a corner at which a row is not simulated.
+The tables below are printed by `doc/results_table.py` from signoff's own report of the CI run of commit 91f5ac3 (`taskset -c 2-7 .ci/run` on a clean clone with an empty HOME, 2173 s of wall time on six cores). The macro's configuration ended SIGNOFF FAIL in that run, and the drawn core's SIGNOFF PASS. Every row was met except offset_high and strobe_ripple_high: one of their 30 mismatch samples, sample 4, stopped with "timestep too small" 2.3 ns after the first rising CLK edge, where the high range's chopping-state flip-flop toggles, so the rows have no value. Both rows now stand in `signoff/pending`, so the same figures would end the macro's run SIGNOFF OPEN; no run has been made with that list. The rows ending in `_high` judge the same benches with RANGE high (10.0 MΩ); the others judge the low range (1.00 MΩ) with the high range's legs, switches and flip-flop in place. The core's three leaves were simulated from their extracted layout and every other block from its schematic. signoff calls a row "met on the schematic" whenever any block in its bench comes from a schematic, and the Netlist column repeats its word. Mismatch rows give the range that signoff printed for their statistic over 30 fixed seeds at tt, and a dash marks a corner at which a row is not simulated.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status | Netlist |
 |---|---|---|---|---|---|---|
