@@ -322,7 +322,7 @@ Findings
        interface, and every other corner and range takes its code from six single
        decisions.
      - `make cost` in CI, and CI pinned to two cores
-     - `make cost` summed 189.0 CPU minutes in the CI run of commit 91f5ac3 on six cores, under the ceiling of 200. The two-core run of that commit had not ended when this was written, so the 100-minute bound is not shown for it. Open.
+     - `make cost` summed 189.0 CPU minutes in the CI run of commit 91f5ac3 on six cores, under the ceiling of 200. The two-core run of that commit was still running after 82 minutes with about a quarter of its work left, so the 100-minute bound is missed. Open.
    * - N5
      - One START and DONE with a code per range lets a code through that was never searched,
        or was searched across a range change, with DONE high.

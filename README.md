@@ -106,7 +106,7 @@ The drawn core, from the same CI run (DRC, LVS, extraction and the planted layou
 
 A dash marks a corner at which the run did not simulate the row.
 
-`make cost` summed 189.0 CPU minutes for the simulations of that run, against its ceiling of 200, and the whole `.ci/run` used 191 CPU minutes. The channel bench took 88 of them in its six runs, 17.5 at tt in the high range, where the trim logic searches. A run pinned to two cores (`taskset -c 0,1 .ci/run`) of the same commit was started beside it and had not ended when this table was written, so this commit has no two-core time; at 191 CPU minutes it would need about 96 minutes on two cores, against CI's 100.
+`make cost` summed 189.0 CPU minutes for the simulations of that run, against its ceiling of 200, and the whole `.ci/run` used 191 CPU minutes. The channel bench took 88 of them in its six runs, 17.5 at tt in the high range, where the trim logic searches. A run pinned to two cores (`taskset -c 0,1 .ci/run`) of the same commit, started beside it, was still running after 82 minutes with the comparator's samples, most decks, the faults and the core left, so with both ranges CI does not fit 100 minutes on two cores. The channel bench's six runs are the largest share to cut.
 
 In the channel bench the trim logic found code 31 at tt in the high range, and the successive approximation found codes 30, 9 and 53 in the low range at tt, ss_cold and ff_hot and 10 and 54 in the high range at ss_cold and ff_hot. No run needed a rerun. The inl row comes from the real-number model, which is linear in the input current and of the low range alone, so its figure reflects only the model's own noise and says nothing of the transistors' nonlinearity. The core's leaves measure 216 µm² (chopper), 16198 µm² (amplifier) and 11847 µm² (CMFB), 28261 µm² in all, and the side-by-side core view is 264.3 µm × 126.3 µm.
 
@@ -130,7 +130,7 @@ Run the tests that CI runs (the measurement code's unit tests, the core's layout
 
     make check
 
-`make check` took about 36 minutes on six cores in the CI run of commit 91f5ac3, with both ranges. Before the second range it took about 56 minutes on two cores and 24 on six (commit 0fa9a0d); the two-core time with both ranges has not been measured. signoff runs as many benches side by side as the process may use cores (`taskset` narrows them).
+`make check` took about 36 minutes on six cores in the CI run of commit 91f5ac3, with both ranges. Before the second range it took about 56 minutes on two cores and 24 on six (commit 0fa9a0d); with both ranges a two-core run of that commit had not ended after 82 minutes, with about a quarter of its work left. signoff runs as many benches side by side as the process may use cores (`taskset` narrows them).
 
 `make sim BENCH=loop CORNER=ss_cold` runs one bench at one corner while you work. `make curves CURVE_RUNS=FOLDER` draws the datasheet's curves into `doc/curves/` from a run's `spec` folder, and `make records CORNER=tt` runs the model bench and then the model's long records (a 400 ms noise record, the ripple at the strobe over 400 periods and a 41-point linearity sweep), which take about two minutes of Icarus. `make stress` reruns every deck that once stopped ngspice with "timestep too small" (`tests/stress.toml` and the whole-channel benches that stopped). `make picture` redraws `doc/core_layout.png`. Every simulation runs with Gear integration at reltol = 1e-4 and one ngspice thread. The decks of the chopped channel that do not strobe the comparator include `benches/step_pilot.inc`, which lets the integrator take steps of up to 1 µs between CLK edges and guard-time trips and holds it to about 20 ns around them, and in the high range to about 1 ns across the toggle of the chopping state's flip-flop. Every other transient, the trim search and the comparator's decisions among them, uses a charge tolerance of 1e-16 C and at most 100 ns steps (the design notes explain both).
 
