@@ -276,7 +276,7 @@ A watcher fails any moment at which DONE is high in a range where no whole searc
 
 **The noise deck's operating point failed at ss_cold in both ranges.** It held a second clock generator, running from its own clock, to time the guard while the channel's clock stood still for `.noise`. In the same CI run its operating point failed after gmin and source stepping at ss_cold, and with that second clock generator left out it converged at once; a nodeset on its flip-flop, a shunt of 1e12 Ω and the other level of the channel's clock each still failed. The deck now times the guard on the channel's own demodulator: its clock is a pulse that holds the level of the noise analyses at time zero and runs from 5 µs. It reads 4.941 and 5.460 µs at tt and ss_cold in the low range, where the clock generator bench reads 4.948 and 5.467 µs, and the noise is 239.84 and 214.14 fA/√Hz, against 239.98 and 214.33 in the CI run of commit 0fa9a0d (`signoff sim` of noise).
 
-**One high-range offset sample still stops at the flip-flop's toggle.** In the clean-clone CI run of commit 91f5ac3 (six cores) every row was met except offset_high and strobe_ripple_high, whose sample 4 stopped with "timestep too small" 2.3 ns after the first rising CLK edge, where the chopping state's flip-flop toggles; the other 29 samples ran through. Rerun alone with a 100 MHz tone in a window of 10 ns centred 4 ns after each edge, that sample ran through, but of six other samples rerun the same way sample 2 then stopped at the falling edge at 50 µs, and the others took about 15% more CPU time. The window was left at 50 MHz, and both rows stand in `signoff/pending`. The stops follow the toggle of a flip-flop whose nodes hold far less charge than the pilot's chgtol of 1e-14; a clock generator whose chopping state needs no flip-flop in the high range, or a step control that sees those nodes without chgtol = 1e-16 everywhere, is the open fix. The CI run's `make cost` summed 189.0 CPU minutes: the channel 88 in six runs, the two 30-sample offset runs 31, the range bench 10 and the clock generator bench 6.
+**One high-range offset sample still stops at the flip-flop's toggle.** In the clean-clone CI run of commit 91f5ac3 (six cores) every row was met except offset_high and strobe_ripple_high, whose sample 4 stopped with "timestep too small" 2.3 ns after the first rising CLK edge, where the chopping state's flip-flop toggles; the other 29 samples ran through. Rerun alone with a 100 MHz tone in a window of 10 ns centred 4 ns after each edge, that sample ran through, but of six other samples rerun the same way sample 2 then stopped at the falling edge at 50 µs, and the others took about 15% more CPU time. The window was left at 50 MHz, and both rows stand in `signoff/pending`. The stops follow the toggle of a flip-flop whose nodes hold far less charge than the pilot's chgtol of 1e-14; a clock generator whose chopping state needs no flip-flop in the high range, or a step control that sees those nodes without chgtol = 1e-16 everywhere, is the open fix. The CI run's `make cost` summed 189.0 CPU minutes: the channel 88 in six runs, the two 30-sample offset runs 31, the range bench 10 and the clock generator bench 6. A run of the same commit pinned to two cores was still running after 82 minutes with about a quarter of its work left, so CI with both ranges does not fit 100 minutes on two cores; the channel's six runs are the first to make cheaper.
 
 **The range change is timed at half scale of the new range in each direction.** The range bench changes RANGE in the middle of a CLK-high half at 0.025 µA from the low range to the high one, and at 0.25 µA from the high range, where that current overloads the amplifier, back to the low one. The output must stay within 1% of the new range's final value, which each record extrapolates from its last three chopping periods. A change up at 0.25 µA has no final value within the high range's swing. A change back at 0.025 µA, to within 0.25 mV, took 396.4 µs at tt against 221.7 µs up and 320.6 µs back from overload (`signoff sim` of range at tt on commit f6c50de), and its 875 µs record cost 2.9 CPU minutes a corner, so it runs outside CI.
 
