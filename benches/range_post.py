@@ -8,8 +8,8 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from mertia.clock import FIRST_RISE, PERIOD, chopping_period  # noqa: E402
-from mertia.steps import settling_time  # noqa: E402
-from mertia.waveform import MeasurementError, last_windows, read_wrdata, settled_value  # noqa: E402
+from mertia.steps import final_and_settling  # noqa: E402
+from mertia.waveform import MeasurementError, read_wrdata  # noqa: E402
 
 CHANGE = 85e-6
 TOLERANCE = 0.01
@@ -23,16 +23,13 @@ def change_time(path, high_range, expected):
     """Time from the change of RANGE until the output stays within 1% of its final value."""
     record = read_wrdata(path, ["output"])
     time, output = record["time"], record["output"]
-    period = chopping_period(high_range)
-    averages, start = last_windows(time, output, period, PERIOD, FIRST_RISE, FINAL_PERIODS)
-    final = settled_value(averages)
+    try:
+        final, settling = final_and_settling(time, output, CHANGE, chopping_period(high_range), PERIOD,
+                                             FIRST_RISE, TOLERANCE, FINAL_PERIODS)
+    except MeasurementError as error:
+        raise MeasurementError(f"{path.name}: {error}") from None
     if not 0.5 * expected < final < 1.5 * expected:
         raise MeasurementError(f"{path.name}: final output {final:.4g} V lies far from {expected} V")
-    settling = settling_time(time, output, CHANGE, final, TOLERANCE * final, period)
-    if CHANGE + settling > start:
-        raise MeasurementError(
-            f"{path.name}: the output settles at {(CHANGE + settling) * 1e6:.1f} us, after the final "
-            f"value's periods begin at {start * 1e6:.1f} us, so the record is too short")
     return final, settling
 
 

@@ -8,8 +8,8 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from mertia.clock import FIRST_RISE, PERIOD, chopping_period, range_selected  # noqa: E402
-from mertia.steps import settling_time  # noqa: E402
-from mertia.waveform import MeasurementError, last_windows, read_wrdata, settled_value  # noqa: E402
+from mertia.steps import final_and_settling  # noqa: E402
+from mertia.waveform import MeasurementError, read_wrdata  # noqa: E402
 
 RELEASE = 50e-6
 TOLERANCE = 0.01
@@ -25,21 +25,11 @@ def main():
     record = read_wrdata(folder / "wake.txt", ["output"])
     time, output = record["time"], record["output"]
 
-    # extrapolate the final value
-    averages, start = last_windows(time, output, period, PERIOD, FIRST_RISE, FINAL_PERIODS)
-    final = settled_value(averages)
+    # time the wake-up against the extrapolated final value
+    final, wake = final_and_settling(time, output, RELEASE, period, PERIOD, FIRST_RISE, TOLERANCE,
+                                     FINAL_PERIODS)
     if final <= 0:
         raise MeasurementError(f"final output {final:.4g} V has the wrong sign for the sensor current")
-
-    # time the wake-up
-    wake = settling_time(time, output, RELEASE, final, TOLERANCE * final, period)
-
-    # Refuse a wake-up that ends within the final value's periods, because their
-    # extrapolation then follows more than the filter's own settling.
-    if RELEASE + wake > start:
-        raise MeasurementError(
-            f"the wake-up ends at {(RELEASE + wake) * 1e6:.1f} us, after the final value's "
-            f"periods begin at {start * 1e6:.1f} us, so the record is too short")
     print(f"wake_final_v = {final:.5f}")
     print(f"wake_us = {wake * 1e6:.2f}")
 

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from .waveform import MeasurementError, period_averages, settled_value
+from .waveform import MeasurementError, last_windows, period_averages, settled_value
 
 SETTLING_PERIODS = 3
 
@@ -60,6 +60,24 @@ def settling_time(time, output, start, final, tolerance, period):
     edge = final + np.sign(before - final) * abs(tolerance)
     fraction = (before - edge) / (before - after)
     return float(t[index] + fraction * (t[index + 1] - t[index]) - start)
+
+
+def final_and_settling(time, output, start, period, stride, first_rise, tolerance, periods=3):
+    """Final value and the time after `start` from which the output stays within `tolerance` of it.
+
+    The final value is extrapolated from the last `periods` whole chopping periods of the
+    record, which are `period` long and begin `stride` apart, and `tolerance` is a fraction
+    of it. A settling that ends within those periods is refused, because their
+    extrapolation then follows more than the filter's own settling.
+    """
+    averages, window_start = last_windows(time, output, period, stride, first_rise, periods)
+    final = settled_value(averages)
+    settling = settling_time(time, output, start, final, tolerance * final, period)
+    if start + settling > window_start:
+        raise MeasurementError(
+            f"the output settles at {(start + settling) * 1e6:.1f} us, after the final value's "
+            f"periods begin at {window_start * 1e6:.1f} us, so the record is too short")
+    return final, settling
 
 
 def guard_residues(time, amplifier, demodulator, windows=2, lead=50e-9, settled_lead=0.5e-6):
