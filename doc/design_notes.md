@@ -278,6 +278,10 @@ A watcher fails any moment at which DONE is high in a range where no whole searc
 
 **One high-range offset sample still stops at the flip-flop's toggle.** In the clean-clone CI run of commit 91f5ac3 (six cores) every row was met except offset_high and strobe_ripple_high, whose sample 4 stopped with "timestep too small" 2.3 ns after the first rising CLK edge, where the chopping state's flip-flop toggles; the other 29 samples ran through. Rerun alone with a 100 MHz tone in a window of 10 ns centred 4 ns after each edge, that sample ran through, but of six other samples rerun the same way sample 2 then stopped at the falling edge at 50 µs, and the others took about 15% more CPU time. The window was left at 50 MHz, and both rows stand in `signoff/pending`. The stops follow the toggle of a flip-flop whose nodes hold far less charge than the pilot's chgtol of 1e-14; a clock generator whose chopping state needs no flip-flop in the high range, or a step control that sees those nodes without chgtol = 1e-16 everywhere, is the open fix. The CI run's `make cost` summed 189.0 CPU minutes: the channel 88 in six runs, the two 30-sample offset runs 31, the range bench 10 and the clock generator bench 6. A run of the same commit pinned to two cores was still running after 82 minutes with about a quarter of its work left, so CI with both ranges does not fit 100 minutes on two cores; the channel's six runs are the first to make cheaper.
 
+**The range bench's record was too short at ss_cold.** Changed at 135 µs, the change back from overload settled at ss_cold at 492.5 µs, after its final value's periods had begun at 475 µs, and the post refused the 625 µs record. RANGE now changes at 85 µs, inside the second CLK-high half, and the change back has a 650 µs record. It then read 376.3 µs at ss_cold with its final periods beginning 39 µs after the settling ended (`signoff sim` of range at ss_cold on commit 162e373).
+
+**The model bench stopped with a TypeError once the channel bench knew both ranges.** The model bench imports the channel bench's target and search current, which became tables by range, and its first format of a level failed. It now takes the low range's entries, since the model is of the low range, and read model_agreement 0.0599% at tt.
+
 **The range change is timed at half scale of the new range in each direction.** The range bench changes RANGE in the middle of a CLK-high half at 0.025 µA from the low range to the high one, and at 0.25 µA from the high range, where that current overloads the amplifier, back to the low one. The output must stay within 1% of the new range's final value, which each record extrapolates from its last three chopping periods. A change up at 0.25 µA has no final value within the high range's swing. A change back at 0.025 µA, to within 0.25 mV, took 396.4 µs at tt against 221.7 µs up and 320.6 µs back from overload (`signoff sim` of range at tt on commit f6c50de), and its 875 µs record cost 2.9 CPU minutes a corner, so it runs outside CI.
 
 ## Crossed corners
