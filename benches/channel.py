@@ -11,11 +11,12 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from mertia import spice  # noqa: E402
-from mertia.clock import FIRST_RISE, PERIOD, chopping_period, range_selected  # noqa: E402
+from mertia.clock import FIRST_RISE, PERIOD, READ_STRIDE, chopping_period, range_selected  # noqa: E402
 from mertia.cosim import (BITS, DECISION_LINE, TRIM_PINS, WRAPPER_MODULE, cosim_faults,  # noqa: E402
                           done_time, host_lines, logic_report, pin_code, pin_level, trial_readings)
 from mertia.deck import REFERENCE_VOLTAGE, channel_deck  # noqa: E402
-from mertia.search import successive_approximation, threshold_bracket, trimmed_error_bounds  # noqa: E402
+from mertia.search import (narrow_threshold, successive_approximation, threshold_bracket,  # noqa: E402
+                           trimmed_error_bounds)
 from mertia.steps import step_errors, worst  # noqa: E402
 from mertia.tools import print_cpu_seconds, run_tool  # noqa: E402
 from mertia.waveform import (MeasurementError, interval_average, peak_to_peak,  # noqa: E402
@@ -30,9 +31,14 @@ WRAPPER = ROOT / "benches" / "channel_logic_wrapper.sv"
 TARGET = {False: 1.00e6, True: 10.0e6}
 REFERENCE_CURRENT = {False: 0.40e-6, True: 0.040e-6}
 FULL_SCALE_CURRENT = {False: 0.5e-6, True: 0.05e-6}
+# The threshold bisection splits its bracket into thirds a round with two decisions side
+# by side, so two rounds leave a ninth of the search's bracket, about 0.07% of the target.
+# The trimmed error's bounds take the bracket's ends.
 THRESHOLD_ROUNDS = 2
+THRESHOLD_POINTS = 2
 
-# A decision reads three whole chopping periods, a CLK period apart, before its strobe.
+# A decision reads three whole chopping periods, READ_STRIDE apart, before its strobe. The
+# windows end on a rising edge, at which the strobe falls.
 READ_WINDOWS = 3
 
 # Full-scale steps
@@ -64,8 +70,12 @@ MAX_STEPS = (1e-6, 100e-9, 70e-9, 20e-9)
 
 # The comparator's latch regenerates on nodes that hold less charge than the pilot's
 # chgtol, and with the pilot the logic's search misread code 24 at tt, whose strobe comes
-# through a bridge that sets no breakpoint. A deck that strobes the comparator therefore
-# runs without the pilot, at the configuration's chgtol of 1e-16 and 100 ns steps.
+# through a bridge that sets no breakpoint. The logic's search therefore runs without the
+# pilot, at the configuration's chgtol of 1e-16 and 100 ns steps. A single decision's
+# strobe comes from a pulse source, whose breakpoints hold the step short across the
+# latch's regeneration, so in the low range it runs with the pilot. In the high range
+# two of five decisions with the pilot stopped at the chopping flip-flop's toggle at
+# ss_cold, so there a decision also runs without it.
 STROBED_MAX_STEPS = (100e-9, 90e-9, 70e-9, 20e-9)
 
 # ngspice's wall time for the logic's whole search at one corner
@@ -129,8 +139,12 @@ class Channel:
         analysis = ["save outp outn cmp", f"tran 20n {stop} 0 {max_step:.3g}",
                     f"wrdata {record_file} {record}"]
         return channel_deck(f"MERTIA channel at {self.corner}", self.header, self.netlist, self.vdd,
-                            self.vddd, current, host, analysis, pilot=strobe is None,
+                            self.vddd, current, host, analysis, pilot=self.piloted(strobe),
                             high_range=self.high_range)
+
+    def piloted(self, strobe):
+        """True where a run takes the step pilot: every run but a decision in the high range."""
+        return strobe is None or not self.high_range
 
     def note_run(self, name=None, stopped=0):
         """Count one run, and the name of a run that stopped before it went through."""
@@ -141,7 +155,7 @@ class Channel:
 
     def run(self, name, *args, **kwargs):
         """Run a deck, and run it again with each shorter maximum step while it stops."""
-        steps = MAX_STEPS if kwargs.get("strobe") is None else STROBED_MAX_STEPS
+        steps = MAX_STEPS if self.piloted(kwargs.get("strobe")) else STROBED_MAX_STEPS
         _, stopped = spice.run_with_shorter_steps(
             lambda max_step: self.deck(*args, max_step, f"{name}.txt", **kwargs), self.folder, name,
             steps)
@@ -228,35 +242,40 @@ class Channel:
         return f"iin inn inp dc {value}"
 
     def windows(self):
-        """CLK periods that the read windows span, from the first rising edge."""
-        return round(self.chop_period / PERIOD) + READ_WINDOWS - 1
+        """Time that the read windows span, a whole number of CLK periods."""
+        span = self.chop_period + (READ_WINDOWS - 1) * READ_STRIDE
+        if abs(span / PERIOD - round(span / PERIOD)) > 1e-9:
+            raise MeasurementError(f"the read windows span {span:g} s, not whole CLK periods")
+        return span
 
     def readings(self, record, start):
         """Settled output from the read windows that begin at `start`."""
         averages = period_averages(record["time"], record["output"], self.chop_period, start,
-                                   READ_WINDOWS, PERIOD)
+                                   READ_WINDOWS, READ_STRIDE)
         return settled_value(averages)
 
     def decision(self, name, code, current):
         """Comparator decision in search mode, strobed at a rising CLK edge inside the guard time.
 
         Each decision starts from the operating point at its own code and current, which lies
-        close to the chopped steady state. After three periods the output is within about
-        20 uV (0.005%) of its settled value, and every decision at a code shares that lag.
+        close to the chopped steady state. In the low range the output at the strobe lies
+        within 10 uV (0.0025%) of what a strobe a period later sees, and every decision at a
+        code shares that lag. In the high range the strobe follows four toggles, so it falls
+        in chopping phase 2, in which the operating point starts.
         """
-        strobe = FIRST_RISE + self.windows() * PERIOD + 1e-6
+        strobe = FIRST_RISE + self.windows() + 1e-6
         record = self.run(name, code, True, self.dc(current), strobe + 5e-6, strobe=strobe)
         level = interval_average(record["time"], record["cmp"], strobe + 3e-6, strobe + 4e-6)
         reading = self.readings(record, FIRST_RISE)
         print(f"  {name}: code {code}, {current * 1e6:.5f} uA, output {reading:.5f} V, "
               f"CMP {level:.3f} V", flush=True)
-        return level > self.vddd / 2, reading / current
+        return bool(level > self.vddd / 2), reading / current
 
     def transimpedance(self, name, code, search):
         """Settled transimpedance at the reference current, with the ripple of the last chopping period."""
-        stop = FIRST_RISE + 4 * PERIOD
+        stop = FIRST_RISE + self.windows()
         record = self.run(name, code, search, self.dc(self.reference_current), stop)
-        reading = self.readings(record, stop - (self.windows() * PERIOD))
+        reading = self.readings(record, FIRST_RISE)
         ripple = peak_to_peak(record["time"], record["output"], stop - self.chop_period, stop)
         return reading / self.reference_current, ripple
 
@@ -293,29 +312,30 @@ def main():
         low, high = threshold_bracket(trials, code, channel.reference_current)
     except ValueError as error:
         raise MeasurementError(str(error)) from None
-    high_confirmed = False
 
-    # narrow the bracket to a quarter a round, three decisions side by side
+    # narrow the bracket to a third a round, two decisions side by side
     search_readings = [trials[code][1]]
-    for round_index in range(THRESHOLD_ROUNDS):
-        points = [low + (high - low) * quarter / 4 for quarter in (1, 2, 3)]
-        runs = [pool.submit(channel.decision, f"threshold_{round_index}_{quarter}", code, point)
-                for quarter, point in zip((1, 2, 3), points)]
+    rounds = iter(range(THRESHOLD_ROUNDS))
+
+    def decide(currents):
+        round_index = next(rounds)
+        runs = [pool.submit(channel.decision, f"threshold_{round_index}_{part}", code, current)
+                for part, current in enumerate(currents, 1)]
         decisions = [run.result() for run in runs]
-        search_readings += [reading for _, reading in decisions]
-        for point, (point_above, _) in zip(points, decisions):
-            if point_above:
-                high = point
-                high_confirmed = True
-                break
-            low = point
+        search_readings.extend(reading for _, reading in decisions)
+        return [above for above, _ in decisions]
+
+    try:
+        low, high, high_confirmed = narrow_threshold(decide, low, high, THRESHOLD_ROUNDS,
+                                                     THRESHOLD_POINTS)
+    except ValueError as error:
+        raise MeasurementError(str(error)) from None
     if not high_confirmed:
         high_above, reading = channel.decision("threshold_high", code, high)
         search_readings.append(reading)
         if not high_above:
             raise MeasurementError(f"the comparator threshold at code {code} lies above "
                                    f"{high * 1e6:.5f} uA")
-    threshold_current = (low + high) / 2
     search_tz = sum(search_readings) / len(search_readings)
 
     # trimmed error over every residue, comparator spread included
@@ -324,11 +344,12 @@ def main():
     lsb = neighbour_tz - normal_tz
     if lsb <= 0:
         raise MeasurementError(f"the step from code {code} to {code + 1} is not positive")
-    threshold_tz = search_tz * threshold_current / channel.reference_current
+    threshold_low, threshold_high = (search_tz * end / channel.reference_current for end in (low, high))
     segment = normal_tz - search_tz
-    bounds = [100 * bound for bound in trimmed_error_bounds(
-        threshold_tz, segment, lsb, channel.target,
-        3 * COMPARATOR_SIGMA_BUDGET / REFERENCE_VOLTAGE + STROBE_RIPPLE_BUDGET)]
+    spread = 3 * COMPARATOR_SIGMA_BUDGET / REFERENCE_VOLTAGE + STROBE_RIPPLE_BUDGET
+    bounds = [100 * trimmed_error_bounds(threshold_low, segment, lsb, channel.target, spread)[0],
+              100 * trimmed_error_bounds(threshold_high, segment, lsb, channel.target, spread)[1]]
+    threshold_tz = (threshold_low + threshold_high) / 2
 
     # full-scale step errors
     errors = []
@@ -343,6 +364,7 @@ def main():
     print(f"code = {code}")
     print(f"tz_measured_pct = {100 * (normal_tz / channel.target - 1):.4f}")
     print(f"tz_threshold_pct = {100 * (threshold_tz / channel.target - 1):.4f}")
+    print(f"threshold_bracket_pct = {100 * (threshold_high - threshold_low) / channel.target:.4f}")
     print(f"lsb_pct = {100 * lsb / channel.target:.4f}")
     print(f"segment_pct = {100 * segment / channel.target:.4f}")
     print(f"tz_error_pct = {worst(bounds):.4f}")

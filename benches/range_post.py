@@ -7,7 +7,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from mertia.clock import FIRST_RISE, PERIOD, chopping_period  # noqa: E402
+from mertia.clock import FIRST_RISE, READ_STRIDE, chopping_period  # noqa: E402
 from mertia.steps import final_and_settling  # noqa: E402
 from mertia.waveform import MeasurementError, read_wrdata  # noqa: E402
 
@@ -24,7 +24,7 @@ def change_time(path, high_range, expected):
     record = read_wrdata(path, ["output"])
     time, output = record["time"], record["output"]
     try:
-        final, settling = final_and_settling(time, output, CHANGE, chopping_period(high_range), PERIOD,
+        final, settling = final_and_settling(time, output, CHANGE, chopping_period(high_range), READ_STRIDE,
                                              FIRST_RISE, TOLERANCE, FINAL_PERIODS)
     except MeasurementError as error:
         raise MeasurementError(f"{path.name}: {error}") from None

@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from mertia.clock import FIRST_RISE, PERIOD, chopping_period, range_selected  # noqa: E402
+from mertia.clock import FIRST_RISE, READ_STRIDE, chopping_period, range_selected  # noqa: E402
 from mertia.waveform import MeasurementError, last_windows, read_wrdata, settled_value  # noqa: E402
 
 PERIODS = 3
@@ -29,10 +29,10 @@ def sensor_current(path, record):
 
 
 def transimpedance(path, high_range=False):
-    """Settled transimpedance of one record in MOhm, over whole chopping periods a CLK period apart."""
+    """Settled transimpedance of one record in MOhm, over whole chopping periods half a CLK period apart."""
     record = read_wrdata(path, ["output", "current"])
     current = sensor_current(path, record)
-    averages, _ = last_windows(record["time"], record["output"], chopping_period(high_range), PERIOD,
+    averages, _ = last_windows(record["time"], record["output"], chopping_period(high_range), READ_STRIDE,
                                FIRST_RISE, PERIODS)
     value = settled_value(averages) / current / 1e6
     if value <= 0:

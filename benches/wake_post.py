@@ -7,7 +7,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from mertia.clock import FIRST_RISE, PERIOD, chopping_period, range_selected  # noqa: E402
+from mertia.clock import FIRST_RISE, READ_STRIDE, chopping_period, range_selected  # noqa: E402
 from mertia.steps import final_and_settling  # noqa: E402
 from mertia.waveform import MeasurementError, read_wrdata  # noqa: E402
 
@@ -26,7 +26,7 @@ def main():
     time, output = record["time"], record["output"]
 
     # time the wake-up against the extrapolated final value
-    final, wake = final_and_settling(time, output, RELEASE, period, PERIOD, FIRST_RISE, TOLERANCE,
+    final, wake = final_and_settling(time, output, RELEASE, period, READ_STRIDE, FIRST_RISE, TOLERANCE,
                                      FINAL_PERIODS)
     if final <= 0:
         raise MeasurementError(f"final output {final:.4g} V has the wrong sign for the sensor current")

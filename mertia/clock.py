@@ -9,6 +9,11 @@ FIRST_RISE = 25e-6
 # The high range chops at CLK/2, toggled on each rising CLK edge.
 HIGH_RANGE_CHOP_FREQUENCY = CHOP_FREQUENCY / 2
 
+# Readings extrapolate windows of a whole chopping period that begin half a CLK period
+# apart. Any whole chopping period holds both chopping phases alike, so a window may begin
+# on either CLK edge.
+READ_STRIDE = PERIOD / 2
+
 
 def chopping_period(high_range):
     """Chopping period of the selected range."""

@@ -42,6 +42,32 @@ def threshold_bracket(trials, code, reference, margin=0.25):
     return reference, reference * (1 + (1 + margin) * (neighbour_tz / code_tz - 1))
 
 
+def narrow_threshold(decide, low, high, rounds, points):
+    """Bisection of the comparator threshold's bracket [low, high].
+
+    Each round splits the bracket into `points` + 1 equal parts and asks `decide` for the
+    comparator's decision at the `points` inner points together; `decide(currents)` returns
+    one decision a current, True where the output reads above the reference. The bracket
+    keeps the highest point read below and the lowest read above. Returns the bracket and
+    whether a decision read its upper end above.
+    """
+    if rounds < 1 or points < 1 or not low < high:
+        raise ValueError("the bisection needs a round, a point and a bracket low below high")
+    high_confirmed = False
+    for _ in range(rounds):
+        currents = [low + (high - low) * part / (points + 1) for part in range(1, points + 1)]
+        decisions = list(decide(currents))
+        if len(decisions) != len(currents) or not all(isinstance(above, bool) for above in decisions):
+            raise ValueError(f"decisions {decisions!r} do not answer the {len(currents)} currents")
+        for current, above in zip(currents, decisions):
+            if above:
+                high = current
+                high_confirmed = True
+                break
+            low = current
+    return low, high, high_confirmed
+
+
 def trimmed_error_bounds(threshold, segment, lsb, target, spread):
     """Lowest and highest transimpedance error after trim, as fractions of the target.
 

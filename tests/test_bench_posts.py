@@ -142,7 +142,7 @@ def test_offset_with_a_garbled_range_fails(tmp_path):
 
 # wake
 
-def wake_record(path, delay, tau, final=0.25, stop=625e-6):
+def wake_record(path, delay, tau, final=0.25, stop=575e-6):
     """Output held at zero until `delay` after the release at 50 us, then settling."""
     time = np.linspace(0, stop, int(round(stop / 50e-9)) + 1)
     write_record(path / "wake.txt", time, settling(time, final, start=50e-6 + delay, tau=tau))
@@ -158,7 +158,7 @@ def test_wake_time_of_a_delayed_first_order_settling(tmp_path, delay, tau):
 
 
 def test_wake_in_the_high_range_reads_past_its_ripple(tmp_path):
-    time = np.linspace(0, 625e-6, 12501)
+    time = np.linspace(0, 575e-6, 11501)
     output = settling(time, 0.25, start=80e-6, tau=50e-6) + high_range_ripple(time, 0.2e-3) * (time > 80e-6)
     write_record(tmp_path / "wake.txt", time, output)
     code, figures = run_post("wake_post.py", tmp_path, high_range=True)
@@ -211,11 +211,11 @@ def test_span_reads_each_code_in_its_own_record(tmp_path, low, high, current):
     assert figures["tz_code63_mohm"] == pytest.approx(high, rel=2e-5)
 
 
-def test_span_in_the_high_range_read_over_clock_periods_keeps_the_ripple(tmp_path):
+def test_span_of_the_high_range_read_over_clock_periods_is_not_taken(tmp_path):
+    # windows of one CLK period keep the high range's ripple: the reading fails or misses
     span_records(tmp_path, 9.495, 10.41, current=0.04e-6)
     code, figures = run_post("span_post.py", tmp_path, high_range=False)
-    assert code == 0
-    assert abs(figures["tz_code0_mohm"] / 9.495 - 1) > 1e-3
+    assert code != 0 or abs(figures["tz_code0_mohm"] / 9.495 - 1) > 1e-3
 
 
 def test_span_of_the_wrong_sign_fails(tmp_path):
@@ -250,7 +250,7 @@ def test_span_record_without_its_current_fails(tmp_path):
 
 
 def test_span_record_short_of_three_periods_fails(tmp_path):
-    span_records(tmp_path, 0.8687, 1.1457, stop=150e-6)
+    span_records(tmp_path, 0.8687, 1.1457, stop=120e-6)
     code, _ = run_post("span_post.py", tmp_path)
     assert code != 0
 
@@ -269,8 +269,8 @@ def test_garbled_or_missing_span_record_fails(tmp_path):
 
 def range_records(path, up_tau=50e-6, overload_tau=62e-6):
     """Output before and after a change of RANGE at 85 us in each of the two records."""
-    for name, stop, final, tau, initial in (("range_up", 575e-6, 0.25, up_tau, 0.025),
-                                            ("range_down_overload", 650e-6, 0.25, overload_tau, 0.55)):
+    for name, stop, final, tau, initial in (("range_up", 525e-6, 0.25, up_tau, 0.025),
+                                            ("range_down_overload", 600e-6, 0.25, overload_tau, 0.55)):
         time = np.linspace(0, stop, int(round(stop / 50e-9)) + 1)
         write_record(path / f"{name}.txt", time, settling(time, final, start=85e-6, tau=tau, initial=initial))
 
@@ -302,7 +302,7 @@ def test_range_change_that_settles_within_the_final_periods_fails(tmp_path):
 
 def test_range_change_to_the_wrong_level_fails(tmp_path):
     range_records(tmp_path)
-    time = np.linspace(0, 575e-6, 11501)
+    time = np.linspace(0, 525e-6, 10501)
     write_record(tmp_path / "range_up.txt", time, settling(time, 0.025, start=85e-6, initial=0.025))
     code, _ = run_post("range_post.py", tmp_path)
     assert code != 0

@@ -2,6 +2,7 @@ import importlib.util
 import pathlib
 import sys
 
+import numpy as np
 import pytest
 
 from mertia.waveform import MeasurementError
@@ -24,6 +25,12 @@ def channel(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    return load_bench().Channel()
+
+
+@pytest.fixture
+def high_channel(channel, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_RANGE", "1")
     return load_bench().Channel()
 
 
@@ -109,16 +116,24 @@ def test_steps_end_on_a_rising_edge_with_three_periods_to_read():
     assert periods_held == pytest.approx(round(periods_held)) and periods_held >= 3
 
 
-def test_only_decks_without_a_strobe_take_the_step_pilot(channel):
-    strobed = channel.deck(30, True, channel.dc(0.4e-6), 200e-6, 100e-9, "d.txt", strobe=176e-6)
+def test_low_range_decisions_take_the_step_pilot(channel):
+    strobed = channel.deck(30, True, channel.dc(0.4e-6), 200e-6, 1e-6, "d.txt", strobe=126e-6)
     normal = channel.deck(30, False, channel.dc(0.4e-6), 200e-6, 1e-6, "t.txt")
     logic = channel.logic_deck(3.325e-3, 100e-9)
+    assert "step_pilot.inc" in normal and "step_pilot.inc" in strobed
+    assert "step_pilot.inc" not in logic
+
+
+def test_high_range_decisions_run_without_the_step_pilot(high_channel):
+    strobed = high_channel.deck(30, True, high_channel.dc(0.04e-6), 200e-6, 100e-9, "d.txt",
+                                strobe=176e-6)
+    normal = high_channel.deck(30, False, high_channel.dc(0.04e-6), 200e-6, 1e-6, "t.txt")
     assert "step_pilot.inc" in normal
-    assert "step_pilot.inc" not in strobed and "step_pilot.inc" not in logic
+    assert "step_pilot.inc" not in strobed
 
 
-def test_strobed_runs_keep_the_short_step_ladder(channel, monkeypatch):
-    names = channel.run.__func__.__globals__
+def record_ladders(bench, monkeypatch):
+    names = bench.run.__func__.__globals__
     ladders = []
 
     def record_ladder(write_deck, folder, name, steps, **kwargs):
@@ -127,7 +142,33 @@ def test_strobed_runs_keep_the_short_step_ladder(channel, monkeypatch):
 
     monkeypatch.setattr(names["spice"], "run_with_shorter_steps", record_ladder)
     monkeypatch.setitem(names, "read_wrdata", lambda path, columns: {})
-    channel.run("decision", 30, True, channel.dc(0.4e-6), 200e-6, strobe=176e-6)
-    channel.run("tz", 30, False, channel.dc(0.4e-6), 200e-6)
-    assert ladders[0][0] == 100e-9
-    assert ladders[1][0] == 1e-6
+    bench.run("decision", 30, True, bench.dc(0.4e-6), 200e-6, strobe=126e-6)
+    bench.run("tz", 30, False, bench.dc(0.4e-6), 200e-6)
+    return [ladder[0] for ladder in ladders]
+
+
+def test_decisions_take_the_ladder_of_their_pilot(channel, high_channel, monkeypatch):
+    assert record_ladders(channel, monkeypatch) == [1e-6, 1e-6]
+    assert record_ladders(high_channel, monkeypatch) == [100e-9, 1e-6]
+
+
+@pytest.mark.parametrize("selected, span", [("0", 100e-6), ("1", 150e-6)])
+def test_read_windows_end_on_a_rising_edge_in_each_range(monkeypatch, tmp_path, selected, span):
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "h"),
+                        ("SIGNOFF_NETLIST", "n"), ("SIGNOFF_VDD", "1.2"), ("SIGNOFF_RANGE", selected)):
+        monkeypatch.setenv(name, value)
+    bench = load_bench()
+    channel = bench.Channel()
+    assert channel.windows() == pytest.approx(span)
+    # the strobe follows the windows by 1 us, after a rising edge
+    periods = channel.windows() / bench.PERIOD
+    assert periods == pytest.approx(round(periods))
+
+
+def test_readings_extrapolate_windows_half_a_period_apart(channel):
+    # a first-order settle towards 0.4 V with a 20 us time constant and a chopping ripple
+    time = np.linspace(0, 200e-6, 200001)
+    ripple = 1e-3 * np.sign(np.sin(2 * np.pi * (time - 25e-6) / 50e-6))
+    output = 0.4 - 2e-3 * np.exp(-time / 20e-6) + ripple
+    reading = channel.readings({"time": time, "output": output}, 25e-6)
+    assert reading == pytest.approx(0.4, abs=2e-6)

@@ -1,6 +1,6 @@
 import pytest
 
-from mertia.search import successive_approximation, threshold_bracket, trimmed_error_bounds
+from mertia.search import narrow_threshold, successive_approximation, threshold_bracket, trimmed_error_bounds
 
 
 @pytest.mark.parametrize("threshold", [0, 1, 17, 31, 32, 40, 62, 63])
@@ -88,3 +88,34 @@ def test_threshold_bracket_refuses_swapped_decisions():
 def test_threshold_bracket_refuses_a_falling_transimpedance():
     with pytest.raises(ValueError):
         threshold_bracket({30: (False, 1.004e6), 31: (True, 1.000e6)}, 30, 0.4e-6)
+
+
+@pytest.mark.parametrize("threshold", [0.4001e-6, 0.4010e-6, 0.4023e-6])
+def test_bisection_in_thirds_keeps_the_threshold_in_a_ninth(threshold):
+    asked = []
+
+    def decide(currents):
+        asked.append(list(currents))
+        return [current > threshold for current in currents]
+
+    low, high, confirmed = narrow_threshold(decide, 0.4e-6, 0.4027e-6, 2, 2)
+    assert low <= threshold < high
+    assert high - low == pytest.approx(0.0027e-6 / 9)
+    assert [len(currents) for currents in asked] == [2, 2]
+    assert confirmed == (high < 0.4027e-6)
+
+
+def test_bisection_with_every_point_below_leaves_the_upper_end_unconfirmed():
+    low, high, confirmed = narrow_threshold(lambda currents: [False] * len(currents), 0.0, 9.0, 2, 2)
+    assert (low, high, confirmed) == (8.0, 9.0, False)
+
+
+def test_bisection_with_every_point_above_narrows_from_below():
+    low, high, confirmed = narrow_threshold(lambda currents: [True] * len(currents), 0.0, 9.0, 2, 2)
+    assert (low, high, confirmed) == (0.0, 1.0, True)
+
+
+@pytest.mark.parametrize("answer", [[True], [True, None], [1.0, 0.0]])
+def test_bisection_refuses_missing_or_garbled_decisions(answer):
+    with pytest.raises(ValueError):
+        narrow_threshold(lambda currents: answer, 0.0, 9.0, 1, 2)
