@@ -4,6 +4,12 @@ CORNER ?= tt
 RUNS := build/signoff
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
+# The kit's PCell library writes each device's preprocessed code to a file of a fixed name
+# in the temporary folder and deletes it once loaded, so two runs on one machine that share
+# /tmp can delete each other's file. Every command here takes a temporary folder of its own.
+export TMPDIR := $(CURDIR)/build/tmp
+$(shell mkdir -p $(TMPDIR))
+
 .PHONY: all setup test layout picture check cost demo sim logic-channel stress curves records clean
 
 all: check

@@ -491,4 +491,6 @@ The table compares every figure at tt that moved with the CI run of commit 271c5
 | trim_span_low and trim_span_high, MΩ | 0.8687 and 1.1458 | 0.8687 and 1.1458 | the same to the printed digit, 0.8687042 and 1.1457539 against 0.8687045 and 1.1457530 |
 | model_agreement, % | 0.1006 | 0.1006 | the same at tt, −0.0139 and 0.1847 at ss_cold and ff_hot against −0.0141 and 0.1848 |
 
+**Two CI runs started together on one machine broke each other's layout.** The six-core run of commit 45c4146, started a few seconds after the two-core run of the same commit, failed at `make layout`: KLayout could not read `/tmp/pnpMPA_code_pre.py`, and the chopper's NMOS PCell then drew nothing. The kit's PCell library writes each device's preprocessed code to a file of a fixed name in Python's temporary folder and deletes it once loaded, so the other run had deleted it. The Makefile now gives every command a temporary folder of its own, `build/tmp`, through TMPDIR, which the library's `tempfile.gettempdir()` follows, and signoff's own KLayout runs inherit it.
+
 **Every deck's CPU-time line came out empty in a clone whose path had capitals.** ngspice lowercases a control line outside a `setcs` value, so the backquoted call of `$ROOT/benches/cpu_seconds.sh` named a folder that did not exist, and the first clean-clone `.ci/run` after commit fd13255 failed in its unit tests before any sign-off. The decks now put the script's path into a `setcs` variable and call the script through it, and the unit test runs the script from a folder with capitals.
