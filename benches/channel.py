@@ -294,10 +294,9 @@ def main():
         raise MeasurementError(f"the search ended at code {code}, so the span does not reach "
                                f"{channel.target / 1e6:.2f} MOhm")
 
-    # transimpedance at the code and its neighbour, with the steps alongside
+    # transimpedance at the code, with the steps alongside
     print("channel: transimpedance at the searched code, full-scale steps", flush=True)
     normal_run = pool.submit(channel.transimpedance, "tz_normal", code, False)
-    neighbour_run = pool.submit(channel.transimpedance, "tz_neighbour", code + 1, False)
     stop = FIRST_STEP + STEP_HOLD
     step_runs = {}
     full_scale = channel.full_scale_current
@@ -339,9 +338,10 @@ def main():
     search_tz = sum(search_readings) / len(search_readings)
 
     # trimmed error over every residue, comparator spread included
+    # The search's step is its LSB in search mode, between the trials at the code and the
+    # next code, which the search always tries.
     normal_tz, ripple = normal_run.result()
-    neighbour_tz, _ = neighbour_run.result()
-    lsb = neighbour_tz - normal_tz
+    lsb = trials[code + 1][1] - trials[code][1]
     if lsb <= 0:
         raise MeasurementError(f"the step from code {code} to {code + 1} is not positive")
     threshold_low, threshold_high = (search_tz * end / channel.reference_current for end in (low, high))

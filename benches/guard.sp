@@ -29,14 +29,6 @@ set wr_singlescale
 set wr_vecnames
 save v(xdut.otap) v(xdut.otan) v(xdut.dph1) v(xdut.dph2)
 run
-* a run that stops short of 225u is run again at chgtol 1e-16 and 100 ns steps
-let tend = time[length(time) - 1]
-if tend < 0.999999 * 225u
-  echo the run stopped at $&tend s and runs again at chgtol 1e-16 and 100 ns steps
-  option chgtol=1e-16
-  tran 20n 225u 0 100n
-  option chgtol=1e-14
-end
 wrdata guard.txt v(xdut.otap,xdut.otan) v(xdut.dph1)+v(xdut.dph2)
 
 * print this run's CPU time

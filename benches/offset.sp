@@ -22,7 +22,6 @@ vlow low_s 0 0
 
 * three chopping periods, each read a CLK period after the last
 .tran 20n {175u+50u*range} 0 1u
-.csparam tstop={175u+50u*range}
 
 .control
 set num_threads=1
@@ -30,14 +29,6 @@ set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn)
 run
-* a run that stops short of tstop is run again at chgtol 1e-16 and 100 ns steps
-let tend = time[length(time) - 1]
-if tend < 0.999999 * tstop
-  echo the run stopped at $&tend s and runs again at chgtol 1e-16 and 100 ns steps
-  option chgtol=1e-16
-  tran 20n $&tstop 0 100n
-  option chgtol=1e-14
-end
 wrdata offset.txt v(outp,outn)
 
 * print this run's CPU time

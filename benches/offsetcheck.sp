@@ -29,39 +29,15 @@ set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn)
 tran 20n 175u 0 1u
-* a run that stops short of 175u is run again at chgtol 1e-16 and 100 ns steps
-let tend = time[length(time) - 1]
-if tend < 0.999999 * 175u
-  echo the run stopped at $&tend s and runs again at chgtol 1e-16 and 100 ns steps
-  option chgtol=1e-16
-  tran 20n 175u 0 100n
-  option chgtol=1e-14
-end
 wrdata offset_base.txt v(outp,outn)
 alterparam iknown=5p
 reset
 tran 20n 175u 0 1u
-* a run that stops short of 175u is run again at chgtol 1e-16 and 100 ns steps
-let tend = time[length(time) - 1]
-if tend < 0.999999 * 175u
-  echo the run stopped at $&tend s and runs again at chgtol 1e-16 and 100 ns steps
-  option chgtol=1e-16
-  tran 20n 175u 0 100n
-  option chgtol=1e-14
-end
 wrdata offset_known.txt v(outp,outn)
 alterparam iknown=0
 alterparam ioutput=40p
 reset
 tran 20n 175u 0 1u
-* a run that stops short of 175u is run again at chgtol 1e-16 and 100 ns steps
-let tend = time[length(time) - 1]
-if tend < 0.999999 * 175u
-  echo the run stopped at $&tend s and runs again at chgtol 1e-16 and 100 ns steps
-  option chgtol=1e-16
-  tran 20n 175u 0 100n
-  option chgtol=1e-14
-end
 wrdata offset_output.txt v(outp,outn)
 
 * print this run's CPU time

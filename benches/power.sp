@@ -25,14 +25,6 @@ set num_threads=1
 save i(vdda) i(vddd) v(vdda) v(vddd)
 * two CLK periods, a chopping period of the high range
 tran 20n 225u 0 1u
-* a run that stops short of 225u is run again at chgtol 1e-16 and 100 ns steps
-let tend = time[length(time) - 1]
-if tend < 0.999999 * 225u
-  echo the run stopped at $&tend s and runs again at chgtol 1e-16 and 100 ns steps
-  option chgtol=1e-16
-  tran 20n 225u 0 100n
-  option chgtol=1e-14
-end
 meas tran ianalog avg i(vdda) from=125u to=225u
 meas tran idigital avg i(vddd) from=125u to=225u
 meas tran vanalog avg v(vdda) from=125u to=225u

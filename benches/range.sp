@@ -32,28 +32,12 @@ save v(outp) v(outn)
 * 23 us after the change up settled at ss_cold (267 us), and at 500 us in the low range,
 * 39 us after the change back from overload settled there (376 us).
 tran 20n 525u 0 1u
-* a run that stops short of 525u is run again at chgtol 1e-16 and 100 ns steps
-let tend = time[length(time) - 1]
-if tend < 0.999999 * 525u
-  echo the run stopped at $&tend s and runs again at chgtol 1e-16 and 100 ns steps
-  option chgtol=1e-16
-  tran 20n 525u 0 100n
-  option chgtol=1e-14
-end
 wrdata range_up.txt v(outp,outn)
 
 * change back at 0.25 uA, where the high range starts in overload
 alterparam back=1
 reset
 tran 20n 600u 0 1u
-* a run that stops short of 600u is run again at chgtol 1e-16 and 100 ns steps
-let tend = time[length(time) - 1]
-if tend < 0.999999 * 600u
-  echo the run stopped at $&tend s and runs again at chgtol 1e-16 and 100 ns steps
-  option chgtol=1e-16
-  tran 20n 600u 0 100n
-  option chgtol=1e-14
-end
 wrdata range_down_overload.txt v(outp,outn)
 
 * print this run's CPU time

@@ -25,7 +25,6 @@ vlow low_s 0 {vddd*bits}
 
 * three chopping periods, each read half a CLK period after the last
 .tran 20n {125u+50u*range} 0 1u
-.csparam tstop={125u+50u*range}
 
 .control
 set num_threads=1
@@ -35,28 +34,12 @@ save v(outp) v(outn) vsense#branch
 
 * code 0
 run
-* a run that stops short of tstop is run again at chgtol 1e-16 and 100 ns steps
-let tend = time[length(time) - 1]
-if tend < 0.999999 * tstop
-  echo the run stopped at $&tend s and runs again at chgtol 1e-16 and 100 ns steps
-  option chgtol=1e-16
-  tran 20n $&tstop 0 100n
-  option chgtol=1e-14
-end
 wrdata span_code0.txt v(outp,outn) vsense#branch
 
 * code 63
 alterparam bits=1
 reset
 run
-* a run that stops short of tstop is run again at chgtol 1e-16 and 100 ns steps
-let tend = time[length(time) - 1]
-if tend < 0.999999 * tstop
-  echo the run stopped at $&tend s and runs again at chgtol 1e-16 and 100 ns steps
-  option chgtol=1e-16
-  tran 20n $&tstop 0 100n
-  option chgtol=1e-14
-end
 wrdata span_code63.txt v(outp,outn) vsense#branch
 
 * print this run's CPU time

@@ -31,14 +31,6 @@ save v(outp) v(outn)
 * from the release, at ss_cold), and at 425 us in the high range. A wake-up that ends
 * within them fails the post script.
 tran 20n 575u 0 1u
-* a run that stops short of 575u is run again at chgtol 1e-16 and 100 ns steps
-let tend = time[length(time) - 1]
-if tend < 0.999999 * 575u
-  echo the run stopped at $&tend s and runs again at chgtol 1e-16 and 100 ns steps
-  option chgtol=1e-16
-  tran 20n 575u 0 100n
-  option chgtol=1e-14
-end
 wrdata wake.txt v(outp,outn)
 
 * print this run's CPU time

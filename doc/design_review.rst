@@ -178,10 +178,9 @@ Findings
        `chgtol=1e-16` is in the options of every configuration. The decks of the chopped
        channel, and the channel bench's single decisions in the low range, include a step
        pilot that restores the default `chgtol` and holds the step near 20 ns into every CLK
-       edge and across every trip. A pilot deck whose transient still stops runs it once more
-       at `chgtol=1e-16` with 100 ns steps, and a channel run that still stops is run again
-       with shorter maximum steps and counted in `retried_runs`. Every deck that once stopped
-       is a case that `make stress` runs.
+       edge and across every trip. A channel run that still stops is run again with shorter
+       maximum steps and counted in `retried_runs`. Every deck that once stopped is a case
+       that `make stress` runs.
      - CI at every corner and all 30 offset samples; `make stress`
      - In the CI run of commit b069249 every deck ran through at every corner, all 30 offset samples included, and the channel needed no rerun at any corner (retried_runs 0). Without `chgtol` the channel, wake, offset (30 samples) and model benches at tt also ran through and gave the same figures (design notes). `make stress`: the wake deck at eight currents (ss_cold), the search trial (ss_cold) and the overload (ff_hot) ran through on commit c661769, and the behavioural clock (tt) stopped. With the step pilot all four ran through, the behavioural clock included, and in the CI run of commit 0fa9a0d every deck ran through at every corner, with one rerun of the logic's search at tt (design notes).
    * - L2

@@ -88,39 +88,3 @@ def test_toggle_pilot_runs_only_in_the_high_range_and_sets_no_breakpoint():
     assert "v(range)" in line
     assert not any(line.startswith("vpilotflip") for line in PILOT.read_text().splitlines())
 
-
-def retry_blocks(text):
-    """Each analysis of a deck's control block with the lines that follow it."""
-    lines = text[text.index(".control"):].splitlines()
-    return [(line, lines[index + 1:index + 9]) for index, line in enumerate(lines)
-            if line == "run" or line.startswith("tran ")]
-
-
-def test_every_channel_run_is_retried_to_its_own_end():
-    for name in CHANNEL_DECKS:
-        text = (ROOT / "benches" / name).read_text()
-        blocks = retry_blocks(text)
-        assert blocks, name
-        for analysis, after in blocks:
-            comments = [line for line in after if line.startswith("* a run that stops short of ")]
-            assert comments, f"{name}: no retry after {analysis}"
-            stop = comments[0].split()[7]
-            if analysis == "run":
-                tran = re.search(r"^\.tran 20n (\S+) 0 1u$", text, re.MULTILINE).group(1)
-                if stop == "tstop":
-                    assert f".csparam tstop={tran}" in text, name
-                else:
-                    assert tran == stop, f"{name}: .tran to {tran} is retried to {stop}"
-            else:
-                assert analysis.split()[2] == stop, f"{name}: {analysis} is retried to {stop}"
-            assert f"if tend < 0.999999 * {stop}" in after, name
-            retry = next(line for line in after if line.startswith("  tran "))
-            assert retry.endswith(" 0 100n"), f"{name}: {retry}"
-            assert "  option chgtol=1e-16" in after and "  option chgtol=1e-14" in after, name
-
-
-def test_a_deck_without_the_retry_is_refused():
-    text = (ROOT / "benches" / "wake.sp").read_text()
-    stripped = text[:text.index("* a run that stops short")] + text[text.index("wrdata wake.txt"):]
-    _, after = retry_blocks(stripped)[0]
-    assert not [line for line in after if line.startswith("* a run that stops short of ")]

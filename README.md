@@ -132,7 +132,7 @@ Run the tests that CI runs (the measurement code's unit tests, the core's layout
 
 `make check` took about 36 minutes on six cores in the CI run of commit 91f5ac3, with both ranges. Before the second range it took about 56 minutes on two cores and 24 on six (commit 0fa9a0d); with both ranges a two-core run of that commit had not ended after 82 minutes, with about a quarter of its work left. signoff runs as many benches side by side as the process may use cores (`taskset` narrows them).
 
-`make sim BENCH=loop CORNER=ss_cold` runs one bench at one corner while you work. `make curves CURVE_RUNS=FOLDER` draws the datasheet's curves into `doc/curves/` from a run's `spec` folder, and `make records CORNER=tt` runs the model bench and then the model's long records (a 400 ms noise record, the ripple at the strobe over 400 periods and a 41-point linearity sweep), which take about two minutes of Icarus. `make stress` reruns every deck that once stopped ngspice with "timestep too small" (`tests/stress.toml` and the whole-channel benches that stopped). `make picture` redraws `doc/core_layout.png`. Every simulation runs with Gear integration at reltol = 1e-4 and one ngspice thread. The decks of the chopped channel include `benches/step_pilot.inc`, which lets the integrator take steps of up to 1 µs between CLK edges and guard-time trips and holds it to about 20 ns around them, and in the high range to about 1 ns across the toggle of the chopping state's flip-flop; so do the channel bench's single comparator decisions in the low range. A pilot deck whose transient stops short runs it once more with a charge tolerance of 1e-16 C and 100 ns steps. Every other transient, the trim logic's search and the high range's comparator decisions among them, uses a charge tolerance of 1e-16 C and at most 100 ns steps (the design notes explain both).
+`make sim BENCH=loop CORNER=ss_cold` runs one bench at one corner while you work. `make curves CURVE_RUNS=FOLDER` draws the datasheet's curves into `doc/curves/` from a run's `spec` folder, and `make records CORNER=tt` runs the model bench and then the model's long records (a 400 ms noise record, the ripple at the strobe over 400 periods and a 41-point linearity sweep), which take about two minutes of Icarus. `make stress` reruns every deck that once stopped ngspice with "timestep too small" (`tests/stress.toml` and the whole-channel benches that stopped). `make picture` redraws `doc/core_layout.png`. Every simulation runs with Gear integration at reltol = 1e-4 and one ngspice thread. The decks of the chopped channel include `benches/step_pilot.inc`, which lets the integrator take steps of up to 1 µs between CLK edges and guard-time trips and holds it to about 20 ns around them, and in the high range to about 1 ns across the toggle of the chopping state's flip-flop; so do the channel bench's single comparator decisions in the low range. Every other transient, the trim logic's search and the high range's comparator decisions among them, uses a charge tolerance of 1e-16 C and at most 100 ns steps (the design notes explain both).
 
 Every bench prints the CPU time of its own simulations as its `cpu_s` figure. `make cost` reads the last `signoff run` of each configuration in `build/signoff/` and prints the CPU minutes of every bench and corner, of each planted fault and of the three most expensive runs, with the total. It fails when a run has no readable `cpu_s` or when the total is over the ceiling of 200 CPU minutes, and CI runs it after `make check`. `make cost COST_RUNS=build/signoff/core` reads one configuration alone.
 
