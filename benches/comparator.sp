@@ -7,6 +7,13 @@ ibn vdda vbn 1u
 xmbn vbn vbn 0 0 sg13_lv_nmos w=2u l=2u
 cvbn vbn 0 1p ; bias line decoupling
 
+* trip-point cases
+* The trip point at the reference's common mode is every run's. The two cases 10 mV above
+* and below it run where a row asks for them with cm_cases = 1; the 30 mismatch samples of
+* the offset rows read the first case alone.
+.param cm_cases=0
+.csparam cm_asked={cm_cases}
+
 * demodulator outputs through the filter
 vdmp dmp 0 {vdd/2 + 0.2}
 vdmn dmn 0 {vdd/2 - 0.2}
@@ -61,8 +68,9 @@ let step_counts[0] = 8
 let step_counts[1] = 6
 let step_counts[2] = 6
 let uncleared_starts = 0
+let case_count = 1 + 2 * cm_asked
 let case_index = 0
-while case_index < 3
+while case_index < case_count
   let centre = 0
   if case_index > 0
     let centre = trip_points[0]
@@ -108,15 +116,21 @@ while case_index < 3
   let case_index = case_index + 1
 end
 let vos_mv = trip_points[0]*1000
-let vos_cm_plus_mv = trip_points[1]*1000
-let vos_cm_minus_mv = trip_points[2]*1000
-let vos_cm_shift_mv = max(abs(vos_cm_plus_mv - vos_mv), abs(vos_cm_minus_mv - vos_mv))
+if case_count > 1
+  let vos_cm_plus_mv = trip_points[1]*1000
+  let vos_cm_minus_mv = trip_points[2]*1000
+  let vos_cm_shift_mv = max(abs(vos_cm_plus_mv - vos_mv), abs(vos_cm_minus_mv - vos_mv))
+end
 
 * withhold the figures of a search that started from an uncleared latch
 if uncleared_starts > 0
   echo "error: $&uncleared_starts decisions started without a cleared result latch"
 else
-  print vos_mv vos_cm_plus_mv vos_cm_minus_mv vos_cm_shift_mv
+  if case_count > 1
+    print vos_mv vos_cm_plus_mv vos_cm_minus_mv vos_cm_shift_mv
+  else
+    print vos_mv
+  end
 end
 
 * print this run's CPU time

@@ -280,6 +280,8 @@ A watcher fails any moment at which DONE is high in a range where no whole searc
 
 **A rerun inside the offset deck ran sample 4 through, but signoff still refused the sample.** Sample 4's deck (above) stopped at its first toggle, 2.3 ns after the rising edge at 25 µs, naming VBN, while the host's CLK pin stood at mid-supply and before the flip-flop's own clock had risen. Rerun alone on the same record with any one of a chgtol of 1e-15 or 1e-16, a 100 ns maximum step, no toggle tone, or no pilot at all, it ran through, and so did a high-range search decision of the channel at ss_cold that stopped the same way at 75 µs with a 2 pF capacitor on VBN, a toggle window centred on the edge, or one twice as wide. The stop is a knife edge of the step control at the toggle, which no single setting was shown to remove, and with fixed seeds it falls on the same sample in every run. Each deck of the chopped channel with the step pilot then checked the end of each transient in its control block and ran a transient that stopped short once more at `chgtol=1e-16` with 100 ns steps. Sample 4's deck with that block ran through on the rerun in 60.7 s of CPU in all and read −0.546 pA and a strobe ripple of 0.0099%, where samples 3 and 5 of the CI run of commit 91f5ac3 read −0.380 and −0.214 pA (a run by hand of that run's deck). In the CI run of commit 011c9b3 signoff still gave offset_high and strobe_ripple_high no value for sample 4, because its log holds the first transient's "timestep too small" and "run simulation(s) aborted": a run whose analysis aborted gives no value, whatever the deck does next. The rerun was withdrawn from every deck, and both rows stand in `signoff/pending` with this as their third attempt, after the 50 MHz toggle window and the 100 MHz one above. The CI run of commit 91f5ac3 summed 189.0 CPU minutes on six cores here, and the CI of the same work that the project's record shows summed 203.2 and failed `make cost` against its ceiling of 200. The channel took 86 of them, its twelve decisions a corner most of that.
 
+**The comparator's 30 mismatch samples ran its two common-mode cases for no row.** Each sample's deck found the trip point at the reference's common mode and 10 mV above and below it, 20 transients, while the sampled rows read the first trip point alone. The deck now runs the two common-mode cases only with cm_cases = 1, which the comparator_common_mode row asks for at each corner, so a sample runs 8 transients. At tt two samples took 6.4 and 7.0 s of CPU against 12.9 s for the corner with its three cases (`signoff sim` of comparator at tt with two samples).
+
 **The readings now take windows half a CLK period apart.** A reading extrapolates three windows of a whole chopping period each. They began a CLK period apart, so that the high range could be read every CLK period, but any window of a whole chopping period holds both phases alike, so they now begin half a CLK period apart (`READ_STRIDE` in `mertia/clock.py`). The windows then span 100 µs in the low range and 150 µs in the high range, not 150 and 200. A channel decision strobes at 126 µs (low) and 176 µs (high) where it strobed at 176 and 226 µs, the transimpedance runs end at 125 and 175 µs where they ended at 225 µs, the span records at 125 and 175 µs where they ended at 175 and 225 µs, the wake record at 575 µs where it ended at 625 µs, and the range records at 525 and 600 µs where they ended at 575 and 650 µs; every final-value window begins where it began. On the records of the CI run of commit 91f5ac3 the new windows read the channel's decisions and transimpedance within 1.5 µV of the old ones in the low range and 4.2 µV in the high range, the span within 0.2 Ω in the low range and 99 Ω (0.001%) in the high range, the wake and range times within 0.3 µs and their final values within 30 µV. In the low range the output at the earlier strobe lies within 10 µV (0.0025%) of what a strobe a CLK period later sees, and every decision at a code shares that lag. In the high range the strobe now falls after four toggles, in chopping phase 2, where it fell in phase 1; the output at the strobe differs between the phases by up to 62 µV (0.016%) at ff_hot, within the 0.15% strobe-ripple budget that the trimmed error carries. The full-scale steps keep their 300 µs hold and windows a CLK period apart: with windows half a period apart and a 250 µs hold the step error read 0.71% FS in place of 0.09% at tt in the high range, because the step's settling in those windows is not first order, so the steps were left as they are.
 
 **Low-range decisions take the step pilot, and the threshold bisection splits in thirds.** A single decision's STROBE comes from a pulse source whose breakpoints hold the step short through the latch's regeneration. In the low range it now runs with the pilot, its `chgtol` of 1e-14 and a 1 µs maximum step. At ss_cold two decisions 150 µV apart at the threshold gave the same decisions, readings within 1 µV, 3980 time points against 6150 and 37 s of CPU against 51 s. In the high range two of five decisions with the pilot stopped at the toggle at ss_cold, so high-range decisions keep `chgtol=1e-16` and 100 ns steps. The threshold bisection now takes two decisions a round, at the thirds of its bracket, and keeps a ninth of the search's bracket after two rounds (0.067% of the target at ss_cold). The trimmed error's lower bound takes the bracket's lower end and its upper bound the upper end, where both took the midpoint of a bracket of a sixteenth, so the bracket's width is in the figure (`narrow_threshold` in `mertia/search.py`). The trimmed error's LSB is now the search's own step, between the search-mode trials at the code and the next code, which every search tries; the normal-mode run at the next code is gone. On the runs below the two agree: 0.4425 against 0.4423% at tt and 0.4800 against 0.4815% at ss_cold in the low range. With all of this the channel at tt in the low range found code 30 with tz_error −0.7533% in 703 s of CPU (CI run of commit 91f5ac3: −0.7531% in 898 s), before the threshold change; at ss_cold in the high range code 10 with −0.8408% in 716 s (−0.841% in 790 s), also before it; and at ss_cold in the low range, with every change, code 9 with −0.8377% and step error 0.1294% FS in 663 s (−0.8482% and 0.1294% in 818 s). At ss_cold the threshold lay between 0.40027 and 0.40054 µA, and the CI run's bisection had put it between 0.40015 and 0.40030 µA (`signoff sim` of channel, one corner and range each).
