@@ -293,7 +293,7 @@ Findings
      - Each high-range R0 is eight rppd instances of 1055.7 µm, and Cf of 0.58 pF drawn
        (0.41 pF seen by the loop at tt) is sized with the term counted.
      - pm_differential_high and pm_common_mode_high at codes 0 and 63, every corner
-     - pm_differential_high is 105.77, 113.62 and 106.98° and pm_common_mode_high 80.48, 80.79 and 79.82° at tt, ss_cold and ff_hot, the worst of codes 0 and 63 (CI run of commit 91f5ac3), and 102.5 to 119.6° and 77.8 to 82.8° at the nine crossings of `tests/crossed.toml` (`signoff sim tests/crossed.toml loop` on commit e88b04f). Met.
+     - pm_differential_high is 105.77, 113.62 and 106.98° and pm_common_mode_high 80.48, 80.79 and 79.82° at tt, ss_cold and ff_hot, the worst of codes 0 and 63 (CI runs of commits 91f5ac3 and e2eeda9), and 102.5 to 119.6° and 77.8 to 82.8° at the nine crossings of `tests/crossed.toml` (`signoff sim tests/crossed.toml loop` on commit e88b04f). Met.
    * - N2
      - Settling after a chopping edge goes with 1/ωn and needs 12 to 17 µs to reach 0.25%,
        and the one-shot spreads 1.8:1 over the crossings, so no one-shot guard time fits a
@@ -304,7 +304,7 @@ Findings
        Second range).
      - guard_settling_high, guard_time_high and guard_duty_high at every corner; the guard
        bench at the crossings of `tests/crossed.toml`
-     - guard_settling_high is 0.0007, 0.0019 and 0.0002%, guard_time_high 25.001 to 25.002 µs and guard_duty_high 0.4998 to 0.4999 at tt, ss_cold and ff_hot (CI run of commit 91f5ac3). At the nine crossings of `tests/crossed.toml` the guard bench read 0.0002 to 0.0021% (ss_hot_low) with a guard of 25.000 µs, and the clock generator bench in the high range a duty of 0.4999 to 0.5000, a non-overlap of 4.26 to 7.17 ns and the demodulator opening 1.93 to 4.48 ns before the chopper switches (`signoff sim tests/crossed.toml` of guard and clkgen on commit e88b04f). Met.
+     - guard_settling_high is 0.0007, 0.0019 and 0.0002%, guard_time_high 25.001 to 25.002 µs and guard_duty_high 0.4998 to 0.4999 at tt, ss_cold and ff_hot (CI runs of commits 91f5ac3 and e2eeda9). At the nine crossings of `tests/crossed.toml` the guard bench read 0.0002 to 0.0021% (ss_hot_low) with a guard of 25.000 µs, and the clock generator bench in the high range a duty of 0.4999 to 0.5000, a non-overlap of 4.26 to 7.17 ns and the demodulator opening 1.93 to 4.48 ns before the chopper switches (`signoff sim tests/crossed.toml` of guard and clkgen on commit e88b04f). Met.
    * - N3
      - With τf/d of 117 µs at ss_cold the logic's 8 periods a bit leave 3.3% of each trial's
        step, so the code lands high and tz_error reaches about 1.35%.
@@ -312,7 +312,7 @@ Findings
      - RANGE switches 15 of the filter's 24 pF out, and the switched plates rest at VSS.
      - filter_tau_high (τf at most 30 µs, τf/d at most 60 µs) and tz_error_high at every
        corner
-     - filter_tau_high is 20.65, 24.63 and 17.06 µs at tt, ss_cold and ff_hot, so τf/d is at most 49.3 µs, and tz_error_high is −0.739, −0.841 and −0.735% with codes 31 (the logic's own search), 10 and 54 (CI run of commit 91f5ac3). Met.
+     - filter_tau_high is 20.65, 24.63 and 17.06 µs at tt, ss_cold and ff_hot, so τf/d is at most 49.3 µs, and tz_error_high is 0.799, −0.901 and 0.788% with codes 31 (the logic's own search), 10 and 54 (CI run of commit e2eeda9, whose bounds take the ends of the threshold's bracket; −0.739, −0.841 and −0.735% in the CI run of commit 91f5ac3, with its midpoint). Met.
    * - N4
      - Two ranges' searches at three corners and the range change would take the CI run
        past 200 CPU minutes, over 100 minutes on two cores.
@@ -320,9 +320,12 @@ Findings
      - Every bench prints its CPU time and `make cost` sums it against 200 CPU minutes. The
        trim logic searches in the channel at tt in the high range, where RANGE joins its
        interface, and every other corner and range takes its code from six single
-       decisions.
+       decisions. The readings take windows half a CLK period apart, the low range's
+       decisions take the step pilot, the threshold bisection takes two decisions a round,
+       the LSB comes from the search's own trials, and the comparator's mismatch samples
+       leave out the common-mode cases (design notes, Second range).
      - `make cost` in CI, and CI pinned to two cores
-     - `make cost` summed 189.0 CPU minutes in the CI run of commit 91f5ac3 on six cores, under the ceiling of 200. The two-core run of that commit was still running after 82 minutes with about a quarter of its work left, so the 100-minute bound is missed. Open.
+     - In the CI runs of commit e2eeda9 `make cost` summed 195.0 CPU minutes on six cores and 180.0 pinned to two cores (`taskset -c 0,1`), under the ceiling of 200, and the two-core run ended in 5616 s (94 minutes), inside 100 minutes, with `.ci/run` exiting 0 in both. The margin is small: that day the same decks ran about 30% slower per time point than a day earlier. Met.
    * - N5
      - One START and DONE with a code per range lets a code through that was never searched,
        or was searched across a range change, with DONE high.
@@ -331,4 +334,4 @@ Findings
        search and keeps the old code, and DONE shows the selected range's flag.
      - the logic bench's cases for a range never searched and for RANGE moved in a search,
        and the range_valid_shared [[fault]]
-     - logic_bench reads 0 failures over its 35 cases, and range_valid_shared was caught (CI run of commit 91f5ac3); on a scratch copy that fault counted 11 failed checks in 7 cases. Met.
+     - logic_bench reads 0 failures over its 35 cases, and range_valid_shared was caught (CI runs of commits 91f5ac3 and e2eeda9); on a scratch copy that fault counted 11 failed checks in 7 cases. Met.

@@ -21,18 +21,18 @@ Every block is a hand-written SPICE subcircuit on the kit's sg13_lv MOS, rppd, c
 
 ## Results
 
-The tables below are printed by `doc/results_table.py` from signoff's own report of the CI run of commit 91f5ac3 (`taskset -c 2-7 .ci/run` on a clean clone with an empty HOME, 2173 s of wall time on six cores). The macro's configuration ended SIGNOFF FAIL in that run, and the drawn core's SIGNOFF PASS. Every row was met except offset_high and strobe_ripple_high: one of their 30 mismatch samples, sample 4, stopped with "timestep too small" 2.3 ns after the first rising CLK edge, where the high range's chopping-state flip-flop toggles, so the rows have no value. Both rows now stand in `signoff/pending`, so the same figures would end the macro's run SIGNOFF OPEN; no run has been made with that list. The rows ending in `_high` judge the same benches with RANGE high (10.0 MΩ); the others judge the low range (1.00 MΩ) with the high range's legs, switches and flip-flop in place. The core's three leaves were simulated from their extracted layout and every other block from its schematic. signoff calls a row "met on the schematic" whenever any block in its bench comes from a schematic, and the Netlist column repeats its word. Mismatch rows give the range that signoff printed for their statistic over 30 fixed seeds at tt, and a dash marks a corner at which a row is not simulated.
+The tables below are printed by `doc/results_table.py` from signoff's own report of the CI run of commit e2eeda9 (`taskset -c 2-7 .ci/run` on a clean clone with an empty HOME, 2268 s of wall time on six cores, while a run of the same commit pinned to the other two cores shared the machine). The macro's configuration ended SIGNOFF OPEN in that run, and the drawn core's SIGNOFF PASS; `.ci/run` exited 0. Every row was met except offset_high and strobe_ripple_high, which stand in `signoff/pending`: one of their 30 mismatch samples, sample 4, stops with "timestep too small" 2.3 ns after the first rising CLK edge in the high range, so the rows have no value (design notes, Second range). The rows ending in `_high` judge the same benches with RANGE high (10.0 MΩ); the others judge the low range (1.00 MΩ) with the high range's legs, switches and flip-flop in place. The core's three leaves were simulated from their extracted layout and every other block from its schematic. signoff calls a row "met on the schematic" whenever any block in its bench comes from a schematic, and the Netlist column repeats its word. Mismatch rows give the range that signoff printed for their statistic over 30 fixed seeds at tt, and a dash marks a corner at which a row is not simulated.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status | Netlist |
 |---|---|---|---|---|---|---|
-| tz_error | -1 to 1 % | -0.7531 | -0.8482 | 0.8025 | met on the schematic | schematic |
+| tz_error | -1 to 1 % | 0.7831 | -0.8376 | 0.8111 | met on the schematic | schematic |
 | offset (3sigma of 30 samples) | -50 to 50 pA | -10.639 to 7.2716 | – | – | met on the schematic | schematic |
 | noise | ≤ 450 fA/rtHz | 239.84 | 214.14 | 275.15 | met on the schematic | schematic |
 | pm_differential | ≥ 55 deg | 110.13 | 124.05 | 108.99 | met on the schematic | schematic |
 | pm_common_mode | ≥ 55 deg | 76.916 | 77.179 | 76.146 | met on the schematic | schematic |
 | active_power | ≤ 120 uW | 47.387 | – | – | met on the schematic | schematic |
 | powerdown_current | ≤ 100 nA | 2.2683 | 0.11763 | 69.996 | met on the schematic | schematic |
-| wake_up | ≤ 1000 us | 311.53 | 386.09 | 248.85 | met on the schematic | schematic |
+| wake_up | ≤ 1000 us | 311.53 | 386.1 | 248.85 | met on the schematic | schematic |
 | inl | ≤ 0.05 %FS | 0.00538 | 0.00478 | 0.00649 | met on the schematic (stretch) | schematic |
 | trim_lsb | ≤ 1 % | 0.44053 | 0.4828 | 0.4048 | met on the schematic | schematic |
 | trim_monotonic | ≥ 0 % | 0.43591 | 0.47994 | 0.36794 | met on the schematic | schematic |
@@ -44,7 +44,7 @@ The tables below are printed by `doc/results_table.py` from signoff's own report
 | function | ≤ 1 %FS | 0.1965 | 0.1294 | 0.2403 | met on the schematic | schematic |
 | bias_startup | ≤ 100 us | 0.26865 | 0.30337 | 0.73726 | met on the schematic | schematic |
 | bias_supply_ramp | 0.95 to 1.05 | 1 | 1 | 1 | met on the schematic | schematic |
-| model_agreement | -1 to 1 % | 0.0647 | -0.0328 | -0.0451 | met on the schematic | schematic |
+| model_agreement | -1 to 1 % | 0.0649 | -0.0328 | -0.0451 | met on the schematic | schematic |
 | logic_bench | ≤ 0 | 0 | – | – | met | configured netlist |
 | logic_reset | ≤ 0 | 0 | – | – | met | configured netlist |
 | logic_setup_slack | ≥ 0 ns | 998.85 | – | – | met | configured netlist |
@@ -65,20 +65,20 @@ The tables below are printed by `doc/results_table.py` from signoff's own report
 | demodulator_first_rise | ≥ 1 ns | 1.69 | 2.43 | 1.27 | met on the schematic | schematic |
 | demodulator_first_fall | ≥ 1 ns | 2.91 | 4.48 | 2.04 | met on the schematic | schematic |
 | search_step | 0.1 to 0.35 % | 0.22035 | 0.23972 | 0.20289 | met on the schematic | schematic |
-| tz_error_high | -1 to 1 % | -0.7393 | -0.841 | -0.735 | met on the schematic | schematic |
+| tz_error_high | -1 to 1 % | 0.7991 | -0.9013 | 0.7877 | met on the schematic | schematic |
 | function_high | ≤ 1 %FS | 0.0949 | 0.2349 | 0.1689 | met on the schematic | schematic |
-| offset_high (3sigma of 30 samples) | -25 to 25 pA | no value | no value | no value | not measured, error | none |
-| strobe_ripple_high (3sigma of 30 samples) | -0.15 to 0.15 % | no value | no value | no value | not measured, error | none |
+| offset_high (3sigma of 30 samples) | -25 to 25 pA | no value | no value | no value | not measured, pending | none |
+| strobe_ripple_high (3sigma of 30 samples) | -0.15 to 0.15 % | no value | no value | no value | not measured, pending | none |
 | noise_high | ≤ 250 fA/rtHz | 70.21 | 64.35 | 87.33 | met on the schematic | schematic |
 | pm_differential_high | ≥ 55 deg | 105.77 | 113.62 | 106.98 | met on the schematic | schematic |
 | pm_common_mode_high | ≥ 55 deg | 80.48 | 80.785 | 79.823 | met on the schematic | schematic |
-| wake_up_high | ≤ 1000 us | 214.02 | 260.63 | 169.39 | met on the schematic | schematic |
+| wake_up_high | ≤ 1000 us | 214.04 | 260.71 | 169.4 | met on the schematic | schematic |
 | active_power_high | ≤ 120 uW | 47.215 | – | – | met on the schematic | schematic |
 | filter_bandwidth_high | ≥ 1 kHz | 7.7078 | 6.4626 | 9.3302 | met on the schematic | schematic |
 | trim_lsb_high | ≤ 1 % | 0.4415 | 0.48072 | 0.4104 | met on the schematic | schematic |
 | trim_monotonic_high | ≥ 0 % | 0.42882 | 0.47934 | 0.32227 | met on the schematic | schematic |
 | search_step_high | 0.1 to 0.35 % | 0.2208 | 0.24031 | 0.2057 | met on the schematic | schematic |
-| trim_span_low_high | ≤ 9.8 MOhm | 8.6454 | 9.4964 | 7.8471 | met on the schematic | schematic |
+| trim_span_low_high | ≤ 9.8 MOhm | 8.6454 | 9.4964 | 7.847 | met on the schematic | schematic |
 | trim_span_high_high | ≥ 10.2 MOhm | 11.417 | 12.531 | 10.379 | met on the schematic | schematic |
 | ota_inner_loop_high | ≥ 30 dB | 185.91 | 193.9 | 180.43 | met on the schematic | schematic |
 | feedback_cf_match | ≤ 1 % | 0.0010173 | 0.00083338 | 0.00080355 | met on the schematic | schematic |
@@ -106,9 +106,9 @@ The drawn core, from the same CI run (DRC, LVS, extraction and the planted layou
 
 A dash marks a corner at which the run did not simulate the row.
 
-`make cost` summed 189.0 CPU minutes for the simulations of that run, against its ceiling of 200, and the whole `.ci/run` used 191 CPU minutes. The channel bench took 88 of them in its six runs, 17.5 at tt in the high range, where the trim logic searches. A run pinned to two cores (`taskset -c 0,1 .ci/run`) of the same commit, started beside it, was still running after 82 minutes with the comparator's samples, most decks, the faults and the core left, so with both ranges CI does not fit 100 minutes on two cores. The channel bench's six runs are the largest share to cut.
+`make cost` summed 195.0 CPU minutes for the simulations of that run, against its ceiling of 200, and the whole `.ci/run` used 197 CPU minutes. The channel bench took 73.9 of them in its six runs (17.8 at tt in the high range, where the trim logic searches), the 60 offset samples 42.3, the wake and range benches 10.8 each and the clock generator bench 9.7. The same decks ran about 30% slower per time point on this machine that day than in the CI run of commit 91f5ac3 a day earlier: the 30 low-range offset samples, whose deck did not change, took 21.7 CPU minutes against 14.5, so the two runs' totals do not compare. The run of the same commit pinned to two cores (`taskset -c 0,1 .ci/run` on its own clean clone with an empty HOME) also exited 0, with the same verdicts, in 5616 s (94 minutes) against the bound of 100; its `make cost` summed 180.0 CPU minutes and the whole run used 182.
 
-In the channel bench the trim logic found code 31 at tt in the high range, and the successive approximation found codes 30, 9 and 53 in the low range at tt, ss_cold and ff_hot and 10 and 54 in the high range at ss_cold and ff_hot. No run needed a rerun. The inl row comes from the real-number model, which is linear in the input current and of the low range alone, so its figure reflects only the model's own noise and says nothing of the transistors' nonlinearity. The core's leaves measure 216 µm² (chopper), 16198 µm² (amplifier) and 11847 µm² (CMFB), 28261 µm² in all, and the side-by-side core view is 264.3 µm × 126.3 µm.
+In the channel bench the trim logic found code 31 at tt in the high range, and the successive approximation found codes 30, 9 and 53 in the low range at tt, ss_cold and ff_hot and 10 and 54 in the high range at ss_cold and ff_hot. No run needed a rerun. The trimmed error's bounds now take the two ends of the comparator threshold's bracket, which the bisection narrows to a ninth of the search's bracket, about 0.06% of the target. tz_error_high at ss_cold therefore reads −0.901%, where the CI run of commit 91f5ac3, which took the midpoint of a bracket of a sixteenth, read −0.841%. This run's bracket at ss_cold in the high range, 0.04013 to 0.04016 µA, overlaps the 0.04015 to 0.04017 µA of a `signoff sim` of the channel there with the earlier bisection, which read −0.8408% (design notes, Second range). The inl row comes from the real-number model, which is linear in the input current and of the low range alone, so its figure reflects only the model's own noise and says nothing of the transistors' nonlinearity. The core's leaves measure 216 µm² (chopper), 16198 µm² (amplifier) and 11847 µm² (CMFB), 28261 µm² in all, and the side-by-side core view is 264.3 µm × 126.3 µm.
 
 ![Drawn core: chopper, amplifier and CMFB leaves](doc/core_layout.png)
 
@@ -116,7 +116,7 @@ In the channel bench the trim logic found code 31 at tt in the high range, and t
 
 The plot shows the filtered output of the channel bench's two full-scale step runs at tt in the CI run of commit 271c5fc, at code 30, which the trim logic found. The flat segments are the guard times, in which the filter holds. `doc/curves.py` draws it and the datasheet's other curves from a run's folders, and `make demo` draws the same plot into `build/`.
 
-The datasheet, `doc/datasheet.md`, gives the same table with the pins, operating conditions, the main curves, the model's long records and application notes. What is not met yet stands in `signoff/pending`: two cases of the crossed corners that the design notes describe, each with three recorded attempts, and the high range's two offset rows.
+The datasheet, `doc/datasheet.md`, gives the same table with the pins, operating conditions, the main curves, the model's long records and application notes. What is not met yet stands in `signoff/pending`: two cases of the crossed corners that the design notes describe and the high range's two offset rows, each with three recorded attempts.
 
 ## Getting started
 
@@ -130,7 +130,7 @@ Run the tests that CI runs (the measurement code's unit tests, the core's layout
 
     make check
 
-`make check` took about 36 minutes on six cores in the CI run of commit 91f5ac3, with both ranges. Before the second range it took about 56 minutes on two cores and 24 on six (commit 0fa9a0d); with both ranges a two-core run of that commit had not ended after 82 minutes, with about a quarter of its work left. signoff runs as many benches side by side as the process may use cores (`taskset` narrows them).
+With both ranges, the whole `.ci/run`, `make check` and `make cost` among it, took 38 minutes on six cores and 94 on two in the CI runs of commit e2eeda9 (56 minutes on two cores and 24 on six before the second range, commit 0fa9a0d). signoff runs as many benches side by side as the process may use cores (`taskset` narrows them).
 
 `make sim BENCH=loop CORNER=ss_cold` runs one bench at one corner while you work. `make curves CURVE_RUNS=FOLDER` draws the datasheet's curves into `doc/curves/` from a run's `spec` folder, and `make records CORNER=tt` runs the model bench and then the model's long records (a 400 ms noise record, the ripple at the strobe over 400 periods and a 41-point linearity sweep), which take about two minutes of Icarus. `make stress` reruns every deck that once stopped ngspice with "timestep too small" (`tests/stress.toml` and the whole-channel benches that stopped). `make picture` redraws `doc/core_layout.png`. Every simulation runs with Gear integration at reltol = 1e-4 and one ngspice thread. The decks of the chopped channel include `benches/step_pilot.inc`, which lets the integrator take steps of up to 1 µs between CLK edges and guard-time trips and holds it to about 20 ns around them, and in the high range to about 1 ns across the toggle of the chopping state's flip-flop; so do the channel bench's single comparator decisions in the low range. Every other transient, the trim logic's search and the high range's comparator decisions among them, uses a charge tolerance of 1e-16 C and at most 100 ns steps (the design notes explain both).
 

@@ -284,7 +284,9 @@ A watcher fails any moment at which DONE is high in a range where no whole searc
 
 **The readings now take windows half a CLK period apart.** A reading extrapolates three windows of a whole chopping period each. They began a CLK period apart, so that the high range could be read every CLK period, but any window of a whole chopping period holds both phases alike, so they now begin half a CLK period apart (`READ_STRIDE` in `mertia/clock.py`). The windows then span 100 µs in the low range and 150 µs in the high range, not 150 and 200. A channel decision strobes at 126 µs (low) and 176 µs (high) where it strobed at 176 and 226 µs, the transimpedance runs end at 125 and 175 µs where they ended at 225 µs, the span records at 125 and 175 µs where they ended at 175 and 225 µs, the wake record at 575 µs where it ended at 625 µs, and the range records at 525 and 600 µs where they ended at 575 and 650 µs; every final-value window begins where it began. On the records of the CI run of commit 91f5ac3 the new windows read the channel's decisions and transimpedance within 1.5 µV of the old ones in the low range and 4.2 µV in the high range, the span within 0.2 Ω in the low range and 99 Ω (0.001%) in the high range, the wake and range times within 0.3 µs and their final values within 30 µV. In the low range the output at the earlier strobe lies within 10 µV (0.0025%) of what a strobe a CLK period later sees, and every decision at a code shares that lag. In the high range the strobe now falls after four toggles, in chopping phase 2, where it fell in phase 1; the output at the strobe differs between the phases by up to 62 µV (0.016%) at ff_hot, within the 0.15% strobe-ripple budget that the trimmed error carries. The full-scale steps keep their 300 µs hold and windows a CLK period apart: with windows half a period apart and a 250 µs hold the step error read 0.71% FS in place of 0.09% at tt in the high range, because the step's settling in those windows is not first order, so the steps were left as they are.
 
-**Low-range decisions take the step pilot, and the threshold bisection splits in thirds.** A single decision's STROBE comes from a pulse source whose breakpoints hold the step short through the latch's regeneration. In the low range it now runs with the pilot, its `chgtol` of 1e-14 and a 1 µs maximum step. At ss_cold two decisions 150 µV apart at the threshold gave the same decisions, readings within 1 µV, 3980 time points against 6150 and 37 s of CPU against 51 s. In the high range two of five decisions with the pilot stopped at the toggle at ss_cold, so high-range decisions keep `chgtol=1e-16` and 100 ns steps. The threshold bisection now takes two decisions a round, at the thirds of its bracket, and keeps a ninth of the search's bracket after two rounds (0.067% of the target at ss_cold). The trimmed error's lower bound takes the bracket's lower end and its upper bound the upper end, where both took the midpoint of a bracket of a sixteenth, so the bracket's width is in the figure (`narrow_threshold` in `mertia/search.py`). The trimmed error's LSB is now the search's own step, between the search-mode trials at the code and the next code, which every search tries; the normal-mode run at the next code is gone. On the runs below the two agree: 0.4425 against 0.4423% at tt and 0.4800 against 0.4815% at ss_cold in the low range. With all of this the channel at tt in the low range found code 30 with tz_error −0.7533% in 703 s of CPU (CI run of commit 91f5ac3: −0.7531% in 898 s), before the threshold change; at ss_cold in the high range code 10 with −0.8408% in 716 s (−0.841% in 790 s), also before it; and at ss_cold in the low range, with every change, code 9 with −0.8377% and step error 0.1294% FS in 663 s (−0.8482% and 0.1294% in 818 s). At ss_cold the threshold lay between 0.40027 and 0.40054 µA, and the CI run's bisection had put it between 0.40015 and 0.40030 µA (`signoff sim` of channel, one corner and range each).
+**Low-range decisions take the step pilot, and the threshold bisection splits in thirds.** A single decision's STROBE comes from a pulse source whose breakpoints hold the step short through the latch's regeneration. In the low range it now runs with the pilot, its `chgtol` of 1e-14 and a 1 µs maximum step. At ss_cold two decisions 150 µV apart at the threshold gave the same decisions, readings within 1 µV, 3980 time points against 6150 and 37 s of CPU against 51 s. In the high range two of five decisions with the pilot stopped at the toggle at ss_cold, so high-range decisions keep `chgtol=1e-16` and 100 ns steps. The threshold bisection now takes two decisions a round, at the thirds of its bracket, and keeps a ninth of the search's bracket after two rounds (0.067% of the target at ss_cold). The trimmed error's lower bound takes the bracket's lower end and its upper bound the upper end, where both took the midpoint of a bracket of a sixteenth, so the bracket's width is in the figure (`narrow_threshold` in `mertia/search.py`). The trimmed error's LSB is now the search's own step, between the search-mode trials at the code and the next code, which every search tries; the normal-mode run at the next code is gone. On the runs below the two agree: 0.4425 against 0.4423% at tt and 0.4800 against 0.4815% at ss_cold in the low range. With all of this the channel at tt in the low range found code 30 with tz_error −0.7533% in 703 s of CPU (CI run of commit 91f5ac3: −0.7531% in 898 s), before the threshold change; at ss_cold in the high range code 10 with −0.8408% in 716 s (−0.841% in 790 s), also before it; and at ss_cold in the low range, with every change, code 9 with −0.8377% and step error 0.1294% FS in 663 s (−0.8482% and 0.1294% in 818 s). At ss_cold the threshold lay between 0.40027 and 0.40054 µA, and the CI run's bisection had put it between 0.40015 and 0.40030 µA (`signoff sim` of channel, one corner and range each). In the CI run of commit e2eeda9 the bisection put the threshold at ss_cold in the high range between 0.04013 and 0.04016 µA, where the run with the earlier bisection above had put it between 0.04015 and 0.04017 µA, and tz_error_high there reads −0.9013%; the midpoint of the same bracket would give about −0.864%. The bracket's ends cost up to 0.06% of margin against the midpoint of the earlier, narrower bracket.
+
+**CI with both ranges now fits two cores.** The CI run of commit e2eeda9 pinned to two cores (`taskset -c 0,1`, clean clone, empty HOME) exited 0 in 5616 s (94 minutes), with `make cost` at 180.0 CPU minutes: the channel 70.1, the 60 offset samples 37.0, the wake and range benches 11.1 and 10.9 and the clock generator 9.1. The six-core run beside it summed 195.0 and exited 0 in 2268 s. Both ended mertia SIGNOFF OPEN, with offset_high and strobe_ripple_high pending, and core SIGNOFF PASS. That day the 30 low-range offset samples took 19.3 to 21.7 CPU minutes where the same deck took 14.5 in the run of commit 91f5ac3, so the margin under 200 CPU minutes and 100 minutes is small on a slow machine.
 
 **The range bench's record was too short at ss_cold.** Changed at 135 µs, the change back from overload settled at ss_cold at 492.5 µs, after its final value's periods had begun at 475 µs, and the post refused the 625 µs record. RANGE now changes at 85 µs, inside the second CLK-high half, and the change back has a 650 µs record. It then read 376.3 µs at ss_cold with its final periods beginning 39 µs after the settling ended (`signoff sim` of range at ss_cold on commit 162e373).
 
