@@ -152,17 +152,12 @@ def test_decisions_take_the_ladder_of_their_pilot(channel, high_channel, monkeyp
     assert record_ladders(high_channel, monkeypatch) == [100e-9, 1e-6]
 
 
-@pytest.mark.parametrize("selected, span", [("0", 100e-6), ("1", 150e-6)])
-def test_read_windows_end_on_a_rising_edge_in_each_range(monkeypatch, tmp_path, selected, span):
-    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "h"),
-                        ("SIGNOFF_NETLIST", "n"), ("SIGNOFF_VDD", "1.2"), ("SIGNOFF_RANGE", selected)):
-        monkeypatch.setenv(name, value)
-    bench = load_bench()
-    channel = bench.Channel()
-    assert channel.windows() == pytest.approx(span)
-    # the strobe follows the windows by 1 us, after a rising edge
-    periods = channel.windows() / bench.PERIOD
-    assert periods == pytest.approx(round(periods))
+def test_read_windows_end_on_a_rising_edge_in_each_range(channel, high_channel):
+    period = load_bench().PERIOD
+    for bench, span in ((channel, 100e-6), (high_channel, 150e-6)):
+        assert bench.windows() == pytest.approx(span)
+        # the strobe follows the windows by 1 us, after a rising edge
+        assert bench.windows() / period == pytest.approx(round(bench.windows() / period))
 
 
 def test_readings_extrapolate_windows_half_a_period_apart(channel):
