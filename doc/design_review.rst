@@ -325,7 +325,7 @@ Findings
        the LSB comes from the search's own trials, and the comparator's mismatch samples
        leave out the common-mode cases (design notes, Second range).
      - `make cost` in CI, and CI pinned to two cores
-     - In the CI runs of commit e2eeda9 `make cost` summed 195.0 CPU minutes on six cores and 180.0 pinned to two cores (`taskset -c 0,1`), under the ceiling of 200, and the two-core run ended in 5616 s (94 minutes), inside 100 minutes, with `.ci/run` exiting 0 in both. On all eight cores the same code summed 216.5 CPU minutes, over the ceiling, and `.ci/run` exited 1 (commit 3b28852, README and doc/ alone changed): the same decks take more CPU time the more cores run at once, and that day they ran about 30% slower per time point than a day earlier. Open on eight cores.
+     - In the CI runs of commit e2eeda9 `make cost` summed 195.0 CPU minutes on six cores and 180.0 pinned to two cores (`taskset -c 0,1`), under the ceiling of 200, and the two-core run ended in 5616 s (94 minutes), inside 100 minutes, with `.ci/run` exiting 0 in both. On all eight cores the same code summed 216.5 CPU minutes, over the ceiling, and `.ci/run` exited 1 (commit 3b28852, README and doc/ alone changed): the same decks take more CPU time the more cores run at once, and that day they ran about 30% slower per time point than a day earlier. A later eight-core run of commit 9b37478 (a test and docs alone changed) summed 190.9 and exited 0, so the ceiling holds on eight cores only on some runs. Open.
    * - N5
      - One START and DONE with a code per range lets a code through that was never searched,
        or was searched across a range change, with DONE high.

@@ -106,7 +106,7 @@ The drawn core, from the same CI run (DRC, LVS, extraction and the planted layou
 
 A dash marks a corner at which the run did not simulate the row.
 
-`make cost` summed 195.0 CPU minutes for the simulations of that run, against its ceiling of 200, and the whole `.ci/run` used 197 CPU minutes. The channel bench took 73.9 of them in its six runs (17.8 at tt in the high range, where the trim logic searches), the 60 offset samples 42.3, the wake and range benches 10.8 each and the clock generator bench 9.7. The same decks ran about 30% slower per time point on this machine that day than in the CI run of commit 91f5ac3 a day earlier: the 30 low-range offset samples, whose deck did not change, took 21.7 CPU minutes against 14.5, so the two runs' totals do not compare. The run of the same commit pinned to two cores (`taskset -c 0,1 .ci/run` on its own clean clone with an empty HOME) also exited 0, with the same verdicts, in 5616 s (94 minutes) against the bound of 100; its `make cost` summed 180.0 CPU minutes and the whole run used 182. A third run of the same code on all eight cores with nothing beside it (commit 3b28852, whose README and doc/ alone differ) ended with the same verdicts in 2105 s, but its `make cost` summed 216.5 CPU minutes and failed the ceiling, so `.ci/run` exited 1 there. The same decks take more CPU time the more cores run at once on this machine (the 30 low-range offset samples took 19.3, 21.7 and 22.1 CPU minutes on two, six and eight cores), and with both ranges CI is not yet within the ceiling on eight cores.
+`make cost` summed 195.0 CPU minutes for the simulations of that run, against its ceiling of 200, and the whole `.ci/run` used 197 CPU minutes. The channel bench took 73.9 of them in its six runs (17.8 at tt in the high range, where the trim logic searches), the 60 offset samples 42.3, the wake and range benches 10.8 each and the clock generator bench 9.7. The same decks ran about 30% slower per time point on this machine that day than in the CI run of commit 91f5ac3 a day earlier: the 30 low-range offset samples, whose deck did not change, took 21.7 CPU minutes against 14.5, so the two runs' totals do not compare. The run of the same commit pinned to two cores (`taskset -c 0,1 .ci/run` on its own clean clone with an empty HOME) also exited 0, with the same verdicts, in 5616 s (94 minutes) against the bound of 100; its `make cost` summed 180.0 CPU minutes and the whole run used 182. A third run of the same code on all eight cores with nothing beside it (commit 3b28852, whose README and doc/ alone differ) ended with the same verdicts in 2105 s, but its `make cost` summed 216.5 CPU minutes and failed the ceiling, so `.ci/run` exited 1 there. The same decks take more CPU time the more cores run at once on this machine (the 30 low-range offset samples took 19.3, 21.7 and 22.1 CPU minutes on two, six and eight cores), A later clean-clone run of commit 9b37478 (a test's fixture use and the docs alone differ) on all eight cores exited 0 in 1864 s with `make cost` at 190.9 CPU minutes. So the same code lands on either side of the ceiling on eight cores, and with both ranges CI does not hold it reliably yet.
 
 In the channel bench the trim logic found code 31 at tt in the high range, and the successive approximation found codes 30, 9 and 53 in the low range at tt, ss_cold and ff_hot and 10 and 54 in the high range at ss_cold and ff_hot. No run needed a rerun. The trimmed error's bounds now take the two ends of the comparator threshold's bracket, which the bisection narrows to a ninth of the search's bracket, about 0.06% of the target. tz_error_high at ss_cold therefore reads −0.901%, where the CI run of commit 91f5ac3, which took the midpoint of a bracket of a sixteenth, read −0.841%. This run's bracket at ss_cold in the high range, 0.04013 to 0.04016 µA, overlaps the 0.04015 to 0.04017 µA of a `signoff sim` of the channel there with the earlier bisection, which read −0.8408% (design notes, Second range). The inl row comes from the real-number model, which is linear in the input current and of the low range alone, so its figure reflects only the model's own noise and says nothing of the transistors' nonlinearity. The core's leaves measure 216 µm² (chopper), 16198 µm² (amplifier) and 11847 µm² (CMFB), 28261 µm² in all, and the side-by-side core view is 264.3 µm × 126.3 µm.
 

@@ -286,7 +286,7 @@ A watcher fails any moment at which DONE is high in a range where no whole searc
 
 **Low-range decisions take the step pilot, and the threshold bisection splits in thirds.** A single decision's STROBE comes from a pulse source whose breakpoints hold the step short through the latch's regeneration. In the low range it now runs with the pilot, its `chgtol` of 1e-14 and a 1 µs maximum step. At ss_cold two decisions 150 µV apart at the threshold gave the same decisions, readings within 1 µV, 3980 time points against 6150 and 37 s of CPU against 51 s. In the high range two of five decisions with the pilot stopped at the toggle at ss_cold, so high-range decisions keep `chgtol=1e-16` and 100 ns steps. The threshold bisection now takes two decisions a round, at the thirds of its bracket, and keeps a ninth of the search's bracket after two rounds (0.067% of the target at ss_cold). The trimmed error's lower bound takes the bracket's lower end and its upper bound the upper end, where both took the midpoint of a bracket of a sixteenth, so the bracket's width is in the figure (`narrow_threshold` in `mertia/search.py`). The trimmed error's LSB is now the search's own step, between the search-mode trials at the code and the next code, which every search tries; the normal-mode run at the next code is gone. On the runs below the two agree: 0.4425 against 0.4423% at tt and 0.4800 against 0.4815% at ss_cold in the low range. With all of this the channel at tt in the low range found code 30 with tz_error −0.7533% in 703 s of CPU (CI run of commit 91f5ac3: −0.7531% in 898 s), before the threshold change; at ss_cold in the high range code 10 with −0.8408% in 716 s (−0.841% in 790 s), also before it; and at ss_cold in the low range, with every change, code 9 with −0.8377% and step error 0.1294% FS in 663 s (−0.8482% and 0.1294% in 818 s). At ss_cold the threshold lay between 0.40027 and 0.40054 µA, and the CI run's bisection had put it between 0.40015 and 0.40030 µA (`signoff sim` of channel, one corner and range each). In the CI run of commit e2eeda9 the bisection put the threshold at ss_cold in the high range between 0.04013 and 0.04016 µA, where the run with the earlier bisection above had put it between 0.04015 and 0.04017 µA, and tz_error_high there reads −0.9013%; the midpoint of the same bracket would give about −0.864%. The bracket's ends cost up to 0.06% of margin against the midpoint of the earlier, narrower bracket.
 
-**CI with both ranges now fits two cores, but not the cost ceiling on eight.** The CI run of commit e2eeda9 pinned to two cores (`taskset -c 0,1`, clean clone, empty HOME) exited 0 in 5616 s (94 minutes), with `make cost` at 180.0 CPU minutes: the channel 70.1, the 60 offset samples 37.0, the wake and range benches 11.1 and 10.9 and the clock generator 9.1. The six-core run beside it summed 195.0 and exited 0 in 2268 s. Both ended mertia SIGNOFF OPEN, with offset_high and strobe_ripple_high pending, and core SIGNOFF PASS. That day the 30 low-range offset samples took 19.3 to 21.7 CPU minutes where the same deck took 14.5 in the run of commit 91f5ac3, so the margin under 200 CPU minutes and 100 minutes is small on a slow machine. On all eight cores with nothing beside it (commit 3b28852, the same code) the run ended with the same verdicts in 2105 s, but `make cost` summed 216.5 CPU minutes and failed: the channel took 79.8, the offset samples 44.3 (22.1 for the low range's 30) and the clock generator 11.9, each more than on two or six cores. The CPU time of the same decks grows with the number of cores that run at once, so the ceiling binds hardest on eight cores, and about 25 CPU minutes more have to go there.
+**CI with both ranges now fits two cores, but not the cost ceiling on eight.** The CI run of commit e2eeda9 pinned to two cores (`taskset -c 0,1`, clean clone, empty HOME) exited 0 in 5616 s (94 minutes), with `make cost` at 180.0 CPU minutes: the channel 70.1, the 60 offset samples 37.0, the wake and range benches 11.1 and 10.9 and the clock generator 9.1. The six-core run beside it summed 195.0 and exited 0 in 2268 s. Both ended mertia SIGNOFF OPEN, with offset_high and strobe_ripple_high pending, and core SIGNOFF PASS. That day the 30 low-range offset samples took 19.3 to 21.7 CPU minutes where the same deck took 14.5 in the run of commit 91f5ac3, so the margin under 200 CPU minutes and 100 minutes is small on a slow machine. On all eight cores with nothing beside it (commit 3b28852, the same code) the run ended with the same verdicts in 2105 s, but `make cost` summed 216.5 CPU minutes and failed: the channel took 79.8, the offset samples 44.3 (22.1 for the low range's 30) and the clock generator 11.9, each more than on two or six cores. The CPU time of the same decks grows with the number of cores that run at once, so the ceiling binds hardest on eight cores, and about 25 CPU minutes more have to go there. A later eight-core run of commit 9b37478, the same code, summed 190.9 CPU minutes and passed in 1864 s, so the total on eight cores moves by about 25 CPU minutes from run to run.
 
 **The range bench's record was too short at ss_cold.** Changed at 135 µs, the change back from overload settled at ss_cold at 492.5 µs, after its final value's periods had begun at 475 µs, and the post refused the 625 µs record. RANGE now changes at 85 µs, inside the second CLK-high half, and the change back has a 650 µs record. It then read 376.3 µs at ss_cold with its final periods beginning 39 µs after the settling ended (`signoff sim` of range at ss_cold on commit 162e373).
 
