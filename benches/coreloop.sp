@@ -1,6 +1,5 @@
 MERTIA extracted core, differential loop gain
 .include $ROOT/cells/mertia_bias.spice
-.include $ROOT/cells/mertia_ota.spice
 .include $ROOT/cells/mertia_core.spice
 
 * Tian's method needs a voltage-injection run and a current-injection run of the same loop

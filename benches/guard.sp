@@ -1,5 +1,4 @@
 MERTIA amplifier settling within the guard time
-.include $ROOT/cells/mertia_ota.spice
 .include $ROOT/cells/mertia_core.spice
 .include $ROOT/cells/mertia.spice
 .include $ROOT/benches/channel_stimulus.inc

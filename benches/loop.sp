@@ -33,12 +33,14 @@ xamp vgp vgn oap oan cmca vcmref vbn vbp pd vdda 0 mertia_ota_amp
 xcmfb otap otan vcmref cmcf vbn vbp pd vdda 0 mertia_ota_cmfb
 xfb vgp vgn otap otan dmp dmn trim trim trim trim trim trim search range dph1 dph1b dph2 dph2b vddd 0 mertia_fbnet
 xfilt dmp dmn outp outn pd range vddd 0 mertia_filter
-* wire loads of the core's parents
-xwgp vgp 0 cparasitic c=50f
-xwgn vgn 0 cparasitic c=50f
-xwop otap 0 cparasitic c=50f
-xwon otan 0 cparasitic c=50f
-xwcmc cmcf 0 cparasitic c=30f
+* The drawn core's wires between its leaves, which this bench opens: the capacitance that
+* the extraction of mertia_core adds to each net over its three leaves' own extractions
+* (signoff extract of all four, design notes, Drawn core), rounded up to the femtofarad
+xwgp vgp 0 cparasitic c=23f
+xwgn vgn 0 cparasitic c=23f
+xwop otap 0 cparasitic c=23f
+xwon otan 0 cparasitic c=30f
+xwcmc cmcf 0 cparasitic c=44f
 xwvcm vcmref 0 cparasitic c=20f
 cop outp 0 1p
 con outn 0 1p

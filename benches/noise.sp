@@ -1,5 +1,4 @@
 MERTIA input noise, chopper held in one phase
-.include $ROOT/cells/mertia_ota.spice
 .include $ROOT/cells/mertia_core.spice
 .include $ROOT/cells/mertia.spice
 .include $ROOT/benches/channel_stimulus.inc

@@ -1,5 +1,4 @@
 MERTIA trim span at codes 0 and 63
-.include $ROOT/cells/mertia_ota.spice
 .include $ROOT/cells/mertia_core.spice
 .include $ROOT/cells/mertia.spice
 .param bits=0

@@ -1,5 +1,4 @@
 MERTIA core start-up
-.include $ROOT/cells/mertia_ota.spice
 .include $ROOT/cells/mertia_core.spice
 
 * closed amplifier loop: chopper and demodulator held in phase 1, trim code 0, no input

@@ -243,8 +243,8 @@ Findings
        and at CMC with unknown subcircuits.
      - blocks pm_differential, pm_common_mode
      - The core is drawn as three leaves (mertia_chopper, mertia_ota_amp, mertia_ota_cmfb),
-       listed with their layouts in both configurations; the parents carry the wire loads
-       between them.
+       listed with their layouts in both configurations beside the wired core; the loop
+       bench carries the drawn wires' extracted capacitance between them.
      - loop and coreloop at every corner on the extracted leaves
      - pm_differential 112.8, 127.1 and 111.6° and pm_common_mode 77.9, 78.2 and 77.1° on the extracted leaves, coreloop 114.8, 126.3 and 113.0°, and the core configuration passes DRC, LVS and extraction (CI run of commit b069249). Met.
    * - M2

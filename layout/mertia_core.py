@@ -10,7 +10,7 @@ LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
     "Metal3": (30, 0), "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
-    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Metal4.pin": (50, 2), "Metal4.text": (50, 25), "Via4": (66, 0), "Metal5": (67, 0),
     "TopVia1": (125, 0), "TopMetal1": (126, 0),
 }
 
@@ -75,6 +75,9 @@ class Canvas:
 
     def via2(self, x, y):
         self.via("Via2", x, y, {"Metal2": (0.025, 0.05), "Metal3": (0.05, 0.055)})
+
+    def via3(self, x, y):
+        self.via("Via3", x, y, {"Metal3": (0.05, 0.055), "Metal4": (0.055, 0.055)})
 
     def stack(self, x1, y1, x2, y2):
         # Fill a rectangle from Metal2 up to Metal5 with via arrays
@@ -242,14 +245,18 @@ def draw(layout, name, ports, rows):
         floor = top + 1.0 + len(above) * PITCH
 
     # Join each net's track pieces, and its tracks through a spine at the right
+    # Record each net's Metal3 tracks and spine, where the parent's wires land
+    cell.nets = {}
     spine = width + 1.5
     for net in sorted(pieces):
         tracks = sorted({track for track, _ in pieces[net]})
+        cell.nets[net] = {"tracks": [], "spine": spine if len(tracks) > 1 else None}
         for track in tracks:
             xs = [x for level, x in pieces[net] if level == track]
             right = spine + 0.2 if len(tracks) > 1 else max(xs) + 0.2
             right = max(right, min(xs) + 0.4)
             canvas.box("Metal3", min(xs) - 0.2, track - TRACK / 2, right, track + TRACK / 2)
+            cell.nets[net]["tracks"].append((track, min(xs) - 0.2, right))
         if len(tracks) > 1:
             canvas.box("Metal2", spine - WIRE / 2, tracks[0] - 0.145, spine + WIRE / 2, tracks[-1] + 0.145)
             for track in tracks:
@@ -264,6 +271,7 @@ def draw(layout, name, ports, rows):
             bottom -= 2 * PITCH
             canvas.box("Metal3", 0.0, bottom - TRACK / 2, 1.0, bottom + TRACK / 2)
             pieces[net] = [(bottom, 0.5)]
+            cell.nets[net] = {"tracks": [(bottom, 0.0, 1.0)], "spine": None}
         track, x = min(pieces[net])
         canvas.box("Metal3.pin", x - 0.15, track - TRACK / 2, x + 0.15, track + TRACK / 2)
         for layer in ("Metal3.text", "Metal3.pin"):
@@ -393,24 +401,132 @@ def cmfb():
 CELLS = {"mertia_chopper": chopper, "mertia_ota_amp": amplifier, "mertia_ota_cmfb": cmfb}
 
 
-def core_view(picture):
-    """Place the three leaves side by side for the area and the picture; not checked."""
+# Core floorplan: the amplifier at the left, the CMFB at its right with their tops aligned,
+# and the chopper in the room that the shorter CMFB leaves below it. A channel under the
+# leaves carries one Metal3 track for each net that joins two leaves, above a VDDA and a
+# VSS strap. Metal4 verticals drop from each leaf's net to its track or strap.
+LEAF_GAP = 3.0          # amplifier to CMFB, clear of every well and diffusion rule
+CHOPPER_X = 34.0        # chopper's left edge under the CMFB, clear of the CMFB's verticals
+CHANNEL_GAP = 1.0       # leaves' lowest tracks to the channel's first track
+STRAP = 2.0             # VDDA and VSS straps, far wider than the core's 50 uA needs
+SPACING = 0.6           # least distance between the centres of two Metal4 verticals
+# Channel tracks from the top: the virtual grounds between static nets, the outputs apart from them
+CHANNEL = ["VBN", "VGP", "VGN", "VCM", "OTAP", "OTAN", "CMC", "VBP", "PD"]
+SUPPLIES = ["VDDA", "VSS"]
+LEAVES = ("mertia_ota_amp", "mertia_ota_cmfb", "mertia_chopper")
+
+
+def core(leaves, picture):
+    """Draw mertia_core: the three leaves placed as drawn, wired, and every port on a pin."""
     layout = pya.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("mertia_core")
-    x = 0.0
-    for name in ("mertia_chopper", "mertia_ota_amp", "mertia_ota_cmfb"):
+    canvas = Canvas(layout, top)
+    ports = "INP INN VGP VGN OTAP OTAN VCM VBN VBP PH1 PH1B PH2 PH2B PD VDDA VSS".split()
+
+    # The channel from the bottom edge up: VSS strap, VDDA strap, then the signal tracks
+    vss = STRAP / 2
+    vdda = vss + STRAP + 0.4
+    level = {"VSS": vss, "VDDA": vdda}
+    y = vdda + STRAP / 2 + 0.4 + TRACK / 2
+    for net in reversed(CHANNEL):
+        level[net] = y
+        y += PITCH
+    floor = y - PITCH + TRACK / 2 + CHANNEL_GAP
+
+    # Place the leaves from their own GDS, so the core holds them as drawn
+    for name in LEAVES:
         layout.read(os.path.join(OUT, name + ".gds"))
-        leaf = layout.cell(name)
-        box = leaf.dbbox()
-        top.insert(pya.DCellInstArray(leaf.cell_index(), pya.DTrans(x - box.left, -box.bottom)))
-        x += box.width() + 5.0
+    amp, fb, chop = (leaves[name]["bbox"] for name in LEAVES)
+    shift = {"mertia_ota_amp": (-amp.left, floor - amp.bottom)}
+    left = amp.width() + LEAF_GAP
+    shift["mertia_ota_cmfb"] = (left - fb.left, floor + amp.height() - fb.top)
+    shift["mertia_chopper"] = (left + CHOPPER_X - chop.left, floor - chop.bottom)
+    gap = (floor + amp.height() - fb.height()) - (floor + chop.height())
+    if gap < 1.5:
+        raise RuntimeError("chopper %.2f um under the CMFB" % gap)
+    for name in LEAVES:
+        dx, dy = shift[name]
+        top.insert(pya.DCellInstArray(layout.cell(name).cell_index(), pya.DTrans(dx, dy)))
+
+    # The leaves' Metal4 and Metal5 (the capacitors' plates and their via stacks), which a
+    # vertical keeps 0.6 um clear of on its way down from the height it lands at
+    blocked = []
+    for name in LEAVES:
+        dx, dy = shift[name]
+        for layer in ("Metal4", "Metal5"):
+            blocked += boxes(layout, layout.cell(name), layer, dx, dy)
+    verticals = []
+
+    def clear(x, high):
+        if any(abs(x - other) < SPACING for other, _, _ in verticals):
+            return False
+        return not any(b.left - 0.6 < x < b.right + 0.6 and b.bottom - 0.6 < high for b in blocked)
+
+    # One vertical from each leaf's port net down into the channel: at a spine where the net
+    # has one, else as near its track's right end as the other verticals leave room
+    for name in LEAVES:
+        dx, dy = shift[name]
+        for net, found in sorted(leaves[name]["nets"].items()):
+            if net not in ports and net not in CHANNEL:
+                continue
+            tracks = [(y + dy, x1 + dx, x2 + dx) for y, x1, x2 in found["tracks"]]
+            if found["spine"] is not None:
+                choices = [found["spine"] + dx]
+            else:
+                y, x1, x2 = tracks[0]
+                choices = [round(x2 - 0.25 - k * PITCH, 3) for k in range(int((x2 - x1 - 0.5) / PITCH) + 1)]
+            # A supply vertical lands on every track of its net, a signal on the lowest
+            lands = [y for y, _, _ in tracks] if net in SUPPLIES else [tracks[0][0]]
+            x = next((x for x in choices if clear(x, max(lands))), None)
+            if x is None:
+                raise RuntimeError("no room for a vertical of %s in %s" % (net, name))
+            verticals.append((x, net, lands))
+
+    # Verticals, their vias on the leaves' tracks, and the channel's tracks and straps
+    ends = {}
+    for x, net, lands in verticals:
+        ends.setdefault(net, []).append(x)
+        # A supply reaches its strap's lowest via, a channel net its track, a chopper port the edge
+        bottom = level.get(net, 0.0)
+        reach = bottom - 0.6 if net in SUPPLIES else bottom - 0.15 if net in level else 0.0
+        canvas.box("Metal4", x - 0.15, reach, x + 0.15, max(lands) + 0.15)
+        for y in lands:
+            canvas.via3(x, y)
+        if net in SUPPLIES:
+            for y in (bottom - 0.45, bottom, bottom + 0.45):
+                canvas.via3(x, y)
+        elif net in level:
+            canvas.via3(x, bottom)
+    for net in CHANNEL:
+        xs = ends[net]
+        if len(xs) < 2:
+            raise RuntimeError("channel net %s joins no two leaves" % net)
+        canvas.box("Metal3", min(xs) - 0.2, level[net] - TRACK / 2, max(xs) + 0.2, level[net] + TRACK / 2)
+    width = top.dbbox().right
+    for net in SUPPLIES:
+        canvas.box("Metal3", 0.0, level[net] - STRAP / 2, width, level[net] + STRAP / 2)
+
+    # Pins: each strap at the left edge, each other port where its leftmost vertical meets the bottom edge
+    for net in ports:
+        if net in SUPPLIES:
+            x, y, layer, half = 0.5, level[net], "Metal3", (0.5, STRAP / 2)
+        else:
+            x = min(ends[net])
+            if net in level:
+                # Carry the port from its track down to the bottom edge
+                canvas.box("Metal4", x - 0.15, 0.0, x + 0.15, level[net])
+            y, layer, half = 0.25, "Metal4", (0.15, 0.25)
+        canvas.box(layer + ".pin", x - half[0], y - half[1], x + half[0], y + half[1])
+        for purpose in (".text", ".pin"):
+            top.shapes(canvas.index[layer + purpose]).insert(pya.DText(net, pya.DTrans(x, y)))
+
     path = os.path.join(OUT, "mertia_core.gds")
     layout.write(path)
     box = top.dbbox()
     print("wrote %s, %.1f x %.1f um, %.0f um2" % (path, box.width(), box.height(), box.area()))
 
-    # Render the core view with the kit's layer colours
+    # Render the core with the kit's layer colours
     if picture:
         view = pya.LayoutView()
         view.load_layout(path, False)
@@ -426,6 +542,7 @@ def core_view(picture):
 
 def main():
     os.makedirs(OUT, exist_ok=True)
+    leaves = {}
     for name, recipe in CELLS.items():
         print("drawing %s" % name)
         layout = pya.Layout()
@@ -437,7 +554,8 @@ def main():
         layout.write(path)
         box = cell.dbbox()
         print("wrote %s, %.1f x %.1f um" % (path, box.width(), box.height()))
-    core_view(os.environ.get("MERTIA_PICTURE"))
+        leaves[name] = {"nets": cell.nets, "bbox": box}
+    core(leaves, os.environ.get("MERTIA_PICTURE"))
 
 
 # Exit non-zero on any error, which KLayout's batch mode would otherwise swallow

@@ -5,7 +5,7 @@ import pathlib
 from .clock import FIRST_RISE, PERIOD
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-TOP_INCLUDES = ["mertia_ota.spice", "mertia_core.spice", "mertia.spice"]
+TOP_INCLUDES = ["mertia.spice"]
 REFERENCE_VOLTAGE = 0.400
 
 

@@ -1,5 +1,4 @@
 Search trial at code 18
-.include $ROOT/cells/mertia_ota.spice
 .include $ROOT/cells/mertia_core.spice
 .include $ROOT/cells/mertia.spice
 

@@ -2,7 +2,7 @@
 
 MERTIA is a hard-macro photocurrent front end for an optical sensor chip on IHP SG13G2. It converts a differential photodiode current of ±0.5 µA into a differential voltage at a transimpedance of 1.00 MΩ, or ±50 nA at 10.0 MΩ when the RANGE pin selects the high range. The sensor current is chopped at the input, amplified by a transimpedance amplifier whose feedback works in the chopped frame, demodulated at the amplifier output and smoothed by a first-order RC filter. The demodulator opens for a guard time after every chopping edge, so the filter never sees the amplifier settle. In the high range the amplifier chops at half the clock rate and the guard time is the clock's high half. Each range has its own feedback legs and 6-bit gain trim, searched against a reference with the macro's own comparator, which removes the spread of the rppd resistors. The macro powers down below 100 nA and wakes within 1 ms.
 
-Every block is a hand-written SPICE subcircuit on the kit's sg13_lv MOS, rppd, cap_cmim and standard cells. The core (input chopper, OTA amplifier and common-mode feedback) is drawn by `layout/mertia_core.py` as three leaf cells, and every bench simulates those leaves from their extracted layout. The other blocks are simulated from their schematics with estimated wire loads. The trim search is also written as synthesisable SystemVerilog (`rtl/mertia_trim.sv`), which is placed and routed with the kit's OpenROAD flow.
+Every block is a hand-written SPICE subcircuit on the kit's sg13_lv MOS, rppd, cap_cmim and standard cells. The core (input chopper, OTA amplifier and common-mode feedback) is drawn by `layout/mertia_core.py` as one wired cell: its three leaf cells, the wires between them, VDDA and VSS straps and a labelled pin for every port. Every bench simulates the core from its extraction, except the loop bench, which opens the loop between the amplifier and the CMFB and so takes the extracted leaves, with the capacitance that the extraction gives the drawn wires between them as loads. The other blocks are simulated from their schematics with estimated wire loads. The trim search is also written as synthesisable SystemVerilog (`rtl/mertia_trim.sv`), which is placed and routed with the kit's OpenROAD flow.
 
 ## Block diagram
 
@@ -110,7 +110,7 @@ A dash marks a corner at which the run did not simulate the row.
 
 In the channel bench the trim logic found code 31 at tt in the high range, and the successive approximation found codes 30, 9 and 53 in the low range at tt, ss_cold and ff_hot and 10 and 54 in the high range at ss_cold and ff_hot. No run needed a rerun. The trimmed error's bounds now take the two ends of the comparator threshold's bracket, which the bisection narrows to a ninth of the search's bracket, about 0.06% of the target. tz_error_high at ss_cold therefore reads −0.901%, where the CI run of commit 91f5ac3, which took the midpoint of a bracket of a sixteenth, read −0.841%. This run's bracket at ss_cold in the high range, 0.04013 to 0.04016 µA, overlaps the 0.04015 to 0.04017 µA of a `signoff sim` of the channel there with the earlier bisection, which read −0.8408% (design notes, Second range). The inl row comes from the real-number model, which is linear in the input current and of the low range alone, so its figure reflects only the model's own noise and says nothing of the transistors' nonlinearity. The core's leaves measure 216 µm² (chopper), 16198 µm² (amplifier) and 11847 µm² (CMFB), 28261 µm² in all, and the side-by-side core view is 264.3 µm × 126.3 µm.
 
-![Drawn core: chopper, amplifier and CMFB leaves](doc/core_layout.png)
+![Drawn core: the amplifier at the left, the CMFB at the right with the chopper below it, and the channel of wires and the VDDA and VSS straps along the bottom](doc/core_layout.png)
 
 ![Filtered output for full-scale steps at tt](doc/curves/steps.png)
 
@@ -182,8 +182,8 @@ The search runs at 0.40 µA in the low range and 0.040 µA in the high range, ag
 
 | Folder | Contents |
 |---|---|
-| `cells/` | One subcircuit a file. `mertia.spice` is the top, `mertia_core.spice` (chopper and OTA) the drawn block |
-| `layout/` | The klayout.db script that draws the core's three leaves |
+| `cells/` | One subcircuit a file. `mertia.spice` is the top, `mertia_core.spice` (chopper, amplifier and CMFB) the drawn block |
+| `layout/` | The klayout.db script that draws the core's three leaves and wires them into the core |
 | `benches/` | ngspice decks, one for each row, the channel bench with the trim logic in d_cosim and the model bench in Python, the logic and flow benches |
 | `rtl/`, `model/`, `flow/` | Trim logic, real-number model of the channel, OpenROAD flow settings |
 | `mertia/` | Measurement code: whole-period averaging, settling, trim search, noise folding, step errors, model parameters, logic and flow reports, the CPU time of a run |
@@ -195,4 +195,4 @@ The search runs at 0.40 µA in the low range and 0.040 µA in the high range, ag
 
 `signoff/mertia.limits.toml` and `signoff/core.limits.toml` hold the specification's rows and corners and are never edited here. `signoff/mertia.toml` adds the project's own rows, one for each case of the design review that a figure can show. Every row or part that is not met or not built yet stands in `signoff/pending` with its reason, and CI prints that list.
 
-Six planted faults are `[[fault]]` entries, each a patch in `tests/faults/` that signoff applies to a copy of the project: the bias start-up kick left unconnected (caught by bias_startup), the search segment's switch gates swapped (caught by search_step, and moving the model's segment parameter), one side's high-range feedback capacitor left in the loop in the low range (caught by feedback_cf_match), a missing gate contact in the drawn core (caught by LVS), the trim logic reading the comparator inverted, and one valid flag shared by both ranges (both caught by the logic bench).
+Seven planted faults are `[[fault]]` entries, each a patch in `tests/faults/` that signoff applies to a copy of the project: the bias start-up kick left unconnected (caught by bias_startup), the search segment's switch gates swapped (caught by search_step, and moving the model's segment parameter), one side's high-range feedback capacitor left in the loop in the low range (caught by feedback_cf_match), a missing gate contact in the drawn core's leaves (caught by LVS), the wire of CMC between the amplifier and the CMFB left out of the wired core (caught by the core's LVS), the trim logic reading the comparator inverted, and one valid flag shared by both ranges (both caught by the logic bench).

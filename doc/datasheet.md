@@ -175,6 +175,6 @@ PD may be raised at any time. The outputs fall to VSS, the comparator's result l
 
 ## Layout
 
-The core (input chopper, amplifier and common-mode feedback) is drawn by `layout/mertia_core.py` from the kit's PCells as three leaf cells, which pass DRC and LVS and are extracted for every simulation above. The input pair is common-centroid with dummies. The leaves measure 216 µm² (chopper), 16198 µm² (amplifier) and 11847 µm² (CMFB), and the side-by-side core view is 264.3 µm × 126.3 µm. The other blocks are not drawn yet.
+The core (input chopper, amplifier and common-mode feedback) is drawn by `layout/mertia_core.py` from the kit's PCells as one wired cell of 235.0 µm × 138.0 µm, 32431 µm². Its three leaves, 216 µm² (chopper), 16198 µm² (amplifier) and 11847 µm² (CMFB), are placed as drawn: the amplifier at the left, the CMFB at its right and the chopper below the CMFB. A channel along the bottom joins them with a Metal3 track for each shared net and Metal4 verticals into the leaves, above a VDDA and a VSS strap. VDDA and VSS are pins on their straps at the left edge, and every other port a Metal4 pin on the bottom edge. The input pair is common-centroid with dummies. The core and each leaf pass DRC and LVS, and the channel's benches simulate the core's extraction, with the drawn wires between the leaves. The other blocks are not drawn yet.
 
 ![Drawn core](core_layout.png)

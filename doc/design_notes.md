@@ -161,6 +161,12 @@ The planted fault `tests/faults/range_cf_one_side.patch` ties side b's high-rang
 
 **DRC flagged latch-up spacing and Metal2 spacing in the first rows.** Devices lay more than 20 µm from a tap, and the gate via of 0.15 µm devices sat too close to their source and drain vias. Taps are inserted along each row and the gate contact is raised.
 
+**The core was three leaves side by side with no wire between them.** `layout/mertia_core.py` placed the three leaves' GDS in `mertia_core.gds` with no wire and no pin of its own, and only the leaves were listed in `signoff/core.toml`, so no LVS checked how they join, and `cells/mertia_core.spice` and its OTA subcircuit carried estimated loads in place of the wires: 50 fF on VGP, VGN, OTAP and OTAN, 30 fF on CMC and 20 fF on VCM. With mertia_core listed, its LVS failed on every port, none of which had a label on a shape of the top cell. The core is now one wired cell. The amplifier sits at the left and the CMFB at its right with their tops aligned, and the chopper in the 12 µm that the shorter CMFB leaves below it. A channel along the bottom carries a Metal3 track for each of the nine nets that join two leaves, above a VDDA and a VSS strap 2 µm wide. Metal4 verticals drop from each leaf's net, at its spine where it has one, to its track or strap, and keep clear of the leaves' Metal4 and Metal5 (the capacitors and their via stacks). Every port is a pin on the bottom edge, the supplies on their straps at the left edge. The schematic instantiates the three leaves with no loads, and `cells/mertia_ota.spice` is gone. The core is 235.0 µm × 138.0 µm, 32431 µm², against 264.3 µm × 126.3 µm for the side-by-side view. Its LVS matches 76 devices and 16 ports. Against the sum of the leaves' own extractions (`signoff extract signoff/core.toml` of all four cells) the core's extraction adds 22.5 fF to VGP, 22.6 to VGN, 22.8 to OTAP, 29.9 to OTAN, 43.6 to CMC and 19.8 to VCM. The loop bench, which opens the loop between the amplifier and the CMFB, carries these figures, rounded up, as its loads in place of the estimates.
+
+**A cut wire could have passed LVS through the leaves' labels.** The leaves keep their port labels inside the core, and a label can join pieces of a net that no wire joins. A copy of the script without the CMC track failed the core's LVS with CMC split between the amplifier and the CMFB, and one without the VGP track failed with VGP split, so the labels join nothing. The first case is planted as the core_cmc_open fault.
+
+**DRC flagged Metal4 area and notch at the supply verticals' lowest vias.** Each supply vertical ended at its strap's centre while its three vias reach 0.45 µm below it, which left a Metal4 pad apart from the vertical. Each supply vertical now runs to its lowest via.
+
 ## Clock generator and comparator
 
 **Delay cells gave only 0.6 to 1.2 ns of non-overlap, and with buf_2 and inv_2 drivers the clock generator leaked 120 nA at ff_hot.** The phases now wait for each other through 80 kΩ of rppd and 56 fF of cap_cmim, with inv_1 drivers and nor2 gates, which gives 4.5 to 7 ns and 47 nA of VDDD leakage at ff_hot.
