@@ -36,12 +36,12 @@ xfilt dmp dmn outp outn pd range vddd 0 mertia_filter
 * The drawn core's wires between its leaves, which this bench opens: the capacitance that
 * the extraction of mertia_core adds to each net over its three leaves' own extractions
 * (signoff extract of all four, design notes, Drawn core), rounded up to the femtofarad
-xwgp vgp 0 cparasitic c=23f
-xwgn vgn 0 cparasitic c=23f
-xwop otap 0 cparasitic c=23f
+xwgp vgp 0 cparasitic c=21f
+xwgn vgn 0 cparasitic c=26f
+xwop otap 0 cparasitic c=26f
 xwon otan 0 cparasitic c=30f
-xwcmc cmcf 0 cparasitic c=44f
-xwvcm vcmref 0 cparasitic c=20f
+xwcmc cmcf 0 cparasitic c=43f
+xwvcm vcmref 0 cparasitic c=29f
 cop outp 0 1p
 con outn 0 1p
 * output probe: antisymmetric injection for the differential loop, symmetric for the whole

@@ -239,9 +239,11 @@ rrefn refn_s refn 10k
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-* cleared result latch, as in the channel decks
+* cleared result latch, chopping state, and the amplifier's nodes at VCM, as in the channel decks
 .nodeset v(cmp)=0 v(xdut.xcmp.cmpb)={channel.vdd}
 .nodeset v(xdut.xclk.toggle)=0 v(xdut.xclk.toggle_q)={channel.vddd}
+.nodeset v(xdut.vgp)={channel.vdd / 2} v(xdut.vgn)={channel.vdd / 2} v(xdut.otap)={channel.vdd / 2} v(xdut.otan)={channel.vdd / 2}
+.nodeset v(outp)={channel.vdd / 2} v(outn)={channel.vdd / 2}
 
 .control
 set num_threads=1

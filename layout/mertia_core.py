@@ -410,8 +410,10 @@ CHOPPER_X = 34.0        # chopper's left edge under the CMFB, clear of the CMFB'
 CHANNEL_GAP = 1.0       # leaves' lowest tracks to the channel's first track
 STRAP = 2.0             # VDDA and VSS straps, far wider than the core's 50 uA needs
 SPACING = 0.6           # least distance between the centres of two Metal4 verticals
-# Channel tracks from the top: the virtual grounds between static nets, the outputs apart from them
-CHANNEL = ["VBN", "VGP", "VGN", "VCM", "OTAP", "OTAN", "CMC", "VBP", "PD"]
+# Channel tracks from the top: the virtual grounds first, beside each other and the outputs,
+# and the bias nets far below them, because a bias track beside VGP let the chopping edges
+# kick VBN (design notes, Core layout)
+CHANNEL = ["VGP", "VGN", "OTAP", "OTAN", "CMC", "VCM", "VBN", "VBP", "PD"]
 SUPPLIES = ["VDDA", "VSS"]
 LEAVES = ("mertia_ota_amp", "mertia_ota_cmfb", "mertia_chopper")
 

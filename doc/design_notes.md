@@ -161,9 +161,11 @@ The planted fault `tests/faults/range_cf_one_side.patch` ties side b's high-rang
 
 **DRC flagged latch-up spacing and Metal2 spacing in the first rows.** Devices lay more than 20 µm from a tap, and the gate via of 0.15 µm devices sat too close to their source and drain vias. Taps are inserted along each row and the gate contact is raised.
 
-**The core was three leaves side by side with no wire between them.** `layout/mertia_core.py` placed the three leaves' GDS in `mertia_core.gds` with no wire and no pin of its own, and only the leaves were listed in `signoff/core.toml`, so no LVS checked how they join, and `cells/mertia_core.spice` and its OTA subcircuit carried estimated loads in place of the wires: 50 fF on VGP, VGN, OTAP and OTAN, 30 fF on CMC and 20 fF on VCM. With mertia_core listed, its LVS failed on every port, none of which had a label on a shape of the top cell. The core is now one wired cell. The amplifier sits at the left and the CMFB at its right with their tops aligned, and the chopper in the 12 µm that the shorter CMFB leaves below it. A channel along the bottom carries a Metal3 track for each of the nine nets that join two leaves, above a VDDA and a VSS strap 2 µm wide. Metal4 verticals drop from each leaf's net, at its spine where it has one, to its track or strap, and keep clear of the leaves' Metal4 and Metal5 (the capacitors and their via stacks). Every port is a pin on the bottom edge, the supplies on their straps at the left edge. The schematic instantiates the three leaves with no loads, and `cells/mertia_ota.spice` is gone. The core is 235.0 µm × 138.0 µm, 32431 µm², against 264.3 µm × 126.3 µm for the side-by-side view. Its LVS matches 76 devices and 16 ports. Against the sum of the leaves' own extractions (`signoff extract signoff/core.toml` of all four cells) the core's extraction adds 22.5 fF to VGP, 22.6 to VGN, 22.8 to OTAP, 29.9 to OTAN, 43.6 to CMC and 19.8 to VCM. The loop bench, which opens the loop between the amplifier and the CMFB, carries these figures, rounded up, as its loads in place of the estimates.
+**The core was three leaves side by side with no wire between them.** `layout/mertia_core.py` placed the three leaves' GDS in `mertia_core.gds` with no wire and no pin of its own, and only the leaves were listed in `signoff/core.toml`, so no LVS checked how they join, and `cells/mertia_core.spice` and its OTA subcircuit carried estimated loads in place of the wires: 50 fF on VGP, VGN, OTAP and OTAN, 30 fF on CMC and 20 fF on VCM. With mertia_core listed, its LVS failed on every port, none of which had a label on a shape of the top cell. The core is now one wired cell. The amplifier sits at the left and the CMFB at its right with their tops aligned, and the chopper in the 12 µm that the shorter CMFB leaves below it. A channel along the bottom carries a Metal3 track for each of the nine nets that join two leaves, the virtual grounds at the top beside the outputs and the bias nets below them, above a VDDA and a VSS strap 2 µm wide. Metal4 verticals drop from each leaf's net, at its spine where it has one, to its track or strap, and keep clear of the leaves' Metal4 and Metal5 (the capacitors and their via stacks). Every port is a pin on the bottom edge, the supplies on their straps at the left edge. The schematic instantiates the three leaves with no loads, and `cells/mertia_ota.spice` is gone. The core is 235.0 µm × 138.0 µm, 32431 µm², against 264.3 µm × 126.3 µm for the side-by-side view. Its LVS matches 76 devices and 16 ports. Against the sum of the leaves' own extractions (`signoff extract signoff/core.toml` of all four cells) the core's extraction adds 20.1 fF to VGP, 25.4 to VGN, 25.5 to OTAP, 29.9 to OTAN, 42.3 to CMC and 28.9 to VCM. The loop bench, which opens the loop between the amplifier and the CMFB, carries these figures, rounded up, as its loads in place of the estimates.
 
 **A cut wire could have passed LVS through the leaves' labels.** The leaves keep their port labels inside the core, and a label can join pieces of a net that no wire joins. A copy of the script without the CMC track failed the core's LVS with CMC split between the amplifier and the CMFB, and one without the VGP track failed with VGP split, so the labels join nothing. The first case is planted as the core_cmc_open fault.
+
+**With VBN's track beside VGP's, the wake deck stopped at ss_cold in the high range.** The first wired core ran its channel tracks VBN, VGP, VGN and then the rest from the top, which gave VBN 3.2 fF to VGP where the amplifier leaf alone has 0.12 fF. In the clean-clone CI run of commit efa75aa (six cores) every row held as before except two. The wake deck at ss_cold in the high range stopped with "timestep too small" at 75.0025 µs, 2.5 ns after a rising CLK edge, naming VBN; the same deck with that one capacitor taken to VSS ran through. The model bench's noise deck at ss_cold failed its operating point in NaN after gmin stepping, source stepping and the transient fallback. The channel tracks now run VGP, VGN, OTAP, OTAN, CMC, VCM, VBN, VBP and PD from the top, so the virtual grounds lie beside each other and the outputs and VBN keeps 0.19 fF to VGP. The wake deck then read 386.09 and 260.76 µs at ss_cold in the two ranges (`signoff sim` of wake). The noise deck was the one deck of the channel without the start at VCM of the virtual grounds, the amplifier outputs and OUTP and OUTN (Second range); with it, it converged and the model bench read model_agreement −0.0328% at ss_cold, as before (`signoff sim` of model). In the same state the offset bench's high-range samples 4 and 23 stop with "timestep too small" 2.3 ns after rising CLK edges (at 25 and 175 µs), naming VBN, where sample 4 alone stopped before (`signoff sim` of offset at tt with 30 samples); the low range's offset read −11.30 to 6.78 pA. Rerun with more saved nodes, sample 23 stopped with CLK at 0.585 V on its way up, before the flip-flop had toggled and with VBN, the virtual grounds and the outputs still, so the stop lies in the step control at the clock's edge and not in the core's wires. offset_high and strobe_ripple_high had no value before and have none now, and stay pending.
 
 **DRC flagged Metal4 area and notch at the supply verticals' lowest vias.** Each supply vertical ended at its strap's centre while its three vias reach 0.45 µm below it, which left a Metal4 pad apart from the vertical. Each supply vertical now runs to its lowest via.
 
