@@ -335,3 +335,10 @@ Findings
      - the logic bench's cases for a range never searched and for RANGE moved in a search,
        and the range_valid_shared [[fault]]
      - logic_bench reads 0 failures over its 35 cases, and range_valid_shared was caught (CI runs of commits 91f5ac3 and e2eeda9); on a scratch copy that fault counted 11 failed checks in 7 cases. Met.
+   * - N6
+     - The drawn core was three unwired leaves: no LVS joined them; estimated loads stood
+       for wires.
+     - part missing
+     - One wired cell, listed in both configurations and extracted.
+     - the core's LVS, the core_cmc_open [[fault]]
+     - Met (CI run of commit d4c30a8).

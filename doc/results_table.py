@@ -16,6 +16,9 @@ VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 STATUS = re.compile(r"(met|missed|measured|not measured)( on the schematic)?( \(stretch\))?")
 NETLISTS = {"schematic": "schematic", "layout": "extracted layout", "configured": "configured netlist"}
 VERDICTS = {"PASS", "OPEN", "PARTIAL", "FAIL"}
+# A figure of the drawn layout, such as an area, is taken at no corner and holds at every one
+DRAWN = re.compile(r"the bounding box of \S+")
+EVERY_CORNER = "every corner"
 CHECK_STATES = {"pass", "fail", "error", "open", "n/a"}
 ITEM_STATES = {"pass", "fail", "error"}
 
@@ -115,8 +118,11 @@ def read_values(path):
         if netlist not in NETLISTS:
             raise Unreadable(f"{path}, line {number}: unknown netlist {netlist!r}")
         corner, _, statistic = where.partition(", ")
-        corner = corner.split()[0] if corner.split() else ""
-        if corner not in CORNERS:
+        if DRAWN.fullmatch(corner):
+            corner = EVERY_CORNER
+        else:
+            corner = corner.split()[0] if corner.split() else ""
+        if corner not in CORNERS + [EVERY_CORNER]:
             raise Unreadable(f"{path}, line {number}: corner {corner!r} has no column in the table")
         values.setdefault(name, []).append({"corner": corner, "value": value, "netlist": netlist, "statistic": statistic})
     return values
@@ -176,6 +182,15 @@ def limit_text(limit, unit, about):
     else:
         raise Unreadable(f"the row {about!r} has a limit that is not signoff's wording: {limit!r}")
     return f"{text} {unit}".strip()
+
+
+def corner_cells(found):
+    """One cell a corner: the values taken there, a layout's figure in every one, else a dash."""
+    cells = []
+    for corner in CORNERS:
+        at = [one for one in found if one["corner"] in (corner, EVERY_CORNER)]
+        cells.append(corner_text(at) if at else "–")
+    return cells
 
 
 def corner_text(found):
@@ -247,7 +262,7 @@ def results_table(configuration, folder, description, with_report=True):
 
         # Format each corner and the netlists
         if found:
-            cells = [corner_text(at) if (at := [one for one in found if one["corner"] == corner]) else "–" for corner in CORNERS]
+            cells = corner_cells(found)
             netlist = ", ".join(dict.fromkeys(NETLISTS[one["netlist"]] for one in found))
         else:
             cells = ["no value"] * len(CORNERS)

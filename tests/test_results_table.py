@@ -1,3 +1,4 @@
+import importlib.util
 import pathlib
 import shutil
 import subprocess
@@ -103,3 +104,29 @@ def test_report_of_another_run_fails(tmp_path):
     result = table(folder)
     assert result.returncode != 0
     assert "not of one run" in result.stderr
+
+
+def load_script():
+    spec = importlib.util.spec_from_file_location("results_table", ROOT / "doc" / "results_table.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_layout_figure_fills_every_corner():
+    script = load_script()
+    values = script.read_values(CASES / "results_values_area.csv")
+    assert script.corner_cells(values["core_area"]) == ["32431"] * 3
+    assert script.corner_cells(values["core_pm"]) == ["115.02", "–", "113.2"]
+
+
+def test_unknown_place_fails(tmp_path):
+    script = load_script()
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\ncore_area,the middle of the core,32431.38,um2,layout\n")
+    try:
+        script.read_values(path)
+    except script.Unreadable as error:
+        assert "'the' has no column" in str(error)
+    else:
+        raise AssertionError("a place that is neither a corner nor a layout's box was read")

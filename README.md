@@ -21,28 +21,28 @@ Every block is a hand-written SPICE subcircuit on the kit's sg13_lv MOS, rppd, c
 
 ## Results
 
-The tables below are printed by `doc/results_table.py` from signoff's own report of the CI run of commit e2eeda9 (`taskset -c 2-7 .ci/run` on a clean clone with an empty HOME, 2268 s of wall time on six cores, while a run of the same commit pinned to the other two cores shared the machine). The macro's configuration ended SIGNOFF OPEN in that run, and the drawn core's SIGNOFF PASS; `.ci/run` exited 0. Every row was met except offset_high and strobe_ripple_high, which stand in `signoff/pending`: one of their 30 mismatch samples, sample 4, stops with "timestep too small" 2.3 ns after the first rising CLK edge in the high range, so the rows have no value (design notes, Second range). The rows ending in `_high` judge the same benches with RANGE high (10.0 MΩ); the others judge the low range (1.00 MΩ) with the high range's legs, switches and flip-flop in place. The core's three leaves were simulated from their extracted layout and every other block from its schematic. signoff calls a row "met on the schematic" whenever any block in its bench comes from a schematic, and the Netlist column repeats its word. Mismatch rows give the range that signoff printed for their statistic over 30 fixed seeds at tt, and a dash marks a corner at which a row is not simulated.
+The tables below are printed by `doc/results_table.py` from signoff's own report of the CI run of commit d4c30a8 (`taskset -c 2-7 .ci/run` on a clean clone with an empty HOME, 2011 s of wall time on six cores, while a run of the same commit pinned to the other two cores shared the machine). The macro's configuration ended SIGNOFF OPEN in that run, and the drawn core's SIGNOFF PASS; `.ci/run` exited 0. Every row was met except offset_high and strobe_ripple_high, which stand in `signoff/pending`: two of their 30 mismatch samples, samples 4 and 23, stop with "timestep too small" 2.3 ns after a rising CLK edge in the high range, so the rows have no value (design notes, Second range and Core layout). The rows ending in `_high` judge the same benches with RANGE high (10.0 MΩ); the others judge the low range (1.00 MΩ) with the high range's legs, switches and flip-flop in place. The core was simulated from the extraction of its wired layout, the loop bench's chopper, amplifier and CMFB from their leaves' extractions, and every other block from its schematic. signoff calls a row "met on the schematic" whenever any block in its bench comes from a schematic, and the Netlist column repeats its word. Mismatch rows give the range that signoff printed for their statistic over 30 fixed seeds at tt, and a dash marks a corner at which a row is not simulated.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status | Netlist |
 |---|---|---|---|---|---|---|
-| tz_error | -1 to 1 % | 0.7831 | -0.8376 | 0.8111 | met on the schematic | schematic |
-| offset (3sigma of 30 samples) | -50 to 50 pA | -10.639 to 7.2716 | – | – | met on the schematic | schematic |
-| noise | ≤ 450 fA/rtHz | 239.84 | 214.14 | 275.15 | met on the schematic | schematic |
-| pm_differential | ≥ 55 deg | 110.13 | 124.05 | 108.99 | met on the schematic | schematic |
-| pm_common_mode | ≥ 55 deg | 76.916 | 77.179 | 76.146 | met on the schematic | schematic |
-| active_power | ≤ 120 uW | 47.387 | – | – | met on the schematic | schematic |
-| powerdown_current | ≤ 100 nA | 2.2683 | 0.11763 | 69.996 | met on the schematic | schematic |
-| wake_up | ≤ 1000 us | 311.53 | 386.1 | 248.85 | met on the schematic | schematic |
-| inl | ≤ 0.05 %FS | 0.00538 | 0.00478 | 0.00649 | met on the schematic (stretch) | schematic |
+| tz_error | -1 to 1 % | 0.7848 | -0.8376 | 0.8111 | met on the schematic | schematic |
+| offset (3sigma of 30 samples) | -50 to 50 pA | -11.3 to 6.7836 | – | – | met on the schematic | schematic |
+| noise | ≤ 450 fA/rtHz | 239.81 | 214.1 | 275.13 | met on the schematic | schematic |
+| pm_differential | ≥ 55 deg | 110.39 | 124.41 | 109.21 | met on the schematic | schematic |
+| pm_common_mode | ≥ 55 deg | 76.955 | 77.217 | 76.187 | met on the schematic | schematic |
+| active_power | ≤ 120 uW | 47.388 | – | – | met on the schematic | schematic |
+| powerdown_current | ≤ 100 nA | 1.9633 | 0.11761 | 69.996 | met on the schematic | schematic |
+| wake_up | ≤ 1000 us | 311.54 | 386.09 | 248.85 | met on the schematic | schematic |
+| inl | ≤ 0.05 %FS | 0.00538 | 0.00468 | 0.00649 | met on the schematic (stretch) | schematic |
 | trim_lsb | ≤ 1 % | 0.44053 | 0.4828 | 0.4048 | met on the schematic | schematic |
 | trim_monotonic | ≥ 0 % | 0.43591 | 0.47994 | 0.36794 | met on the schematic | schematic |
 | trim_span_low | ≤ 0.98 MOhm | 0.87005 | 0.95776 | 0.79008 | met on the schematic | schematic |
 | trim_span_high | ≥ 1.02 MOhm | 1.1471 | 1.2614 | 1.0425 | met on the schematic | schematic |
 | filter_bandwidth | ≥ 1 kHz | 3.1299 | 2.5928 | 3.8115 | met on the schematic | schematic |
 | comparator_offset (sigma of 30 samples) | ≤ 0.8 mV | 0.30897 | – | – | met on the schematic | schematic |
-| function_typical | ≤ 1 %FS | 0.1965 | – | – | met on the schematic | schematic |
-| function | ≤ 1 %FS | 0.1965 | 0.1294 | 0.2403 | met on the schematic | schematic |
-| bias_startup | ≤ 100 us | 0.26865 | 0.30337 | 0.73726 | met on the schematic | schematic |
+| function_typical | ≤ 1 %FS | 0.1985 | – | – | met on the schematic | schematic |
+| function | ≤ 1 %FS | 0.1985 | 0.1294 | 0.2403 | met on the schematic | schematic |
+| bias_startup | ≤ 100 us | 0.26544 | 0.32719 | 0.72521 | met on the schematic | schematic |
 | bias_supply_ramp | 0.95 to 1.05 | 1 | 1 | 1 | met on the schematic | schematic |
 | model_agreement | -1 to 1 % | 0.0649 | -0.0328 | -0.0451 | met on the schematic | schematic |
 | logic_bench | ≤ 0 | 0 | – | – | met | configured netlist |
@@ -54,11 +54,11 @@ The tables below are printed by `doc/results_table.py` from signoff's own report
 | ota_restart_ramp | ≤ 20 mV | 9.6829 | 8.716 | 9.9748 | met on the schematic | schematic |
 | ota_restart_low | ≤ 20 mV | 9.6829 | 8.716 | 9.9747 | met on the schematic | schematic |
 | ota_restart_high | ≤ 20 mV | 9.6829 | 8.716 | 9.9747 | met on the schematic | schematic |
-| offset_resolution | ≤ 1 pA | 0.085 | 0.558 | 0.408 | met on the schematic | schematic |
-| offset_output | ≥ 40 pA | 49.894 | 56.594 | 44.479 | met on the schematic | schematic |
+| offset_resolution | ≤ 1 pA | 0.052 | 0.557 | 0.404 | met on the schematic | schematic |
+| offset_output | ≥ 40 pA | 49.891 | 56.597 | 44.484 | met on the schematic | schematic |
 | comparator_common_mode | ≤ 0.25 mV | 0.027 | 0.164 | 0.0195 | met on the schematic | schematic |
 | comparator_offset_budget (sigma of 30 samples) | ≤ 0.5 mV | 0.30897 | – | – | met on the schematic | schematic |
-| strobe_ripple (3sigma of 30 samples) | -0.15 to 0.15 % | -0.11098 to 0.10048 | – | – | met on the schematic | schematic |
+| strobe_ripple (3sigma of 30 samples) | -0.15 to 0.15 % | -0.11425 to 0.11185 | – | – | met on the schematic | schematic |
 | guard_time_rise | 4 to 6 us | 4.9434 | 5.4672 | 4.5625 | met on the schematic | schematic |
 | guard_time_fall | 4 to 6 us | 4.9437 | 5.4678 | 4.5628 | met on the schematic | schematic |
 | chopper_nonoverlap | ≥ 1 ns | 5.37 | 7.17 | 4.46 | met on the schematic | schematic |
@@ -69,11 +69,11 @@ The tables below are printed by `doc/results_table.py` from signoff's own report
 | function_high | ≤ 1 %FS | 0.0949 | 0.2349 | 0.1689 | met on the schematic | schematic |
 | offset_high (3sigma of 30 samples) | -25 to 25 pA | no value | no value | no value | not measured, pending | none |
 | strobe_ripple_high (3sigma of 30 samples) | -0.15 to 0.15 % | no value | no value | no value | not measured, pending | none |
-| noise_high | ≤ 250 fA/rtHz | 70.21 | 64.35 | 87.33 | met on the schematic | schematic |
-| pm_differential_high | ≥ 55 deg | 105.77 | 113.62 | 106.98 | met on the schematic | schematic |
-| pm_common_mode_high | ≥ 55 deg | 80.48 | 80.785 | 79.823 | met on the schematic | schematic |
-| wake_up_high | ≤ 1000 us | 214.04 | 260.71 | 169.4 | met on the schematic | schematic |
-| active_power_high | ≤ 120 uW | 47.215 | – | – | met on the schematic | schematic |
+| noise_high | ≤ 250 fA/rtHz | 70.13 | 64.25 | 87.25 | met on the schematic | schematic |
+| pm_differential_high | ≥ 55 deg | 105.89 | 113.83 | 107.07 | met on the schematic | schematic |
+| pm_common_mode_high | ≥ 55 deg | 80.56 | 80.865 | 79.908 | met on the schematic | schematic |
+| wake_up_high | ≤ 1000 us | 214.1 | 260.76 | 169.45 | met on the schematic | schematic |
+| active_power_high | ≤ 120 uW | 47.216 | – | – | met on the schematic | schematic |
 | filter_bandwidth_high | ≥ 1 kHz | 7.7078 | 6.4626 | 9.3302 | met on the schematic | schematic |
 | trim_lsb_high | ≤ 1 % | 0.4415 | 0.48072 | 0.4104 | met on the schematic | schematic |
 | trim_monotonic_high | ≥ 0 % | 0.42882 | 0.47934 | 0.32227 | met on the schematic | schematic |
@@ -83,7 +83,7 @@ The tables below are printed by `doc/results_table.py` from signoff's own report
 | ota_inner_loop_high | ≥ 30 dB | 185.91 | 193.9 | 180.43 | met on the schematic | schematic |
 | feedback_cf_match | ≤ 1 % | 0.0010173 | 0.00083338 | 0.00080355 | met on the schematic | schematic |
 | feedback_cf_match_high | ≤ 1 % | 0.00061096 | 0.00013833 | 0.00041457 | met on the schematic | schematic |
-| guard_settling_high | ≤ 0.25 % | 0.0007 | 0.0019 | 0.0002 | met on the schematic | schematic |
+| guard_settling_high | ≤ 0.25 % | 0.0008 | 0.0036 | 0.0002 | met on the schematic | schematic |
 | chopper_nonoverlap_high | ≥ 1 ns | 5.37 | 7.17 | 4.47 | met on the schematic | schematic |
 | demodulator_first_high | ≥ 1 ns | 2.79 | 4.48 | 2 | met on the schematic | schematic |
 | guard_time_high | 24.5 to 25.5 us | 25.001 | 25.002 | 25.001 | met on the schematic | schematic |
@@ -93,22 +93,22 @@ The tables below are printed by `doc/results_table.py` from signoff's own report
 | range_overlap_high | ≤ 0.5 | 0.071403 | 0.07274 | 0.074139 | met on the schematic | schematic |
 | filter_tau_high | ≤ 30 us | 20.649 | 24.627 | 17.058 | met on the schematic | schematic |
 | guard_duty_high | ≥ 0.4 | 0.49992 | 0.49986 | 0.49982 | met on the schematic | schematic |
-| range_change | ≤ 1000 us | 328.86 | 376.26 | 275.94 | met on the schematic | schematic |
+| range_change | ≤ 1000 us | 328.83 | 376.19 | 275.95 | met on the schematic | schematic |
 
 A dash marks a corner at which the run did not simulate the row.
 
-The drawn core, from the same CI run (DRC, LVS, extraction and the planted layout fault all passed):
+The drawn core, from the same CI run (DRC, LVS and extraction of the wired core and its three leaves, and both planted layout faults, passed). core_area is the wired core's bounding box, a figure of the layout that holds at every corner:
 
 | Row | Limit | tt | ss_cold | ff_hot | Status | Netlist |
 |---|---|---|---|---|---|---|
-| core_pm_differential | ≥ 55 deg | 114.81 | 126.29 | 113.04 | met | extracted layout |
-| core_area | no limit | no value | no value | no value | not measured (stretch) | none |
+| core_pm_differential | ≥ 55 deg | 115.02 | 126.63 | 113.2 | met | extracted layout |
+| core_area | no limit | 32431 | 32431 | 32431 | measured (stretch) | extracted layout |
 
 A dash marks a corner at which the run did not simulate the row.
 
-`make cost` summed 195.0 CPU minutes for the simulations of that run, against its ceiling of 200, and the whole `.ci/run` used 197 CPU minutes. The channel bench took 73.9 of them in its six runs (17.8 at tt in the high range, where the trim logic searches), the 60 offset samples 42.3, the wake and range benches 10.8 each and the clock generator bench 9.7. The same decks ran about 30% slower per time point on this machine that day than in the CI run of commit 91f5ac3 a day earlier: the 30 low-range offset samples, whose deck did not change, took 21.7 CPU minutes against 14.5, so the two runs' totals do not compare. The run of the same commit pinned to two cores (`taskset -c 0,1 .ci/run` on its own clean clone with an empty HOME) also exited 0, with the same verdicts, in 5616 s (94 minutes) against the bound of 100; its `make cost` summed 180.0 CPU minutes and the whole run used 182. A third run of the same code on all eight cores with nothing beside it (commit 3b28852, whose README and doc/ alone differ) ended with the same verdicts in 2105 s, but its `make cost` summed 216.5 CPU minutes and failed the ceiling, so `.ci/run` exited 1 there. The same decks take more CPU time the more cores run at once on this machine (the 30 low-range offset samples took 19.3, 21.7 and 22.1 CPU minutes on two, six and eight cores), A later clean-clone run of commit 9b37478 (a test's fixture use and the docs alone differ) on all eight cores exited 0 in 1864 s with `make cost` at 190.9 CPU minutes. So the same code lands on either side of the ceiling on eight cores, and with both ranges CI does not hold it reliably yet.
+`make cost` summed 162.4 CPU minutes for the simulations of that run, against its ceiling of 200, and the whole `.ci/run` used 165 CPU minutes. The channel bench took 62.5 of them in its six runs (20.5 at tt in the high range, where the trim logic searches), the 60 offset samples 32.9, the range bench 11.2, the clock generator bench 9.5 and the wake bench 9.4. The same decks take more CPU time the more cores run at once on this machine, and the time per point varies from day to day: the same code of commit e2eeda9 summed 180.0, 195.0 and 216.5 CPU minutes on two, six and eight cores, and 190.9 on eight cores in a later run, so a total under the ceiling in one run does not show that it holds on eight cores. No eight-core run of commit d4c30a8 was made.
 
-In the channel bench the trim logic found code 31 at tt in the high range, and the successive approximation found codes 30, 9 and 53 in the low range at tt, ss_cold and ff_hot and 10 and 54 in the high range at ss_cold and ff_hot. No run needed a rerun. The trimmed error's bounds now take the two ends of the comparator threshold's bracket, which the bisection narrows to a ninth of the search's bracket, about 0.06% of the target. tz_error_high at ss_cold therefore reads −0.901%, where the CI run of commit 91f5ac3, which took the midpoint of a bracket of a sixteenth, read −0.841%. This run's bracket at ss_cold in the high range, 0.04013 to 0.04016 µA, overlaps the 0.04015 to 0.04017 µA of a `signoff sim` of the channel there with the earlier bisection, which read −0.8408% (design notes, Second range). The inl row comes from the real-number model, which is linear in the input current and of the low range alone, so its figure reflects only the model's own noise and says nothing of the transistors' nonlinearity. The core's leaves measure 216 µm² (chopper), 16198 µm² (amplifier) and 11847 µm² (CMFB), 28261 µm² in all, and the side-by-side core view is 264.3 µm × 126.3 µm.
+In the channel bench the trim logic found code 31 at tt in the high range, and the successive approximation found codes 30, 9 and 53 in the low range at tt, ss_cold and ff_hot and 10 and 54 in the high range at ss_cold and ff_hot. The logic's search stopped once with "timestep too small" at the rising CLK edge at 1075 µs and ran through when the bench ran it again with a 90 ns maximum step, its rerun for a stopped run; no other run needed a rerun. The trimmed error's bounds now take the two ends of the comparator threshold's bracket, which the bisection narrows to a ninth of the search's bracket, about 0.06% of the target. tz_error_high at ss_cold therefore reads −0.901%, where the CI run of commit 91f5ac3, which took the midpoint of a bracket of a sixteenth, read −0.841%. This run's bracket at ss_cold in the high range, 0.04013 to 0.04016 µA, overlaps the 0.04015 to 0.04017 µA of a `signoff sim` of the channel there with the earlier bisection, which read −0.8408% (design notes, Second range). The inl row comes from the real-number model, which is linear in the input current and of the low range alone, so its figure reflects only the model's own noise and says nothing of the transistors' nonlinearity. The core's leaves measure 216 µm² (chopper), 16198 µm² (amplifier) and 11847 µm² (CMFB), 28261 µm² in all, and the wired core 235.0 µm × 138.0 µm, 32431 µm².
 
 ![Drawn core: the amplifier at the left, the CMFB at the right with the chopper below it, and the channel of wires and the VDDA and VSS straps along the bottom](doc/core_layout.png)
 

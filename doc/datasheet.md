@@ -101,10 +101,12 @@ The table gives every row of the macro's sign-off as the CI run of commit 0fa9a0
 | demodulator_first_fall | ≥ 1 ns | 2.88 | 4.49 | 1.98 | met on the schematic | schematic |
 | search_step | 0.1 to 0.35 % | 0.22003 | 0.23967 | 0.20064 | met on the schematic | schematic |
 
+The drawn core's rows below come from the CI run of commit d4c30a8, in which the core was drawn as one wired cell and simulated from its extraction, and its configuration ended SIGNOFF PASS. core_area is the wired core's bounding box, a figure of the layout that holds at every corner.
+
 | Drawn core | Limit | tt | ss_cold | ff_hot | Status | Netlist |
 |---|---|---|---|---|---|---|
-| core_pm_differential | ≥ 55 deg | 114.81 | 126.29 | 113.04 | met | extracted layout |
-| core_area | no limit | no value | no value | no value | not measured (stretch) | none |
+| core_pm_differential | ≥ 55 deg | 115.02 | 126.63 | 113.2 | met | extracted layout |
+| core_area | no limit | 32431 | 32431 | 32431 | measured (stretch) | extracted layout |
 
 The noise row is an estimate. ngspice has no periodic noise analysis, so the noise bench runs `.noise` with the chopper held in one phase and folds the noise around the odd harmonics of the chopping clock back to baseband, with the demodulator's duty counted. The trim logic found codes 30, 9 and 53 at tt, ss_cold and ff_hot in the transistor channel. tz_error is the worst trimmed error over every residue of the search, with the comparator's 3σ offset at its 0.5 mV budget and the amplifier offset's ripple at the strobe at its 0.15% budget added, because one channel run holds no mismatch.
 
@@ -175,6 +177,6 @@ PD may be raised at any time. The outputs fall to VSS, the comparator's result l
 
 ## Layout
 
-The core (input chopper, amplifier and common-mode feedback) is drawn by `layout/mertia_core.py` from the kit's PCells as one wired cell of 235.0 µm × 138.0 µm, 32431 µm². Its three leaves, 216 µm² (chopper), 16198 µm² (amplifier) and 11847 µm² (CMFB), are placed as drawn: the amplifier at the left, the CMFB at its right and the chopper below the CMFB. A channel along the bottom joins them with a Metal3 track for each shared net and Metal4 verticals into the leaves, above a VDDA and a VSS strap. VDDA and VSS are pins on their straps at the left edge, and every other port a Metal4 pin on the bottom edge. The input pair is common-centroid with dummies. The core and each leaf pass DRC and LVS, and the channel's benches simulate the core's extraction, with the drawn wires between the leaves. The other blocks are not drawn yet.
+The core (input chopper, amplifier and common-mode feedback) is drawn by `layout/mertia_core.py` from the kit's PCells as one wired cell of 235.0 µm × 138.0 µm, 32431 µm². Its three leaves, 216 µm² (chopper), 16198 µm² (amplifier) and 11847 µm² (CMFB), are placed as drawn: the amplifier at the left, the CMFB at its right and the chopper below the CMFB. A channel along the bottom joins them with a Metal3 track for each shared net and Metal4 verticals into the leaves, above a VDDA and a VSS strap. VDDA and VSS are pins on their straps at the left edge, and every other port a Metal4 pin on the bottom edge. The input pair is common-centroid with dummies. The core and each leaf pass DRC and LVS, and the channel's benches simulate the core's extraction, with the drawn wires between the leaves (CI run of commit d4c30a8). The other blocks are not drawn yet.
 
 ![Drawn core](core_layout.png)
