@@ -106,7 +106,7 @@ The drawn core, from the same CI run (DRC, LVS and extraction of the wired core 
 
 A dash marks a corner at which the run did not simulate the row.
 
-`make cost` summed 162.4 CPU minutes for the simulations of that run, against its ceiling of 200, and the whole `.ci/run` used 165 CPU minutes. The channel bench took 62.5 of them in its six runs (20.5 at tt in the high range, where the trim logic searches), the 60 offset samples 32.9, the range bench 11.2, the clock generator bench 9.5 and the wake bench 9.4. The same decks take more CPU time the more cores run at once on this machine, and the time per point varies from day to day: the same code of commit e2eeda9 summed 180.0, 195.0 and 216.5 CPU minutes on two, six and eight cores, and 190.9 on eight cores in a later run, so a total under the ceiling in one run does not show that it holds on eight cores. No eight-core run of commit d4c30a8 was made.
+`make cost` summed 162.4 CPU minutes for the simulations of that run, against its ceiling of 200, and the whole `.ci/run` used 165 CPU minutes. The channel bench took 62.5 of them in its six runs (20.5 at tt in the high range, where the trim logic searches), the 60 offset samples 32.9, the range bench 11.2, the clock generator bench 9.5 and the wake bench 9.4. The run of the same commit pinned to two cores (`taskset -c 0,1 .ci/run` on its own clean clone with an empty HOME) also exited 0, with the same verdicts and the same figures in every row, in 5254 s (88 minutes) against the bound of 100; its `make cost` summed 169.5 CPU minutes and the whole run used 171. A later six-core run of commit b5cdc06, whose results-table script, tests and docs alone differ, exited 0 in 2114 s with the same figures and `make cost` at 177.1, while the two-core run shared the machine. The same decks take more CPU time the more cores run at once on this machine, and the time per point varies from day to day: the same code of commit e2eeda9 summed 180.0, 195.0 and 216.5 CPU minutes on two, six and eight cores, and 190.9 on eight cores in a later run, so a total under the ceiling in one run does not show that it holds on eight cores. No eight-core run of commit d4c30a8 was made.
 
 In the channel bench the trim logic found code 31 at tt in the high range, and the successive approximation found codes 30, 9 and 53 in the low range at tt, ss_cold and ff_hot and 10 and 54 in the high range at ss_cold and ff_hot. The logic's search stopped once with "timestep too small" at the rising CLK edge at 1075 µs and ran through when the bench ran it again with a 90 ns maximum step, its rerun for a stopped run; no other run needed a rerun. The trimmed error's bounds now take the two ends of the comparator threshold's bracket, which the bisection narrows to a ninth of the search's bracket, about 0.06% of the target. tz_error_high at ss_cold therefore reads −0.901%, where the CI run of commit 91f5ac3, which took the midpoint of a bracket of a sixteenth, read −0.841%. This run's bracket at ss_cold in the high range, 0.04013 to 0.04016 µA, overlaps the 0.04015 to 0.04017 µA of a `signoff sim` of the channel there with the earlier bisection, which read −0.8408% (design notes, Second range). The inl row comes from the real-number model, which is linear in the input current and of the low range alone, so its figure reflects only the model's own noise and says nothing of the transistors' nonlinearity. The core's leaves measure 216 µm² (chopper), 16198 µm² (amplifier) and 11847 µm² (CMFB), 28261 µm² in all, and the wired core 235.0 µm × 138.0 µm, 32431 µm².
 
@@ -130,7 +130,7 @@ Run the tests that CI runs (the measurement code's unit tests, the core's layout
 
     make check
 
-With both ranges, the whole `.ci/run`, `make check` and `make cost` among it, took 38 minutes on six cores and 94 on two in the CI runs of commit e2eeda9 (56 minutes on two cores and 24 on six before the second range, commit 0fa9a0d). signoff runs as many benches side by side as the process may use cores (`taskset` narrows them).
+With both ranges and the wired core, the whole `.ci/run`, `make check` and `make cost` among it, took 34 minutes on six cores and 88 on two in the CI runs of commit d4c30a8 (56 minutes on two cores and 24 on six before the second range, commit 0fa9a0d). signoff runs as many benches side by side as the process may use cores (`taskset` narrows them).
 
 `make sim BENCH=loop CORNER=ss_cold` runs one bench at one corner while you work. `make curves CURVE_RUNS=FOLDER` draws the datasheet's curves into `doc/curves/` from a run's `spec` folder, and `make records CORNER=tt` runs the model bench and then the model's long records (a 400 ms noise record, the ripple at the strobe over 400 periods and a 41-point linearity sweep), which take about two minutes of Icarus. `make stress` reruns every deck that once stopped ngspice with "timestep too small" (`tests/stress.toml` and the whole-channel benches that stopped). `make picture` redraws `doc/core_layout.png`. Every simulation runs with Gear integration at reltol = 1e-4 and one ngspice thread. The decks of the chopped channel include `benches/step_pilot.inc`, which lets the integrator take steps of up to 1 µs between CLK edges and guard-time trips and holds it to about 20 ns around them, and in the high range to about 1 ns across the toggle of the chopping state's flip-flop; so do the channel bench's single comparator decisions in the low range. Every other transient, the trim logic's search and the high range's comparator decisions among them, uses a charge tolerance of 1e-16 C and at most 100 ns steps (the design notes explain both).
 

@@ -167,6 +167,8 @@ The planted fault `tests/faults/range_cf_one_side.patch` ties side b's high-rang
 
 **With VBN's track beside VGP's, the wake deck stopped at ss_cold in the high range.** The first wired core ran its channel tracks VBN, VGP, VGN and then the rest from the top, which gave VBN 3.2 fF to VGP where the amplifier leaf alone has 0.12 fF. In the clean-clone CI run of commit efa75aa (six cores) every row held as before except two. The wake deck at ss_cold in the high range stopped with "timestep too small" at 75.0025 µs, 2.5 ns after a rising CLK edge, naming VBN; the same deck with that one capacitor taken to VSS ran through. The model bench's noise deck at ss_cold failed its operating point in NaN after gmin stepping, source stepping and the transient fallback. The channel tracks now run VGP, VGN, OTAP, OTAN, CMC, VCM, VBN, VBP and PD from the top, so the virtual grounds lie beside each other and the outputs and VBN keeps 0.19 fF to VGP. The wake deck then read 386.09 and 260.76 µs at ss_cold in the two ranges (`signoff sim` of wake). The noise deck was the one deck of the channel without the start at VCM of the virtual grounds, the amplifier outputs and OUTP and OUTN (Second range); with it, it converged and the model bench read model_agreement −0.0328% at ss_cold, as before (`signoff sim` of model). In the same state the offset bench's high-range samples 4 and 23 stop with "timestep too small" 2.3 ns after rising CLK edges (at 25 and 175 µs), naming VBN, where sample 4 alone stopped before (`signoff sim` of offset at tt with 30 samples); the low range's offset read −11.30 to 6.78 pA. Rerun with more saved nodes, sample 23 stopped with CLK at 0.585 V on its way up, before the flip-flop had toggled and with VBN, the virtual grounds and the outputs still, so the stop lies in the step control at the clock's edge and not in the core's wires. offset_high and strobe_ripple_high had no value before and have none now, and stay pending.
 
+In the clean-clone CI runs of commit d4c30a8 (six cores, 2011 s, and pinned to two cores, 5254 s) every row held where it held before, with both configurations ending as before (mertia SIGNOFF OPEN on the two high-range offset rows alone, core SIGNOFF PASS) and both planted layout faults caught. `make cost` summed 162.4 and 169.5 CPU minutes. The logic's search at tt in the high range stopped once at the rising CLK edge at 1075 µs and ran through at the bench's 90 ns rerun.
+
 **The results table could not print the core's area.** `doc/results_table.py` took the first word of each value's place as its corner, and core_area, once measured, is taken at "the bounding box of mertia_core", so the script stopped on the core's run. A figure of the drawn layout is now printed in every corner's column, and a place that is neither a corner nor a layout's bounding box still fails.
 
 **DRC flagged Metal4 area and notch at the supply verticals' lowest vias.** Each supply vertical ended at its strap's centre while its three vias reach 0.45 µm below it, which left a Metal4 pad apart from the vertical. Each supply vertical now runs to its lowest via.
