@@ -35,7 +35,7 @@ xfb vgp vgn otap otan dmp dmn trim trim trim trim trim trim search range dph1 dp
 xfilt dmp dmn outp outn pd range vddd 0 mertia_filter
 * The drawn core's wires between its leaves, which this bench opens: the capacitance that
 * the extraction of mertia_core adds to each net over its three leaves' own extractions
-* (signoff extract of all four, design notes, Drawn core), rounded up to the femtofarad
+* (signoff extract of all four, design notes, Core layout), rounded up to the femtofarad
 xwgp vgp 0 cparasitic c=21f
 xwgn vgn 0 cparasitic c=26f
 xwop otap 0 cparasitic c=26f

@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import channel as channel_bench  # noqa: E402
 from channel import Channel  # noqa: E402
 from mertia import spice  # noqa: E402
-from mertia.deck import TOP_INCLUDES  # noqa: E402
+from mertia.deck import TOP_INCLUDES, start_levels  # noqa: E402
 from mertia.clock import CHOP_FREQUENCY, FIRST_RISE, PERIOD  # noqa: E402
 from mertia.model import (agreement_pct, endpoint_inl, read_fbnet_table, settled_levels,  # noqa: E402
                           trim_parameters, write_parameter_file)
@@ -239,11 +239,7 @@ rrefn refn_s refn 10k
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-* cleared result latch, chopping state, and the amplifier's nodes at VCM, as in the channel decks
-.nodeset v(cmp)=0 v(xdut.xcmp.cmpb)={channel.vdd}
-.nodeset v(xdut.xclk.toggle)=0 v(xdut.xclk.toggle_q)={channel.vddd}
-.nodeset v(xdut.vgp)={channel.vdd / 2} v(xdut.vgn)={channel.vdd / 2} v(xdut.otap)={channel.vdd / 2} v(xdut.otan)={channel.vdd / 2}
-.nodeset v(outp)={channel.vdd / 2} v(outn)={channel.vdd / 2}
+{chr(10).join(start_levels(channel.vdd, channel.vddd))}
 
 .control
 set num_threads=1

@@ -76,6 +76,12 @@ class Canvas:
     def via2(self, x, y):
         self.via("Via2", x, y, {"Metal2": (0.025, 0.05), "Metal3": (0.05, 0.055)})
 
+    def pin(self, net, layer, x, y, half_width, half_height):
+        # A pin shape on the metal with the port's name on its pin and text layers
+        self.box(layer + ".pin", x - half_width, y - half_height, x + half_width, y + half_height)
+        for purpose in (".text", ".pin"):
+            self.cell.shapes(self.index[layer + purpose]).insert(pya.DText(net, pya.DTrans(x, y)))
+
     def via3(self, x, y):
         self.via("Via3", x, y, {"Metal3": (0.05, 0.055), "Metal4": (0.055, 0.055)})
 
@@ -273,9 +279,7 @@ def draw(layout, name, ports, rows):
             pieces[net] = [(bottom, 0.5)]
             cell.nets[net] = {"tracks": [(bottom, 0.0, 1.0)], "spine": None}
         track, x = min(pieces[net])
-        canvas.box("Metal3.pin", x - 0.15, track - TRACK / 2, x + 0.15, track + TRACK / 2)
-        for layer in ("Metal3.text", "Metal3.pin"):
-            cell.shapes(canvas.index[layer]).insert(pya.DText(net, pya.DTrans(x, track)))
+        canvas.pin(net, "Metal3", x, track, 0.15, TRACK / 2)
 
     cell.flatten(True)
     return cell
@@ -519,9 +523,7 @@ def core(leaves, picture):
                 # Carry the port from its track down to the bottom edge
                 canvas.box("Metal4", x - 0.15, 0.0, x + 0.15, level[net])
             y, layer, half = 0.25, "Metal4", (0.15, 0.25)
-        canvas.box(layer + ".pin", x - half[0], y - half[1], x + half[0], y + half[1])
-        for purpose in (".text", ".pin"):
-            top.shapes(canvas.index[layer + purpose]).insert(pya.DText(net, pya.DTrans(x, y)))
+        canvas.pin(net, layer, x, y, *half)
 
     path = os.path.join(OUT, "mertia_core.gds")
     layout.write(path)

@@ -9,6 +9,29 @@ TOP_INCLUDES = ["mertia.spice"]
 REFERENCE_VOLTAGE = 0.400
 
 
+def start_levels(vdd, vddd):
+    """The levels from which every deck of the whole channel starts its operating point."""
+    return [
+        "* cleared result latch",
+        "* The comparator's NAND result latch is symmetric and holds either state, so the",
+        "* operating point is started from the state that SEARCH low leaves behind.",
+        ".nodeset v(cmp)=0 v(xdut.xcmp.cmpb)=1",
+        "",
+        "* amplifier",
+        "* The high range's operating point at ss_cold converged only from some chopping states",
+        "* until its nodes were started at VCM, where the loop holds them.",
+        f".nodeset v(xdut.vgp)={vdd / 2} v(xdut.vgn)={vdd / 2} v(xdut.otap)={vdd / 2} v(xdut.otan)={vdd / 2}",
+        f".nodeset v(outp)={vdd / 2} v(outn)={vdd / 2}",
+        "",
+        "* chopping state",
+        "* The high range's toggle flip-flop holds either state. The operating point is started",
+        "* in chopping phase 2, which the low range takes with CLK low; from phase 1 it failed at",
+        "* ss_cold in the high range.",
+        f".nodeset v(xdut.xclk.toggle)=0 v(xdut.xclk.toggle_q)={vddd}",
+        "",
+    ]
+
+
 def channel_deck(title, header, netlist, vdd, vddd, sensor, host, analysis, pilot=True, high_range=False):
     """The top cell with the benches' sensor, clock, reference and loads.
 
@@ -49,23 +72,7 @@ def channel_deck(title, header, netlist, vdd, vddd, sensor, host, analysis, pilo
         "cloadp outp 0 1p",
         "cloadn outn 0 1p",
         "",
-        "* cleared result latch",
-        "* The comparator's NAND result latch is symmetric and holds either state, so the",
-        "* operating point is started from the state that SEARCH low leaves behind.",
-        ".nodeset v(cmp)=0 v(xdut.xcmp.cmpb)=1",
-        "",
-        "* amplifier",
-        "* The high range's operating point at ss_cold converged only from some chopping states",
-        "* until its nodes were started at VCM, where the loop holds them.",
-        f".nodeset v(xdut.vgp)={vdd / 2} v(xdut.vgn)={vdd / 2} v(xdut.otap)={vdd / 2} v(xdut.otan)={vdd / 2}",
-        f".nodeset v(outp)={vdd / 2} v(outn)={vdd / 2}",
-        "",
-        "* chopping state",
-        "* The high range's toggle flip-flop holds either state. The operating point is started",
-        "* in chopping phase 2, which the low range takes with CLK low; from phase 1 it failed at",
-        "* ss_cold in the high range.",
-        f".nodeset v(xdut.xclk.toggle)=0 v(xdut.xclk.toggle_q)={vddd}",
-        "",
+        *start_levels(vdd, vddd),
         *(["* integrator step pilot", f".include {ROOT / 'benches' / 'step_pilot.inc'}", ""] if pilot else []),
         ".control",
         "set num_threads=1",

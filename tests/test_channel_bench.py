@@ -1,4 +1,3 @@
-import importlib.util
 import pathlib
 import sys
 
@@ -6,16 +5,14 @@ import numpy as np
 import pytest
 
 from mertia.waveform import MeasurementError
+from script_loader import load_script
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 
 def load_bench():
     sys.path.insert(0, str(ROOT / "benches"))
-    spec = importlib.util.spec_from_file_location("channel", ROOT / "benches" / "channel.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script("benches/channel.py", "channel")
 
 
 @pytest.fixture

@@ -1,4 +1,3 @@
-import importlib.util
 import pathlib
 
 import numpy as np
@@ -8,6 +7,7 @@ from mertia.curves import (chopped_noise_spectrum, printed_figure, read_paired_w
                            spread, unity_gain_crossing)
 from mertia.noise import chopped_input_noise
 from mertia.waveform import MeasurementError
+from script_loader import load_script
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -15,10 +15,7 @@ CHOP = 20e3
 
 
 def load_curves_script():
-    spec = importlib.util.spec_from_file_location("curves_script", ROOT / "doc" / "curves.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script("doc/curves.py", "curves_script")
 
 
 # paired wrdata

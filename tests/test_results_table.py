@@ -1,8 +1,9 @@
-import importlib.util
 import pathlib
 import shutil
 import subprocess
 import sys
+
+from script_loader import load_script
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -106,22 +107,19 @@ def test_report_of_another_run_fails(tmp_path):
     assert "not of one run" in result.stderr
 
 
-def load_script():
-    spec = importlib.util.spec_from_file_location("results_table", ROOT / "doc" / "results_table.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+def load_table_script():
+    return load_script("doc/results_table.py", "results_table")
 
 
 def test_layout_figure_fills_every_corner():
-    script = load_script()
+    script = load_table_script()
     values = script.read_values(CASES / "results_values_area.csv")
     assert script.corner_cells(values["core_area"]) == ["32431"] * 3
     assert script.corner_cells(values["core_pm"]) == ["115.02", "–", "113.2"]
 
 
 def test_unknown_place_fails(tmp_path):
-    script = load_script()
+    script = load_table_script()
     path = tmp_path / "values.csv"
     path.write_text("row,where,value,unit,netlist\ncore_area,the middle of the core,32431.38,um2,layout\n")
     try:
