@@ -342,3 +342,10 @@ Findings
      - One wired cell, listed in both configurations and extracted.
      - the core's LVS, the core_cmc_open [[fault]]
      - Met (CI run of commit d4c30a8).
+   * - N7
+     - The documents counted VDDA alone in power-down, trimmed once at any temperature, gave
+       the outputs no source resistance and left RANGE out of the datasheet's logic ports.
+     - misleads the user
+     - Both documents corrected.
+     - the documents
+     - No run checks it.

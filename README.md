@@ -1,6 +1,6 @@
 # MERTIA
 
-MERTIA is a hard-macro photocurrent front end for an optical sensor chip on IHP SG13G2. It converts a differential photodiode current of ±0.5 µA into a differential voltage at a transimpedance of 1.00 MΩ, or ±50 nA at 10.0 MΩ when the RANGE pin selects the high range. The sensor current is chopped at the input, amplified by a transimpedance amplifier whose feedback works in the chopped frame, demodulated at the amplifier output and smoothed by a first-order RC filter. The demodulator opens for a guard time after every chopping edge, so the filter never sees the amplifier settle. In the high range the amplifier chops at half the clock rate and the guard time is the clock's high half. Each range has its own feedback legs and 6-bit gain trim, searched against a reference with the macro's own comparator, which removes the spread of the rppd resistors. The macro powers down below 100 nA and wakes within 1 ms.
+MERTIA is a hard-macro photocurrent front end for an optical sensor chip on IHP SG13G2. It converts a differential photodiode current of ±0.5 µA into a differential voltage at a transimpedance of 1.00 MΩ, or ±50 nA at 10.0 MΩ when the RANGE pin selects the high range. The sensor current is chopped at the input, amplified by a transimpedance amplifier whose feedback works in the chopped frame, demodulated at the amplifier output and smoothed by a first-order RC filter. The demodulator opens for a guard time after every chopping edge, so the filter never sees the amplifier settle. In the high range the amplifier chops at half the clock rate and the guard time is the clock's high half. Each range has its own feedback legs and 6-bit gain trim, searched against a reference with the macro's own comparator, which removes the spread of the rppd resistors. The macro draws below 100 nA from VDDA in power-down and wakes within 1 ms.
 
 Every block is a hand-written SPICE subcircuit on the kit's sg13_lv MOS, rppd, cap_cmim and standard cells. The core (input chopper, OTA amplifier and common-mode feedback) is drawn by `layout/mertia_core.py` as one wired cell: its three leaf cells, the wires between them, VDDA and VSS straps and a labelled pin for every port. Every bench simulates the core from its extraction, except the loop bench, which opens the loop between the amplifier and the CMFB and so takes the extracted leaves, with the capacitance that the extraction gives the drawn wires between them as loads. The other blocks are simulated from their schematics with estimated wire loads. The trim search is also written as synthesisable SystemVerilog (`rtl/mertia_trim.sv`), which is placed and routed with the kit's OpenROAD flow.
 
@@ -141,9 +141,9 @@ Every bench prints the CPU time of its own simulations as its `cpu_s` figure. `m
 | Port | Kind | Function |
 |---|---|---|
 | VDDA, VSS | supply | Analog supply, 1.08 to 1.32 V |
-| VDDD | supply | Clock, switch drivers and trim logic, equal to VDDA |
+| VDDD | supply | Clock, switch drivers and trim logic, equal to VDDA. PD does not switch it off, and the clock generator and switch drivers draw up to 152.0 nA from it in power-down at ff_hot (design notes, Clock generator and comparator) |
 | INP, INN | analog input | Photodiode current, ±0.5 µA full scale, inputs held at VCM = VDDA/2 |
-| OUTP, OUTN | analog output | Filtered output, 1.00 V/µA (RANGE low) or 10.0 V/µA (RANGE high) differential around VCM, pulled to VSS in power-down |
+| OUTP, OUTN | analog output | Filtered output, 1.00 V/µA (RANGE low) or 10.0 V/µA (RANGE high) differential around VCM, pulled to VSS in power-down. Each output comes through the filter's 1 MΩ rppd resistor and must be read by a high-impedance input with no DC load |
 | CLK | digital input | 20 kHz chopping clock from the host, duty cycle 50 ± 0.1% |
 | PD | digital input | Power-down, active high |
 | RANGE | digital input | Range, 0 for 1.00 MΩ and ±0.5 µA, 1 for 10.0 MΩ and ±50 nA. It may change while the channel runs or is powered down |
@@ -163,7 +163,7 @@ The offset cancels only when both chopping phases conduct for equal times, so th
 
 ## Trim
 
-The search runs at 0.40 µA in the low range and 0.040 µA in the high range, against the 0.400 V reference with SEARCH high. It keeps the largest code whose output stays below the reference, strobing the comparator at a rising CLK edge inside the guard time. The comparator holds its decision after STROBE falls until the next strobe. Normal operation adds the half-LSB segment back, so the quantisation error is ±LSB/2.
+The search runs at 0.40 µA in the low range and 0.040 µA in the high range, against the 0.400 V reference with SEARCH high. It keeps the largest code whose output stays below the reference, strobing the comparator at a rising CLK edge inside the guard time. The comparator holds its decision after STROBE falls until the next strobe. Normal operation adds the half-LSB segment back, so the quantisation error is ±LSB/2. The rppd legs drift with temperature, so the search must be repeated after the temperature has changed, and tz_error is judged with the code searched at the corner where it is used.
 
 `rtl/mertia_trim.sv` runs this search on CLK with 8 CLK periods of settling a bit, raises STROBE for one period from a rising edge, reads CMP after STROBE has fallen and then holds the code on TRIM with DONE high. It keeps one code and one valid flag for each range. START latches RANGE and clears that range's flag, a move of RANGE during a search aborts it and keeps the old code, and TRIM and DONE present the range that RANGE selects, so a code that was never searched, or was searched across a change of range, never shows with DONE high. Its bench runs it around the real-number model `model/mertia_model.sv` in both ranges. At tt in the high range the channel bench runs the logic itself in the transistor channel through d_cosim, driving the macro's pins through 1 kΩ, and the code that the logic leaves on TRIM sets the transimpedance and step figures. The bench prints each of the logic's decisions as ngspice reaches it, because its run spans 66 CLK periods (3.325 ms) of one ngspice. At the other corners, and in the low range at tt, the bench finds the code with the same comparator and strobe by a successive approximation of six single decisions, each a run of three (low range) or four (high range) CLK periods from the operating point, which costs about a third of the logic's transient. It prints `search_logic = 1` or `0` to say which search ran. `make logic-channel CORNER=ss_cold RANGE=0` runs the logic's own search at any corner and range, and the design notes give its recorded codes.
 

@@ -1,6 +1,6 @@
 # MERTIA photocurrent front end
 
-MERTIA is a hard macro on IHP SG13G2 that converts a differential photodiode current of ±0.5 µA into a differential voltage at a transimpedance of 1.00 MΩ. The sensor current is chopped at the input, amplified by a transimpedance amplifier whose feedback works in the chopped frame, demodulated at the amplifier output and smoothed by a first-order RC filter. The demodulator opens for a guard time of about 5 µs after every chopping edge, so the filter never sees the amplifier settle, and the amplifier's offset and flicker noise leave as odd harmonics of the 20 kHz clock. A 6-bit gain trim, searched once against a reference with the macro's own comparator, removes the spread of the rppd resistors. The RANGE pin selects a second range of 10.0 MΩ for ±50 nA, with its own feedback legs and trim code, which chops at 10 kHz and holds the filter for the clock's high half; the high range's rows are in the table below, and the curves and the model are of the low range. The macro draws about 47 µW at 1.2 V, powers down below 100 nA and wakes within 1 ms.
+MERTIA is a hard macro on IHP SG13G2 that converts a differential photodiode current of ±0.5 µA into a differential voltage at a transimpedance of 1.00 MΩ. The sensor current is chopped at the input, amplified by a transimpedance amplifier whose feedback works in the chopped frame, demodulated at the amplifier output and smoothed by a first-order RC filter. The demodulator opens for a guard time of about 5 µs after every chopping edge, so the filter never sees the amplifier settle, and the amplifier's offset and flicker noise leave as odd harmonics of the 20 kHz clock. A 6-bit gain trim, searched against a reference with the macro's own comparator, removes the spread of the rppd resistors. The RANGE pin selects a second range of 10.0 MΩ for ±50 nA, with its own feedback legs and trim code, which chops at 10 kHz and holds the filter for the clock's high half; the high range's rows are in the table below, and the curves and the model are of the low range. The macro takes about 47 µW at 1.2 V, draws below 100 nA from VDDA in power-down and wakes within 1 ms.
 
 ```
         CLK ─► clkgen ─► PH1/PH2 (chopper), DPH1/DPH2 (demodulator, guard time after each edge)
@@ -20,9 +20,9 @@ MERTIA is a hard macro on IHP SG13G2 that converts a differential photodiode cur
 | Pin | Kind | Function |
 |---|---|---|
 | VDDA, VSS | supply | Analog supply and ground |
-| VDDD | supply | Clock generator, switch drivers and trim logic, at the same voltage as VDDA |
+| VDDD | supply | Clock generator, switch drivers and trim logic, at the same voltage as VDDA. PD does not switch it off |
 | INP, INN | analog input | Photodiode current, held at VCM = VDDA/2 |
-| OUTP, OUTN | analog output | Filtered output, 1.00 V/µA (RANGE low) or 10.0 V/µA (RANGE high) differential around VCM, pulled to VSS in power-down |
+| OUTP, OUTN | analog output | Filtered output, 1.00 V/µA (RANGE low) or 10.0 V/µA (RANGE high) differential around VCM, pulled to VSS in power-down. Each output comes through the filter's 1 MΩ rppd resistor and must be read by a high-impedance input with no DC load |
 | CLK | digital input | Chopping clock |
 | PD | digital input | Power-down, active high |
 | RANGE | digital input | 0 selects 1.00 MΩ, 1 selects 10.0 MΩ. It may change while the channel runs or is powered down |
@@ -52,63 +52,92 @@ MERTIA is a hard macro on IHP SG13G2 that converts a differential photodiode cur
 | REFP − REFN during the trim search | | 0.400 | | V |
 | Load on each output | | 1 | | pF |
 
-Every characteristic below was simulated with the sensor as a floating current source with 5 pF and 1 GΩ across INP and INN, with CLK, PD, TRIM, SEARCH and STROBE driven through 1 kΩ with 5 ns edges, with REFP and REFN taken through 10 kΩ, and with 1 pF on each output. The three corners are tt (tt MOS, 1.20 V, 27 °C, typical passives), ss_cold (ss MOS, 1.08 V, −20 °C, rppd and cap_cmim at their high ends) and ff_hot (ff MOS, 1.32 V, 85 °C, passives at their low ends).
+Every characteristic below was simulated with the sensor as a floating current source with 5 pF and 1 GΩ across INP and INN, with CLK, PD, TRIM, SEARCH and STROBE driven through 1 kΩ with 5 ns edges, with REFP and REFN taken through 10 kΩ, and with 1 pF and no DC load on each output. The three corners are tt (tt MOS, 1.20 V, 27 °C, typical passives), ss_cold (ss MOS, 1.08 V, −20 °C, rppd and cap_cmim at their high ends) and ff_hot (ff MOS, 1.32 V, 85 °C, passives at their low ends).
 
 ## Electrical characteristics
 
-The table gives every row of the macro's sign-off as the CI run of commit 0fa9a0d judged it, printed by `doc/results_table.py` from signoff's own report. Both the macro and the drawn core ended SIGNOFF PASS in that run. The core's three leaves (input chopper, amplifier and common-mode feedback) were simulated from their extracted layout, and every other block from its schematic with estimated wire loads. signoff calls a row "met on the schematic" whenever any block in its bench comes from a schematic. The inl row and the model_agreement row come from the real-number model, the logic rows from the trim logic in Icarus and the OpenROAD flow, and every other row from transistors. Mismatch rows give the range of their statistic over 30 fixed seeds at tt, and a dash marks a corner at which a row is not simulated.
+The table gives every row of the macro's sign-off as the CI run of commit d4c30a8 judged it, printed by `doc/results_table.py` from signoff's own report. The macro ended SIGNOFF OPEN in that run and the drawn core SIGNOFF PASS. Every row was met except offset_high and strobe_ripple_high, which have no value because two of their 30 mismatch samples stop with "timestep too small" at a rising CLK edge in the high range. The rows ending in `_high` are of the high range (10.0 MΩ), and the others of the low range (1.00 MΩ). The core was simulated from the extraction of its wired layout, the loop bench's chopper, amplifier and common-mode feedback from their own extractions, and every other block from its schematic. signoff calls a row "met on the schematic" whenever any block in its bench comes from a schematic. The inl row and the model_agreement row come from the real-number model of the low range, the logic rows from the trim logic in Icarus and the OpenROAD flow, and every other row from transistors. Mismatch rows give the range of their statistic over 30 fixed seeds at tt, and a dash marks a corner at which a row is not simulated.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status | Netlist |
 |---|---|---|---|---|---|---|
-| tz_error | -1 to 1 % | -0.7461 | -0.8658 | 0.7878 | met on the schematic | schematic |
-| offset (3sigma of 30 samples) | -50 to 50 pA | -10.142 to 5.3421 | – | – | met on the schematic | schematic |
-| noise | ≤ 450 fA/rtHz | 239.98 | 214.33 | 274.68 | met on the schematic | schematic |
-| pm_differential | ≥ 55 deg | 112.81 | 127.09 | 111.59 | met on the schematic | schematic |
-| pm_common_mode | ≥ 55 deg | 77.884 | 78.186 | 77.093 | met on the schematic | schematic |
-| active_power | ≤ 120 uW | 47.393 | – | – | met on the schematic | schematic |
-| powerdown_current | ≤ 100 nA | 2.1156 | 0.11413 | 69.466 | met on the schematic | schematic |
-| wake_up | ≤ 1000 us | 311.35 | 383.81 | 248.97 | met on the schematic | schematic |
-| inl | ≤ 0.05 %FS | 0.00539 | 0.00467 | 0.00648 | met on the schematic (stretch) | schematic |
-| trim_lsb | ≤ 1 % | 0.44086 | 0.48351 | 0.40247 | met on the schematic | schematic |
-| trim_monotonic | ≥ 0 % | 0.43988 | 0.47987 | 0.39916 | met on the schematic | schematic |
-| trim_span_low | ≤ 0.98 MOhm | 0.8687 | 0.95533 | 0.78922 | met on the schematic | schematic |
-| trim_span_high | ≥ 1.02 MOhm | 1.1458 | 1.2589 | 1.0417 | met on the schematic | schematic |
-| filter_bandwidth | ≥ 1 kHz | 3.1342 | 2.6169 | 3.8121 | met on the schematic | schematic |
-| comparator_offset (sigma of 30 samples) | ≤ 0.8 mV | 0.28276 | – | – | met on the schematic | schematic |
-| function_typical | ≤ 1 %FS | 0.0627 | – | – | met on the schematic | schematic |
-| function | ≤ 1 %FS | 0.0627 | 0.1471 | 0.164 | met on the schematic | schematic |
-| bias_startup | ≤ 100 us | 0.27712 | 0.32094 | 0.71524 | met on the schematic | schematic |
+| tz_error | -1 to 1 % | 0.7848 | -0.8376 | 0.8111 | met on the schematic | schematic |
+| offset (3sigma of 30 samples) | -50 to 50 pA | -11.3 to 6.7836 | – | – | met on the schematic | schematic |
+| noise | ≤ 450 fA/rtHz | 239.81 | 214.1 | 275.13 | met on the schematic | schematic |
+| pm_differential | ≥ 55 deg | 110.39 | 124.41 | 109.21 | met on the schematic | schematic |
+| pm_common_mode | ≥ 55 deg | 76.955 | 77.217 | 76.187 | met on the schematic | schematic |
+| active_power | ≤ 120 uW | 47.388 | – | – | met on the schematic | schematic |
+| powerdown_current | ≤ 100 nA | 1.9633 | 0.11761 | 69.996 | met on the schematic | schematic |
+| wake_up | ≤ 1000 us | 311.54 | 386.09 | 248.85 | met on the schematic | schematic |
+| inl | ≤ 0.05 %FS | 0.00538 | 0.00468 | 0.00649 | met on the schematic (stretch) | schematic |
+| trim_lsb | ≤ 1 % | 0.44053 | 0.4828 | 0.4048 | met on the schematic | schematic |
+| trim_monotonic | ≥ 0 % | 0.43591 | 0.47994 | 0.36794 | met on the schematic | schematic |
+| trim_span_low | ≤ 0.98 MOhm | 0.87005 | 0.95776 | 0.79008 | met on the schematic | schematic |
+| trim_span_high | ≥ 1.02 MOhm | 1.1471 | 1.2614 | 1.0425 | met on the schematic | schematic |
+| filter_bandwidth | ≥ 1 kHz | 3.1299 | 2.5928 | 3.8115 | met on the schematic | schematic |
+| comparator_offset (sigma of 30 samples) | ≤ 0.8 mV | 0.30897 | – | – | met on the schematic | schematic |
+| function_typical | ≤ 1 %FS | 0.1985 | – | – | met on the schematic | schematic |
+| function | ≤ 1 %FS | 0.1985 | 0.1294 | 0.2403 | met on the schematic | schematic |
+| bias_startup | ≤ 100 us | 0.26544 | 0.32719 | 0.72521 | met on the schematic | schematic |
 | bias_supply_ramp | 0.95 to 1.05 | 1 | 1 | 1 | met on the schematic | schematic |
-| model_agreement | -1 to 1 % | 0.1006 | -0.0139 | 0.1847 | met on the schematic | schematic |
+| model_agreement | -1 to 1 % | 0.0649 | -0.0328 | -0.0451 | met on the schematic | schematic |
 | logic_bench | ≤ 0 | 0 | – | – | met | configured netlist |
 | logic_reset | ≤ 0 | 0 | – | – | met | configured netlist |
-| logic_setup_slack | ≥ 0 ns | 998.92 | – | – | met | configured netlist |
-| logic_hold_slack | ≥ 0 ns | 0.129 | – | – | met | configured netlist |
+| logic_setup_slack | ≥ 0 ns | 998.85 | – | – | met | configured netlist |
+| logic_hold_slack | ≥ 0 ns | 0.1379 | – | – | met | configured netlist |
 | logic_routing | ≤ 0 | 0 | – | – | met | configured netlist |
-| ota_inner_loop | ≥ 30 dB | 185.92 | 193.9 | 180.54 | met on the schematic | schematic |
-| ota_restart_ramp | ≤ 20 mV | 9.6898 | 8.7167 | 10.036 | met on the schematic | schematic |
-| ota_restart_low | ≤ 20 mV | 9.6898 | 8.7167 | 10.036 | met on the schematic | schematic |
-| ota_restart_high | ≤ 20 mV | 9.6898 | 8.7167 | 10.036 | met on the schematic | schematic |
-| offset_resolution | ≤ 1 pA | 0.051 | 0.544 | 0.416 | met on the schematic | schematic |
-| offset_output | ≥ 40 pA | 49.888 | 56.514 | 44.488 | met on the schematic | schematic |
-| comparator_common_mode | ≤ 0.25 mV | 0.016 | 0.136 | 0.0305 | met on the schematic | schematic |
-| comparator_offset_budget (sigma of 30 samples) | ≤ 0.5 mV | 0.28276 | – | – | met on the schematic | schematic |
-| strobe_ripple (3sigma of 30 samples) | -0.15 to 0.15 % | -0.11337 to 0.11207 | – | – | met on the schematic | schematic |
-| guard_time_rise | 4 to 6 us | 4.9455 | 5.4643 | 4.5641 | met on the schematic | schematic |
-| guard_time_fall | 4 to 6 us | 4.9458 | 5.465 | 4.5643 | met on the schematic | schematic |
+| ota_inner_loop | ≥ 30 dB | 185.92 | 193.9 | 180.52 | met on the schematic | schematic |
+| ota_restart_ramp | ≤ 20 mV | 9.6829 | 8.716 | 9.9748 | met on the schematic | schematic |
+| ota_restart_low | ≤ 20 mV | 9.6829 | 8.716 | 9.9747 | met on the schematic | schematic |
+| ota_restart_high | ≤ 20 mV | 9.6829 | 8.716 | 9.9747 | met on the schematic | schematic |
+| offset_resolution | ≤ 1 pA | 0.052 | 0.557 | 0.404 | met on the schematic | schematic |
+| offset_output | ≥ 40 pA | 49.891 | 56.597 | 44.484 | met on the schematic | schematic |
+| comparator_common_mode | ≤ 0.25 mV | 0.027 | 0.164 | 0.0195 | met on the schematic | schematic |
+| comparator_offset_budget (sigma of 30 samples) | ≤ 0.5 mV | 0.30897 | – | – | met on the schematic | schematic |
+| strobe_ripple (3sigma of 30 samples) | -0.15 to 0.15 % | -0.11425 to 0.11185 | – | – | met on the schematic | schematic |
+| guard_time_rise | 4 to 6 us | 4.9434 | 5.4672 | 4.5625 | met on the schematic | schematic |
+| guard_time_fall | 4 to 6 us | 4.9437 | 5.4678 | 4.5628 | met on the schematic | schematic |
 | chopper_nonoverlap | ≥ 1 ns | 5.37 | 7.17 | 4.46 | met on the schematic | schematic |
-| demodulator_first_rise | ≥ 1 ns | 1.69 | 2.42 | 1.26 | met on the schematic | schematic |
-| demodulator_first_fall | ≥ 1 ns | 2.88 | 4.49 | 1.98 | met on the schematic | schematic |
-| search_step | 0.1 to 0.35 % | 0.22003 | 0.23967 | 0.20064 | met on the schematic | schematic |
+| demodulator_first_rise | ≥ 1 ns | 1.69 | 2.43 | 1.27 | met on the schematic | schematic |
+| demodulator_first_fall | ≥ 1 ns | 2.91 | 4.48 | 2.04 | met on the schematic | schematic |
+| search_step | 0.1 to 0.35 % | 0.22035 | 0.23972 | 0.20289 | met on the schematic | schematic |
+| tz_error_high | -1 to 1 % | 0.7991 | -0.9013 | 0.7877 | met on the schematic | schematic |
+| function_high | ≤ 1 %FS | 0.0949 | 0.2349 | 0.1689 | met on the schematic | schematic |
+| offset_high (3sigma of 30 samples) | -25 to 25 pA | no value | no value | no value | not measured, pending | none |
+| strobe_ripple_high (3sigma of 30 samples) | -0.15 to 0.15 % | no value | no value | no value | not measured, pending | none |
+| noise_high | ≤ 250 fA/rtHz | 70.13 | 64.25 | 87.25 | met on the schematic | schematic |
+| pm_differential_high | ≥ 55 deg | 105.89 | 113.83 | 107.07 | met on the schematic | schematic |
+| pm_common_mode_high | ≥ 55 deg | 80.56 | 80.865 | 79.908 | met on the schematic | schematic |
+| wake_up_high | ≤ 1000 us | 214.1 | 260.76 | 169.45 | met on the schematic | schematic |
+| active_power_high | ≤ 120 uW | 47.216 | – | – | met on the schematic | schematic |
+| filter_bandwidth_high | ≥ 1 kHz | 7.7078 | 6.4626 | 9.3302 | met on the schematic | schematic |
+| trim_lsb_high | ≤ 1 % | 0.4415 | 0.48072 | 0.4104 | met on the schematic | schematic |
+| trim_monotonic_high | ≥ 0 % | 0.42882 | 0.47934 | 0.32227 | met on the schematic | schematic |
+| search_step_high | 0.1 to 0.35 % | 0.2208 | 0.24031 | 0.2057 | met on the schematic | schematic |
+| trim_span_low_high | ≤ 9.8 MOhm | 8.6454 | 9.4964 | 7.847 | met on the schematic | schematic |
+| trim_span_high_high | ≥ 10.2 MOhm | 11.417 | 12.531 | 10.379 | met on the schematic | schematic |
+| ota_inner_loop_high | ≥ 30 dB | 185.91 | 193.9 | 180.43 | met on the schematic | schematic |
+| feedback_cf_match | ≤ 1 % | 0.0010173 | 0.00083338 | 0.00080355 | met on the schematic | schematic |
+| feedback_cf_match_high | ≤ 1 % | 0.00061096 | 0.00013833 | 0.00041457 | met on the schematic | schematic |
+| guard_settling_high | ≤ 0.25 % | 0.0008 | 0.0036 | 0.0002 | met on the schematic | schematic |
+| chopper_nonoverlap_high | ≥ 1 ns | 5.37 | 7.17 | 4.47 | met on the schematic | schematic |
+| demodulator_first_high | ≥ 1 ns | 2.79 | 4.48 | 2 | met on the schematic | schematic |
+| guard_time_high | 24.5 to 25.5 us | 25.001 | 25.002 | 25.001 | met on the schematic | schematic |
+| range_resume | ≤ 100 us | 45.499 | 45.508 | 45.499 | met on the schematic | schematic |
+| range_resume_high | ≤ 100 us | 70.499 | 70.508 | 70.499 | met on the schematic | schematic |
+| range_overlap | ≤ 0.5 | 0.071401 | 0.07274 | 0.074139 | met on the schematic | schematic |
+| range_overlap_high | ≤ 0.5 | 0.071403 | 0.07274 | 0.074139 | met on the schematic | schematic |
+| filter_tau_high | ≤ 30 us | 20.649 | 24.627 | 17.058 | met on the schematic | schematic |
+| guard_duty_high | ≥ 0.4 | 0.49992 | 0.49986 | 0.49982 | met on the schematic | schematic |
+| range_change | ≤ 1000 us | 328.83 | 376.19 | 275.95 | met on the schematic | schematic |
 
-The drawn core's rows below come from the CI run of commit d4c30a8, in which the core was drawn as one wired cell and simulated from its extraction, and its configuration ended SIGNOFF PASS. core_area is the wired core's bounding box, a figure of the layout that holds at every corner.
+The drawn core's rows below come from the same run, in which the core was simulated from the extraction of its wired layout. core_area is the wired core's bounding box, a figure of the layout that holds at every corner.
 
 | Drawn core | Limit | tt | ss_cold | ff_hot | Status | Netlist |
 |---|---|---|---|---|---|---|
 | core_pm_differential | ≥ 55 deg | 115.02 | 126.63 | 113.2 | met | extracted layout |
 | core_area | no limit | 32431 | 32431 | 32431 | measured (stretch) | extracted layout |
 
-The noise row is an estimate. ngspice has no periodic noise analysis, so the noise bench runs `.noise` with the chopper held in one phase and folds the noise around the odd harmonics of the chopping clock back to baseband, with the demodulator's duty counted. The trim logic found codes 30, 9 and 53 at tt, ss_cold and ff_hot in the transistor channel. tz_error is the worst trimmed error over every residue of the search, with the comparator's 3σ offset at its 0.5 mV budget and the amplifier offset's ripple at the strobe at its 0.15% budget added, because one channel run holds no mismatch.
+The noise row is an estimate. ngspice has no periodic noise analysis, so the noise bench runs `.noise` with the chopper held in one phase and folds the noise around the odd harmonics of the chopping clock back to baseband, with the demodulator's duty counted. In that run the trim logic found code 31 at tt in the high range, and a successive approximation with the same comparator and strobe found codes 30, 9 and 53 in the low range at tt, ss_cold and ff_hot and codes 10 and 54 in the high range at ss_cold and ff_hot. tz_error is the worst trimmed error over every residue of the search, with the comparator's 3σ offset at its 0.5 mV budget and the amplifier offset's ripple at the strobe at its 0.15% budget added, because one channel run holds no mismatch.
 
 ## Typical curves
 
@@ -132,7 +161,7 @@ PD falls at 50 µs with 0.25 µA at the input. The output is within 1% of its fi
 
 ## Model records
 
-The real-number model `model/mertia_model.sv` takes its parameters from block simulations at the same corner (feedback resistance at every code, feedback time constant, filter pole, guard time and folded noise) and agrees with a transistor channel run on the transimpedance within 0.19% at every corner. It carries the records that are too long for transistors. `make records CORNER=tt` runs them in about two minutes.
+The real-number model `model/mertia_model.sv` takes its parameters from block simulations at the same corner (feedback resistance at every code, feedback time constant, filter pole, guard time and folded noise) and agrees with a transistor channel run on the transimpedance within 0.07% at every corner in the table's run. It carries the records that are too long for transistors. `make records CORNER=tt` runs them in about two minutes.
 
 | Record at tt, code 30 | Figure |
 |---|---|
@@ -153,19 +182,22 @@ The model's noise is white at the folded estimate of the noise bench, so the rec
 
 ### Trim procedure
 
-Trim the gain once after power-up, with the channel running and settled, which takes 1 ms after PD falls. Drive 0.40 µA into INP and INN and hold REFP − REFN at 0.400 V around VDDA/2, then raise SEARCH. The search keeps the largest code whose output stays below the reference, most significant bit first. For each bit, set the trial code on TRIM, wait 8 chopping periods for the filter, raise STROBE at a rising CLK edge and read CMP after STROBE has fallen. CMP high means the output is above the reference, so the bit is cleared. The rising CLK edge matters because the strobe must fall inside the guard time, while the filter holds and carries no settling ripple. After the last bit, lower SEARCH and hold the code on TRIM. Normal operation adds the half-LSB segment back, so the quantisation error is ±LSB/2, with an LSB of 0.40 to 0.48% of 1.00 MΩ over the corners.
+Trim the gain after power-up in each range that you use, with the channel running and settled, which takes 1 ms after PD falls. Select the range on RANGE, drive 0.40 µA (low range) or 0.040 µA (high range) into INP and INN, hold REFP − REFN at 0.400 V around VDDA/2, and then raise SEARCH. The search keeps the largest code whose output stays below the reference, most significant bit first. For each bit, set the trial code on TRIM, wait 8 CLK periods for the filter, raise STROBE at a rising CLK edge and read CMP after STROBE has fallen. CMP high means the output is above the reference, so the bit is cleared. The rising CLK edge matters because the strobe must fall inside the guard time, while the filter holds and carries no settling ripple. After the last bit, lower SEARCH and hold the code on TRIM. Normal operation adds the half-LSB segment back, so the quantisation error is ±LSB/2, with an LSB of 0.40 to 0.48% of the range's transimpedance over the corners.
 
-`rtl/mertia_trim.sv` runs this search on CLK. A rising edge on START begins it, it takes 61 chopping periods (3.05 ms at 20 kHz), and it raises DONE once the code is held. A target outside the trim span ends cleanly at code 0 or 63. The logic stays powered from VDDD and keeps its code through power-down of the macro. The characteristics above come from the code that this logic found in the transistor channel through d_cosim at tt, and at ss_cold and ff_hot from a successive approximation with the same comparator and strobe, which found the codes that this logic found there in the CI run of commit 271c5fc.
+The rppd legs that set the transimpedance drift with temperature, so a code holds the ±1% only near the temperature at which it was searched. A code searched at room temperature leaves the ±1% band near 85 °C. Repeat the search after the temperature has changed. The tz_error figures above are for a code searched at the corner where it is used.
+
+`rtl/mertia_trim.sv` runs this search on CLK. It keeps one code and one valid flag for each range. A rising edge on START latches RANGE, clears that range's flag and begins the search, which takes 61 CLK periods (3.05 ms at 20 kHz). A move of RANGE during a search aborts it and keeps the old code. TRIM and DONE present the range that RANGE selects, so a code that was never searched, or was searched across a change of range, never shows with DONE high. A target outside the trim span ends cleanly at code 0 or 63. The logic stays powered from VDDD and keeps its codes through power-down of the macro. At tt in the high range the characteristics above come from the code that this logic found in the transistor channel through d_cosim, and at every other corner and range from the successive approximation.
 
 | Logic port | Direction | Function |
 |---|---|---|
 | CLK | input | Chopping clock |
 | RST_N | input | Reset, active low, released through a synchroniser |
-| START | input | A rising edge starts a search from idle or after DONE |
+| START | input | A rising edge starts a search in the range that RANGE selects |
+| RANGE | input | Range, 0 for 1.00 MΩ and 1 for 10.0 MΩ. A move during a search aborts it |
 | CMP | input | Comparator decision |
-| TRIM[5:0] | output | Trial code during the search, the result after it |
+| TRIM[5:0] | output | Trial code during the search, the selected range's code after it |
 | SEARCH, STROBE | output | To the macro's pins of the same name |
-| DONE | output | High once the code is held |
+| DONE | output | High while the selected range holds a code from a whole search in that range |
 
 ### Clock duty cycle
 
@@ -173,7 +205,7 @@ The amplifier's offset and the chopper's residual charge cancel between the two 
 
 ### Power-down and wake-up
 
-PD may be raised at any time. The outputs fall to VSS, the comparator's result latch is cleared, and the supply current falls below 100 nA at every corner. CLK may keep running or stop. On release, the bias starts within 1 µs, the amplifier restarts from the state that power-down left it in, and the filtered output settles. Read the output, or start a trim search, no sooner than 1 ms after PD falls.
+PD may be raised at any time. The outputs fall to VSS, the comparator's result latch is cleared, and the current from VDDA falls below 100 nA at every corner. PD does not switch off VDDD, which feeds the clock generator and the switch drivers. With CLK running at ff_hot, they draw 143.8 nA from VDDD in the low range (powerdown bench in the table's run) and 152.0 nA in the high range (design notes, Clock generator and comparator). The trim logic's own draw from VDDD was not simulated. CLK may keep running or stop. On release, the bias starts within 1 µs, the amplifier restarts from the state that power-down left it in, and the filtered output settles. Read the output, or start a trim search, no sooner than 1 ms after PD falls.
 
 ## Layout
 

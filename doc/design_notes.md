@@ -199,7 +199,7 @@ In the clean-clone CI runs of commit d4c30a8 (six cores, 2011 s, and pinned to t
 
 **A kit flip-flop for the high range's chopping state leaked 20 to 22 nA at ff_hot.** An sg13g2_dfrbp_1 in reset draws that much from VDDD. The flip-flop and the range gates first sat on a supply that a 0.3 µm/0.5 µm PMOS header cut in power-down, where it passed 0.15 nA, with a delayed PD (500 kΩ of rppd and 300 fF of cap_cmim) holding the enables low and the flip-flop in reset until the header had brought the collapsed supply back, 99 to 141 ns after PD fell. On the clock generator bench that cell read 43.7 nA from VDDD in power-down at ff_hot in either range, against 46.7 nA before the second range.
 
-**With the gated supply every whole-channel deck stopped with "timestep too small".** The guard deck at tt in the high range stopped at the rising CLK edge at 125 µs and the wake deck at tt in the low range 139 ns after PD fell, where the clock generator bench, which runs without the step pilot at chgtol = 1e-16, had run through. A MOS capacitor in place of the cap_cmim on the gated rail stopped at 125 µs, a 1 µm/0.13 µm header with or without it at 50 µs, and the guard deck ran through at chgtol = 1e-16. With the rail tied straight to VDDD both decks ran through with the pilot. The specification limits the power-down current of the analog supply, and the powerdown bench reads the same from VDDA with either supply of the range logic, 69.996 nA at ff_hot in the low range and 70.134 nA in the high range. The header and the delayed PD were therefore taken out: the flip-flop and the range gates sit on VDDD, PD holds the flip-flop in reset, and an AND gate with RANGE stops its clock in the low range, so no low-range deck carries its switching. VDDD then draws 143.8 nA in power-down at ff_hot in the low range and 152.0 nA in the high range (`signoff sim` of powerdown at ff_hot on the cell as committed). The runs were made on a scratch copy of the tree; the cause of the stops on the gated rail is not known.
+**With the gated supply every whole-channel deck stopped with "timestep too small".** The guard deck at tt in the high range stopped at the rising CLK edge at 125 µs and the wake deck at tt in the low range 139 ns after PD fell, where the clock generator bench, which runs without the step pilot at chgtol = 1e-16, had run through. A MOS capacitor in place of the cap_cmim on the gated rail stopped at 125 µs, a 1 µm/0.13 µm header with or without it at 50 µs, and the guard deck ran through at chgtol = 1e-16. With the rail tied straight to VDDD both decks ran through with the pilot. The specification limits the power-down current of the analog supply, and the powerdown bench reads the same from VDDA with either supply of the range logic, 69.996 nA at ff_hot in the low range and 70.134 nA in the high range. The header and the delayed PD were therefore taken out: the flip-flop and the range gates sit on VDDD, PD holds the flip-flop in reset, and an AND gate with RANGE stops its clock in the low range, so no low-range deck carries its switching. VDDD then draws 143.8 nA in power-down at ff_hot in the low range and 152.0 nA in the high range (`signoff sim` of powerdown at ff_hot on the cell of commit 5464df0). The runs were made on a scratch copy of the tree; the cause of the stops on the gated rail is not known.
 
 **The clock generator bench stopped at ss_cold in the high range with "timestep too small".** It stopped at the rising CLK edge at 110 µs, naming clk. The same deck with 1 µs, 500 ns, 250 ns or 200 ns maximum steps, or with the step pilot, stopped at other edges, mostly those of the copy on the slow host clock, and twice named an internal node of the flip-flop. That flip-flop toggles through its own Q_N, and behind two inverters a 1 µs host edge reached its clock in 5.3 ns at ss_cold, with Q_N changing just as the flip-flop's own clock inverters finished switching. A buf_1 sharpened that clock edge to 0.3 ns, and the bench ran through at every corner in both ranges; the AND gate that now stops the clock in the low range does the same. The cause of the stops is not shown: a deck cut to the slow copy stopped at the same time point with the buffer as without it, and ran through at eight clock phases both with the switched supply and with the range logic on VDDD. The buffer is kept because the race it removes is real. The bench's CPU time rose from 39 to 54 s a run to 85 to 107 s.
 
