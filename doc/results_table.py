@@ -276,7 +276,7 @@ def results_table(configuration, folder, description, with_report=True):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Print the README's results table from a signoff run's own tables.")
+    parser = argparse.ArgumentParser(description="Print the results table of the README and the datasheet from a signoff run's own tables.")
     parser.add_argument("configuration", type=pathlib.Path, help="the configuration that the run judged, e.g. signoff/mertia.toml")
     parser.add_argument("folder", type=pathlib.Path, help="the run's folder, e.g. build/signoff/mertia")
     parser.add_argument("description", help="the run, in words, e.g. 'the CI run of commit 439cb1b'")

@@ -3,6 +3,8 @@ import shutil
 import subprocess
 import sys
 
+import pytest
+
 from script_loader import load_script
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -122,9 +124,5 @@ def test_unknown_place_fails(tmp_path):
     script = load_table_script()
     path = tmp_path / "values.csv"
     path.write_text("row,where,value,unit,netlist\ncore_area,the middle of the core,32431.38,um2,layout\n")
-    try:
+    with pytest.raises(script.Unreadable, match="'the' has no column"):
         script.read_values(path)
-    except script.Unreadable as error:
-        assert "'the' has no column" in str(error)
-    else:
-        raise AssertionError("a place that is neither a corner nor a layout's box was read")

@@ -132,7 +132,7 @@ The table gives every row of the macro's sign-off as the CI run of commit d4c30a
 
 The drawn core's rows below come from the same run, in which the core was simulated from the extraction of its wired layout. core_area is the wired core's bounding box, a figure of the layout that holds at every corner.
 
-| Drawn core | Limit | tt | ss_cold | ff_hot | Status | Netlist |
+| Row | Limit | tt | ss_cold | ff_hot | Status | Netlist |
 |---|---|---|---|---|---|---|
 | core_pm_differential | ≥ 55 deg | 115.02 | 126.63 | 113.2 | met | extracted layout |
 | core_area | no limit | 32431 | 32431 | 32431 | measured (stretch) | extracted layout |
