@@ -509,4 +509,6 @@ The table compares every figure at tt that moved with the CI run of commit 271c5
 
 **Two CI runs started together on one machine broke each other's layout.** The six-core run of commit 45c4146, started a few seconds after the two-core run of the same commit, failed at `make layout`: KLayout could not read `/tmp/pnpMPA_code_pre.py`, and the chopper's NMOS PCell then drew nothing. The kit's PCell library writes each device's preprocessed code to a file of a fixed name in Python's temporary folder and deletes it once loaded, so the other run had deleted it. The Makefile now gives every command a temporary folder of its own, `build/tmp`, through TMPDIR, which the library's `tempfile.gettempdir()` follows, and signoff's own KLayout runs inherit it.
 
+**The core's two layout faults broke each other's build in one CI run.** In the eight-core CI run of commit 3efc93d the core_cmc_open fault's build failed, because KLayout could not read `via_stack_code_pre.py` and the chopper's NMOS PCell drew nothing, so signoff counted no catch and the core ended SIGNOFF FAIL. signoff builds both faults side by side, each in its own copy, and their build commands called KLayout directly with the TMPDIR that the main tree's Makefile had exported. Both faults now build with `make layout`, whose Makefile gives each copy its own `build/tmp`. The runs of commits d4c30a8 and bed9d9d had passed the same race by chance.
+
 **Every deck's CPU-time line came out empty in a clone whose path had capitals.** ngspice lowercases a control line outside a `setcs` value, so the backquoted call of `$ROOT/benches/cpu_seconds.sh` named a folder that did not exist, and the first clean-clone `.ci/run` after commit fd13255 failed in its unit tests before any sign-off. The decks now put the script's path into a `setcs` variable and call the script through it, and the unit test runs the script from a folder with capitals.
